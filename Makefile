@@ -1,0 +1,31 @@
+# mektrimbias build and runs
+
+PYTHON ?= python3
+BUILD := build
+CONFIG := signoff/mektrimbias.toml
+
+.PHONY: all cosim gmid test tt corners clean
+
+all: cosim
+
+# compile the calibration logic for d_cosim
+cosim: $(BUILD)/sar_cal.vvp
+
+$(BUILD)/sar_cal.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+
+# tabulate gm/ID of the hv devices
+gmid:
+	$(PYTHON) scripts/gmid.py $(BUILD)/gmid
+
+# run the measurement tests
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# whole circuit at the typical corner
+tt: cosim
+	signoff sim $(CONFIG) main --corner tt
+
+clean:
+	rm -rf $(BUILD)

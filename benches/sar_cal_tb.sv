@@ -1,0 +1,304 @@
+// sar_cal testbench
+
+`timescale 1ns / 1ps
+
+module sar_cal_tb;
+
+    localparam realtime PERIOD = 5000.0;
+    localparam int DONE_EDGES = 7;
+    localparam int LATE_EDGES = 17;
+    localparam logic [9:0] RESET_STATE = {6'b100000, 1'b0, 1'b1, 1'b1, 1'b0};
+
+    logic       clk;
+    logic       rst_n;
+    logic       core_ok;
+    logic       cmp_hi;
+    logic [5:0] trim;
+    logic       half_step;
+    logic       pad_en;
+    logic       cmp_en;
+    logic       done;
+
+    logic [5:0] target;
+    logic       cmp_flip;
+
+    logic       hot_core_ok;
+    logic       hot_cmp_hi;
+    logic [5:0] hot_trim;
+    logic       hot_half_step;
+    logic       hot_pad_en;
+    logic       hot_cmp_en;
+    logic       hot_done;
+    logic [5:0] hot_target;
+    logic       hot_finished;
+
+    logic [9:0] outputs;
+    logic [9:0] hot_outputs;
+
+    int failures;
+    int unknown_outputs;
+    bit check_unknown;
+    bit hot_check_unknown;
+
+    // Compare the trial code with the target like the pad against vref
+    assign cmp_hi     = (trim > target) ^ cmp_flip;
+    assign hot_cmp_hi = hot_trim > hot_target;
+
+    assign outputs     = {trim, half_step, pad_en, cmp_en, done};
+    assign hot_outputs = {hot_trim, hot_half_step, hot_pad_en, hot_cmp_en, hot_done};
+
+    sar_cal dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .core_ok   (core_ok),
+        .cmp_hi    (cmp_hi),
+        .trim      (trim),
+        .half_step (half_step),
+        .pad_en    (pad_en),
+        .cmp_en    (cmp_en),
+        .done      (done)
+    );
+
+    // This instance sees rst_n high from power-up and must recover by core_ok
+    sar_cal hot_dut (
+        .clk       (clk),
+        .rst_n     (1'b1),
+        .core_ok   (hot_core_ok),
+        .cmp_hi    (hot_cmp_hi),
+        .trim      (hot_trim),
+        .half_step (hot_half_step),
+        .pad_en    (hot_pad_en),
+        .cmp_en    (hot_cmp_en),
+        .done      (hot_done)
+    );
+
+    function automatic logic [9:0] done_state(logic [5:0] code);
+        return {code, 1'b1, 1'b0, 1'b0, 1'b1};
+    endfunction
+
+
+    task automatic fail(string message);
+        failures++;
+        $display("FAIL at %0.0f ns: %s", $realtime, message);
+    endtask
+
+    task automatic expect_outputs(string where, logic [9:0] actual, logic [9:0] expected);
+        if (actual !== expected)
+            fail($sformatf("%s: outputs %b, expected %b", where, actual, expected));
+    endtask
+
+    // Step to just after the next rising edge
+    task automatic next_edge();
+        @(posedge clk);
+        #1;
+    endtask
+
+    // Step to a phase of the period after the next rising edge
+    task automatic at_phase(real phase);
+        @(posedge clk);
+        #(phase * PERIOD);
+    endtask
+
+    // Count rising edges until done, at most limit
+    task automatic edges_to_done(int limit, output int edges);
+        edges = 0;
+        while (done !== 1'b1 && edges < limit) begin
+            next_edge();
+            edges++;
+        end
+    endtask
+
+    task automatic enter_reset(logic [5:0] code);
+        at_phase(0.25);
+        rst_n  = 1'b0;
+        target = code;
+        #1;
+        expect_outputs($sformatf("reset for code %0d", code), outputs, RESET_STATE);
+        repeat (2) next_edge();
+    endtask
+
+    // Release rst_n and check the search edge by edge
+    task automatic search(logic [5:0] code, real phase);
+        int edges;
+
+        enter_reset(code);
+        at_phase(phase);
+        rst_n = 1'b1;
+
+        next_edge();
+        expect_outputs($sformatf("edge 1, code %0d", code), outputs, RESET_STATE);
+
+        edges_to_done(20, edges);
+        edges++;
+        if (edges != DONE_EDGES)
+            fail($sformatf("code %0d at phase %.2f: done after %0d edges, expected %0d",
+                           code, phase, edges, DONE_EDGES));
+        expect_outputs($sformatf("done, code %0d", code), outputs, done_state(code));
+
+        // Check that the code holds whatever the comparator says
+        cmp_flip = 1'b1;
+        repeat (3) next_edge();
+        expect_outputs($sformatf("held, code %0d", code), outputs, done_state(code));
+        cmp_flip = 1'b0;
+    endtask
+
+    // Count edges from a core_ok rise until done, with reset held until the count is met
+    task automatic qualify_and_search(string where, logic [5:0] code, int release_edge);
+        int edges;
+
+        at_phase(0.3);
+        core_ok = 1'b1;
+        edges   = 0;
+        while (done !== 1'b1 && edges < 30) begin
+            if (edges == release_edge) begin
+                #(0.2 * PERIOD);
+                rst_n = 1'b1;
+            end
+            next_edge();
+            edges++;
+            if (edges < LATE_EDGES - DONE_EDGES + 2)
+                expect_outputs($sformatf("%s, waiting at edge %0d", where, edges), outputs, RESET_STATE);
+        end
+        if (edges != LATE_EDGES)
+            fail($sformatf("%s: done %0d edges after core_ok, expected %0d", where, edges, LATE_EDGES));
+        expect_outputs($sformatf("%s, done", where), outputs, done_state(code));
+    endtask
+
+    // Drop core_ok between edges and expect the reset state by the second edge
+    task automatic brown_out(string where, int low_edges);
+        at_phase(0.3);
+        core_ok = 1'b0;
+        repeat (2) next_edge();
+        expect_outputs($sformatf("%s, second edge after core_ok fell", where), outputs, RESET_STATE);
+        repeat (low_edges) next_edge();
+        expect_outputs($sformatf("%s, core_ok low", where), outputs, RESET_STATE);
+    endtask
+
+    // Flag unknown outputs at every clock edge
+    always @(clk) begin
+        #1;
+        if (check_unknown && $isunknown(outputs)) begin
+            unknown_outputs++;
+            $display("UNKNOWN at %0.0f ns: outputs %b", $realtime, outputs);
+        end
+        if (hot_check_unknown && $isunknown(hot_outputs)) begin
+            unknown_outputs++;
+            $display("UNKNOWN at %0.0f ns: second instance %b", $realtime, hot_outputs);
+        end
+    end
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // Power up with rst_n high, as in a supply ramp that breaks the port rule
+    initial begin
+        int edges;
+
+        hot_core_ok  = 1'b0;
+        hot_target   = 6'd45;
+        hot_finished = 1'b0;
+        repeat (2) next_edge();
+        hot_check_unknown = 1'b1;
+        expect_outputs("rst_n high at power-up, core_ok low", hot_outputs, RESET_STATE);
+
+        at_phase(0.6);
+        hot_core_ok = 1'b1;
+        edges = 0;
+        while (hot_done !== 1'b1 && edges < 30) begin
+            next_edge();
+            edges++;
+        end
+        if (edges != LATE_EDGES)
+            fail($sformatf("rst_n high at power-up: done %0d edges after core_ok, expected %0d",
+                           edges, LATE_EDGES));
+        expect_outputs("rst_n high at power-up, done", hot_outputs, done_state(hot_target));
+        hot_finished = 1'b1;
+    end
+
+    initial begin
+        clk      = 1'b0;
+        rst_n    = 1'b0;
+        core_ok  = 1'b0;
+        target   = 6'd0;
+        cmp_flip = 1'b0;
+        failures = 0;
+        unknown_outputs = 0;
+
+        $display("checking the reset state at power-up");
+        #1;
+        check_unknown = 1'b1;
+        expect_outputs("power-up with rst_n low", outputs, RESET_STATE);
+        repeat (3) next_edge();
+        expect_outputs("rst_n and core_ok low", outputs, RESET_STATE);
+
+        $display("checking that rst_n low holds the reset state with core_ok qualified");
+        at_phase(0.5);
+        core_ok = 1'b1;
+        repeat (15) next_edge();
+        expect_outputs("rst_n low, core_ok qualified", outputs, RESET_STATE);
+
+        $display("searching every code, release phase swept");
+        for (int code = 0; code < 64; code++)
+            search(code[5:0], 0.05 + 0.1 * (code % 10));
+
+        $display("checking rst_n low mid-search");
+        enter_reset(6'd37);
+        at_phase(0.5);
+        rst_n = 1'b1;
+        repeat (3) next_edge();
+        #(0.4 * PERIOD);
+        rst_n = 1'b0;
+        #1;
+        expect_outputs("rst_n low mid-search", outputs, RESET_STATE);
+
+        $display("checking a late core_ok after release");
+        at_phase(0.25);
+        core_ok = 1'b0;
+        target  = 6'd21;
+        repeat (3) next_edge();
+        at_phase(0.5);
+        rst_n = 1'b1;
+        repeat (5) next_edge();
+        expect_outputs("released, core_ok low", outputs, RESET_STATE);
+        qualify_and_search("late core_ok after release", 6'd21, -1);
+
+        $display("checking core_ok rising four edges before release");
+        at_phase(0.25);
+        rst_n   = 1'b0;
+        core_ok = 1'b0;
+        target  = 6'd52;
+        repeat (3) next_edge();
+        qualify_and_search("core_ok before release", 6'd52, 4);
+
+        $display("checking core_ok rising nine edges before release");
+        at_phase(0.25);
+        rst_n   = 1'b0;
+        core_ok = 1'b0;
+        target  = 6'd9;
+        repeat (3) next_edge();
+        qualify_and_search("core_ok nine edges before release", 6'd9, 9);
+
+        $display("checking core_ok falling mid-search");
+        enter_reset(6'd44);
+        at_phase(0.5);
+        rst_n = 1'b1;
+        repeat (4) next_edge();
+        brown_out("core_ok fell mid-search", 12);
+        qualify_and_search("recalibration after mid-search brown-out", 6'd44, -1);
+
+        $display("checking core_ok falling after done");
+        search(6'd50, 0.5);
+        target = 6'd13;
+        brown_out("core_ok fell after done", 12);
+        qualify_and_search("recalibration after brown-out", 6'd13, -1);
+
+        wait (hot_finished);
+        repeat (2) next_edge();
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        if (failures != 0 || unknown_outputs != 0)
+            $fatal(1, "sar_cal testbench failed");
+        $finish;
+    end
+
+endmodule

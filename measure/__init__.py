@@ -1,0 +1,34 @@
+# Measurement package
+
+from .errors import MeasureError, NotSettled
+from .figures import (
+    box_tc_ppm,
+    deviation_pct,
+    line_sensitivity_pct_per_v,
+    trim_steps,
+)
+from .loop import loop_margins
+from .waveform import (
+    calibration_cycles,
+    code_from_bits,
+    rising_crossings,
+    settle_time,
+    window_mean,
+)
+from .wrdata import read_wrdata
+
+__all__ = [
+    "MeasureError",
+    "NotSettled",
+    "box_tc_ppm",
+    "calibration_cycles",
+    "code_from_bits",
+    "deviation_pct",
+    "line_sensitivity_pct_per_v",
+    "loop_margins",
+    "read_wrdata",
+    "rising_crossings",
+    "settle_time",
+    "trim_steps",
+    "window_mean",
+]

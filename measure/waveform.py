@@ -1,0 +1,137 @@
+# Transient waveform figures
+
+import numpy as np
+
+from .errors import MeasureError, NotSettled
+from .vectors import real_scalar, real_vector, same_length, time_axis
+
+
+def window_mean(t, y, t_from, t_to):
+    """Time-weighted mean of y between t_from and t_to.
+
+    The samples inside the window are integrated by the trapezoid rule, with
+    y interpolated linearly at both window edges. The window must lie inside
+    the record and hold at least two samples.
+    """
+    t = time_axis("t", t)
+    y = real_vector("y", y)
+    same_length(t=t, y=y)
+    t_from = real_scalar("t_from", t_from)
+    t_to = real_scalar("t_to", t_to)
+    if t_to <= t_from:
+        raise MeasureError(f"window end {t_to:g} is not after its start {t_from:g}")
+    if t_from < t[0] or t_to > t[-1]:
+        raise MeasureError(
+            f"window {t_from:g} to {t_to:g} leaves the record {t[0]:g} to {t[-1]:g}"
+        )
+
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(
+            f"window {t_from:g} to {t_to:g} holds {np.count_nonzero(inside)} samples, needs 2"
+        )
+
+    # add interpolated edge points, then integrate
+    times = np.concatenate(([t_from], t[inside], [t_to]))
+    values = np.concatenate(([np.interp(t_from, t, y)], y[inside], [np.interp(t_to, t, y)]))
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (t_to - t_from))
+
+
+def settle_time(t, y, reference, tol=0.01, t_start=0.0):
+    """Time from which y stays within tol*|reference| of reference to the end.
+
+    Only samples at or after t_start are judged. The result is an absolute
+    time, interpolated to where y enters the band after its last sample
+    outside it, and is t_start when no sample from t_start on is outside.
+    NotSettled is raised when the last sample is outside the band, so a
+    record that ends flat at the wrong value never passes.
+    """
+    t = time_axis("t", t)
+    y = real_vector("y", y)
+    same_length(t=t, y=y)
+    reference = real_scalar("reference", reference)
+    tol = real_scalar("tol", tol)
+    t_start = real_scalar("t_start", t_start)
+    if tol <= 0:
+        raise MeasureError(f"tol must be positive, got {tol:g}")
+    if reference == 0:
+        raise MeasureError("reference is zero, so the band tol*|reference| is empty")
+    if t_start > t[-1]:
+        raise MeasureError(f"t_start {t_start:g} is after the end of the record {t[-1]:g}")
+
+    band = tol * abs(reference)
+    outside = np.abs(y - reference) > band
+    if outside[-1]:
+        raise NotSettled(float(y[-1]), reference, band)
+
+    judged = np.nonzero(outside & (t >= t_start))[0]
+    if judged.size == 0:
+        return t_start
+
+    # interpolate the entry into the band after the last excursion
+    last = judged[-1]
+    edge = reference + band if y[last] > reference else reference - band
+    t0, t1 = t[last], t[last + 1]
+    y0, y1 = y[last], y[last + 1]
+    return float(t0 + (edge - y0) * (t1 - t0) / (y1 - y0))
+
+
+def rising_crossings(t, y, threshold):
+    """Times at which y rises through threshold, interpolated linearly."""
+    t = time_axis("t", t)
+    y = real_vector("y", y)
+    same_length(t=t, y=y)
+    threshold = real_scalar("threshold", threshold)
+    index = np.nonzero((y[:-1] < threshold) & (y[1:] >= threshold))[0]
+    t0, t1 = t[index], t[index + 1]
+    y0, y1 = y[index], y[index + 1]
+    return t0 + (threshold - y0) * (t1 - t0) / (y1 - y0)
+
+
+def calibration_cycles(t, clk, rst_n, done, threshold, slack=1e-9):
+    """Clock edges from the release of rst_n up to the edge that sets done.
+
+    Counted are the rising threshold crossings of clk after the first rising
+    crossing of rst_n and no later than slack (1 ns) after the first rising
+    crossing of done. The slack lets the edge that sets done count when the
+    slow clock edge crosses the threshold just after the fast done edge it
+    caused. Times are in seconds.
+    """
+    t = time_axis("t", t)
+    signals = {
+        "clk": real_vector("clk", clk),
+        "rst_n": real_vector("rst_n", rst_n),
+        "done": real_vector("done", done),
+    }
+    same_length(t=t, **signals)
+    slack = real_scalar("slack", slack)
+    if slack < 0:
+        raise MeasureError(f"slack must not be negative, got {slack:g}")
+
+    release = rising_crossings(t, signals["rst_n"], threshold)
+    if release.size == 0:
+        raise MeasureError("rst_n never rises through the threshold")
+    finish = rising_crossings(t, signals["done"], threshold)
+    if finish.size == 0:
+        raise MeasureError("done never rises through the threshold")
+    if finish[0] < release[0]:
+        raise MeasureError(
+            f"done rises at {finish[0]:.6g} s, before rst_n at {release[0]:.6g} s"
+        )
+
+    edges = rising_crossings(t, signals["clk"], threshold)
+    counted = (edges > release[0]) & (edges <= finish[0] + slack)
+    return int(np.count_nonzero(counted))
+
+
+def code_from_bits(bit_levels, threshold):
+    """Integer from bit levels given most significant bit first."""
+    levels = real_vector("bit_levels", bit_levels)
+    threshold = real_scalar("threshold", threshold)
+    if np.any(levels == threshold):
+        raise MeasureError(f"a bit level sits exactly on the threshold {threshold:g}")
+    code = 0
+    for level in levels:
+        code = 2 * code + int(level > threshold)
+    return code
