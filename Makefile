@@ -29,3 +29,12 @@ tt: cosim
 
 clean:
 	rm -rf $(BUILD)
+
+# self-checking bench of the calibration logic
+.PHONY: logic
+logic: $(BUILD)/sar_cal_tb.vvp
+	cd $(BUILD) && vvp -n sar_cal_tb.vvp
+
+$(BUILD)/sar_cal_tb.vvp: rtl/sar_cal.sv benches/sar_cal_tb.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $@ rtl/sar_cal.sv benches/sar_cal_tb.sv

@@ -76,6 +76,12 @@ module sar_cal_tb;
         return {code, 1'b1, 1'b0, 1'b0, 1'b1};
     endfunction
 
+    // Decided bits of the target, the next trial bit set
+    function automatic logic [9:0] trial_state(logic [5:0] code, int decisions);
+        logic [5:0] decided;
+        decided = code & ~(6'b111111 >> decisions);
+        return {decided | (6'b100000 >> decisions), 1'b0, 1'b1, 1'b1, 1'b0};
+    endfunction
 
     task automatic fail(string message);
         failures++;
@@ -128,8 +134,14 @@ module sar_cal_tb;
         next_edge();
         expect_outputs($sformatf("edge 1, code %0d", code), outputs, RESET_STATE);
 
+        for (int decision = 1; decision < 6; decision++) begin
+            next_edge();
+            expect_outputs($sformatf("edge %0d, code %0d", decision + 1, code), outputs,
+                           trial_state(code, decision));
+        end
+
         edges_to_done(20, edges);
-        edges++;
+        edges += 6;
         if (edges != DONE_EDGES)
             fail($sformatf("code %0d at phase %.2f: done after %0d edges, expected %0d",
                            code, phase, edges, DONE_EDGES));
@@ -174,15 +186,24 @@ module sar_cal_tb;
         expect_outputs($sformatf("%s, core_ok low", where), outputs, RESET_STATE);
     endtask
 
-    // Flag unknown outputs at every clock edge
+    function automatic int unknown_bits(logic [9:0] value);
+        int count;
+        count = 0;
+        foreach (value[bit_index])
+            if ($isunknown(value[bit_index]))
+                count++;
+        return count;
+    endfunction
+
+    // Count unknown output bits at every clock edge
     always @(clk) begin
         #1;
         if (check_unknown && $isunknown(outputs)) begin
-            unknown_outputs++;
+            unknown_outputs += unknown_bits(outputs);
             $display("UNKNOWN at %0.0f ns: outputs %b", $realtime, outputs);
         end
         if (hot_check_unknown && $isunknown(hot_outputs)) begin
-            unknown_outputs++;
+            unknown_outputs += unknown_bits(hot_outputs);
             $display("UNKNOWN at %0.0f ns: second instance %b", $realtime, hot_outputs);
         end
     end

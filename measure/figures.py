@@ -14,6 +14,8 @@ def _sorted_sweep(axis_name, axis, values, min_points):
     axis, values = axis[order], values[order]
     if np.any(np.diff(axis) == 0):
         raise MeasureError(f"{axis_name} holds a repeated point")
+    if not (np.all(values > 0) or np.all(values < 0)):
+        raise MeasureError("values must all have one sign and none may be zero")
     return axis, values
 
 
@@ -22,10 +24,7 @@ def _value_at(axis_name, axis, values, point):
         raise MeasureError(
             f"{axis_name} {point:g} lies outside the sweep {axis[0]:g} to {axis[-1]:g}"
         )
-    value = float(np.interp(point, axis, values))
-    if value == 0:
-        raise MeasureError(f"value at {axis_name} {point:g} is zero")
-    return value
+    return float(np.interp(point, axis, values))
 
 
 def deviation_pct(temps, values, t_nominal=27.0):

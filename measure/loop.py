@@ -13,19 +13,24 @@ def loop_margins(freq, return_ratio):
     feedback. The result holds:
 
     gain_db      20*log10 of the largest |T| over the sweep.
-    pm_deg       180 - |angle(T)|, with the angle wrapped to (-180, 180],
-                 read at every frequency where |T| crosses unity in either
-                 direction, and the smallest of these. It is 180 when |T|
-                 stays below unity at every frequency.
+    pm_deg       180 - |phase of T|, read at every frequency where |T|
+                 crosses unity in either direction, and the smallest of
+                 these. It is 180 when |T| stays below unity at every
+                 frequency.
     crossings_hz the unity crossings, in order (empty when there are none).
 
-    A crossing is placed by linear interpolation of log|T| against log f,
-    and the phase there by linear interpolation against log f along the
-    shorter arc between the two samples. |T| may be above unity at the
-    lowest frequency, as for any loop with gain. It must be below unity at
-    the highest frequency, otherwise MeasureError is raised, because a
-    crossing beyond the sweep would go unseen and the margin read from the
-    last point would mean nothing. Extend the sweep in that case.
+    The phase is unwrapped along the sweep from its value at the lowest
+    frequency, taken in (-180, 180], so a lag beyond 180 degrees gives a
+    negative margin instead of wrapping round to a positive one. A crossing
+    is placed by linear interpolation of log|T| against log f, and the phase
+    there by linear interpolation against log f.
+
+    The sweep must start where the phase is still near its DC value and end
+    with |T| below unity, because a crossing beyond the sweep would go
+    unseen. MeasureError is raised when |T| is at or above unity at the
+    highest frequency, or at the lowest frequency with the phase beyond 90
+    degrees, which is positive feedback above unity (or a sign error in T)
+    or a sweep that starts too high.
     """
     freq = real_vector("freq", freq, 2)
     ratio = complex_vector("return_ratio", return_ratio, 2)
@@ -45,21 +50,24 @@ def loop_margins(freq, return_ratio):
             "so the unity crossing may lie beyond the sweep"
         )
 
+    if magnitude[0] >= 1.0 and ratio[0].real < 0:
+        raise MeasureError(
+            f"T = {ratio[0]:.4g} at the lowest frequency {freq[0]:g} Hz is above unity "
+            "and beyond 90 degrees, so the loop is regenerative there, T has the wrong "
+            "sign or the sweep starts too high"
+        )
+
     level = np.log(magnitude)
     log_freq = np.log(freq)
+    phase = np.unwrap(np.angle(ratio))
     above = level >= 0.0
     crossings = []
     margins = []
     for index in np.nonzero(above[:-1] != above[1:])[0]:
         fraction = level[index] / (level[index] - level[index + 1])
         crossings.append(float(np.exp(log_freq[index] + fraction * (log_freq[index + 1] - log_freq[index]))))
-
-        # interpolate the phase along the shorter arc, then wrap
-        start = np.angle(ratio[index])
-        turn = np.angle(ratio[index + 1] / ratio[index])
-        phase = start + fraction * turn
-        wrapped = np.pi - np.mod(np.pi - phase, 2.0 * np.pi)
-        margins.append(180.0 - abs(np.degrees(wrapped)))
+        crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+        margins.append(180.0 - abs(np.degrees(crossing_phase)))
 
     pm_deg = float(min(margins)) if margins else 180.0
     return {"gain_db": gain_db, "pm_deg": pm_deg, "crossings_hz": tuple(crossings)}

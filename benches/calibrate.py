@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+# Calibration figures
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import (  # noqa: E402
+    MeasureError,
+    code_from_bits,
+    read_wrdata,
+    rising_crossings,
+    window_mean,
+)
+from measure.cli import figure, run  # noqa: E402
+
+WINDOW = (95e-6, 110e-6)
+DECISIONS = 6
+SAMPLE_BEFORE_EDGE = 20e-9
+TRIM = [f"v(trim{bit})" for bit in range(5, -1, -1)]
+VECTORS = ["v(clk)", "v(rst_n)", "v(done)", *TRIM, "v(pad)", "v(vref)", "v(vddd)", "i(viout)"]
+
+
+def run_folder(arguments):
+    if arguments:
+        return Path(arguments[0])
+    if "SIGNOFF_DIR" not in os.environ:
+        raise MeasureError("give the run folder, or set SIGNOFF_DIR")
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def main(arguments):
+    path = run_folder(arguments) / "calibrate.txt"
+    print(f"calibrate: reading {path}", flush=True)
+    data = read_wrdata(path, VECTORS)
+    time = data["time"]
+    threshold = 0.5 * data["v(vddd)"][-1]
+
+    # find the edge that set done
+    finish = rising_crossings(time, data["v(done)"], threshold)
+    if finish.size == 0:
+        raise MeasureError("done never rises")
+    edges = rising_crossings(time, data["v(clk)"], threshold)
+    edges = edges[edges <= finish[0] + 1e-9]
+    if edges.size < DECISIONS:
+        raise MeasureError(f"only {edges.size} clock edges before done, a search takes {DECISIONS}")
+    print(f"calibrate: done at {finish[0] * 1e6:.3f} us", flush=True)
+
+    # hold done through the window
+    if finish[0] > WINDOW[0]:
+        raise MeasureError(f"done rises at {finish[0] * 1e6:.3f} us, inside the window from {WINDOW[0] * 1e6:g} us")
+    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    if np.any(data["v(done)"][inside] < threshold):
+        raise MeasureError("done falls again inside the window")
+
+    # read the pad against vref just ahead of each decision
+    errors = []
+    for edge in edges[-DECISIONS:]:
+        when = edge - SAMPLE_BEFORE_EDGE
+        pad = np.interp(when, time, data["v(pad)"])
+        vref = np.interp(when, time, data["v(vref)"])
+        errors.append((pad - vref) * 1e3)
+        print(f"calibrate: decision at {edge * 1e6:.3f} us, pad {pad:.4f} V", flush=True)
+
+    iout = window_mean(time, data["i(viout)"], *WINDOW)
+    levels = [window_mean(time, data[name], *WINDOW) for name in TRIM]
+
+    figure("iout_ua", iout * 1e6)
+    figure("code", code_from_bits(levels, threshold))
+    for error in errors:
+        figure("pad_error_mv", error)
+
+
+if __name__ == "__main__":
+    run(main)

@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+# Mode-change figures
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError, code_from_bits, read_wrdata, window_mean  # noqa: E402
+from measure.cli import figure, run  # noqa: E402
+
+WINDOW_LENGTH = 15e-6
+TRIM = [f"v(trim{bit})" for bit in range(5, -1, -1)]
+VECTORS = ["v(done)", *TRIM, "v(vdda)", "v(vddd)", "i(viout)"]
+
+
+def run_folder(arguments):
+    if arguments:
+        return Path(arguments[0])
+    if "SIGNOFF_DIR" not in os.environ:
+        raise MeasureError("give the run folder, or set SIGNOFF_DIR")
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def main(arguments):
+    path = run_folder(arguments) / "mode.txt"
+    print(f"mode_change: reading {path}", flush=True)
+    data = read_wrdata(path, VECTORS)
+    time = data["time"]
+    threshold = 0.5 * data["v(vddd)"][-1]
+
+    # judge the last stretch of the run
+    window = (time[-1] - WINDOW_LENGTH, time[-1])
+    if window[0] <= time[0]:
+        raise MeasureError(f"the record is shorter than the {WINDOW_LENGTH * 1e6:g} us window")
+    inside = (time >= window[0]) & (time <= window[1])
+    done = bool(np.all(data["v(done)"][inside] > threshold))
+    print(
+        f"mode_change: window {window[0] * 1e6:.1f} to {window[1] * 1e6:.1f} us, "
+        f"vdda {data['v(vdda)'][-1]:.3f} V",
+        flush=True,
+    )
+
+    iout = window_mean(time, data["i(viout)"], *window)
+    levels = [window_mean(time, data[name], *window) for name in TRIM]
+
+    figure("iout_ua", iout * 1e6)
+    figure("done", int(done))
+    figure("code", code_from_bits(levels, threshold))
+
+
+if __name__ == "__main__":
+    run(main)

@@ -1,0 +1,357 @@
+# DC runs of the analog top
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, read_wrdata  # noqa: E402
+
+TOP_CELL = "mektrimbias"
+CORE_PATH = ("xdut", "xcore")
+CORE_NODE = "top"
+NODESET_TOP_V = 1.4
+MIN_CURRENT_A = 5e-6
+TRIM_BITS = 6
+START_CODE = 1 << (TRIM_BITS - 1)
+
+# a logic output counts only outside the middle of the vddd range
+LOGIC_LOW = 0.2
+LOGIC_HIGH = 0.8
+
+KIT_SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+FAILURE_PATTERNS = re.compile(
+    r"error|aborted|non-existent|not available|singular matrix|timestep too small|no convergence",
+    re.IGNORECASE,
+)
+
+
+class BenchError(Exception):
+    pass
+
+
+def sar_search(pad_high, bits=TRIM_BITS):
+    """Binary search from the top bit, as sar_cal does it.
+
+    Each bit is set on top of the code so far and cleared again when
+    pad_high(code) says the pad sits above vref, so the result is the
+    largest code whose pad is at or below vref.
+    """
+    code = 1 << (bits - 1)
+    for bit in reversed(range(bits)):
+        code |= 1 << bit
+        if pad_high(code):
+            code &= ~(1 << bit)
+    return code
+
+
+def environment():
+    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "VDDD")
+    missing = [f"SIGNOFF_{name}" for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set, run this bench through signoff")
+    settings = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    for name in ("vdd", "temp", "vddd"):
+        try:
+            settings[name] = float(settings[name])
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{name.upper()} is not a number: {settings[name]!r}") from None
+    for name in ("header", "netlist", "dir"):
+        settings[name] = Path(settings[name]).resolve()
+        if not settings[name].exists():
+            raise BenchError(f"SIGNOFF_{name.upper()} names {settings[name]}, which does not exist")
+    return settings
+
+
+def logical_lines(text):
+    # join continuation lines, drop comments
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", " " + raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text, source):
+    """Subcircuit definitions of a netlist, by lower-case name.
+
+    Each holds its port list, its instance lines (name, nodes, cell) and its
+    text, kept as written.
+    """
+    cells = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise BenchError(f"{source}: .subckt {words[1]} inside .subckt {current['name']}")
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            current = {"name": words[1], "ports": ports, "instances": []}
+        elif words[0] == ".ends":
+            if current is None:
+                raise BenchError(f"{source}: .ends outside a subcircuit")
+            cells[current["name"]] = current
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            fields = []
+            for word in words[1:]:
+                if "=" in word or word == "params:":
+                    break
+                fields.append(word)
+            if not fields:
+                raise BenchError(f"{source}: instance {words[0]} names no cell")
+            current["instances"].append({"name": words[0], "nodes": fields[:-1], "cell": fields[-1]})
+    if current is not None:
+        raise BenchError(f"{source}: .subckt {current['name']} has no .ends")
+
+    # keep each definition's own text for the run's netlist
+    pattern = re.compile(r"^\s*\.subckt\s+(\S+).*?^\s*\.ends\b[^\n]*", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    for match in pattern.finditer(text):
+        cells[match.group(1).lower()]["text"] = match.group(0)
+    return cells
+
+
+def project_netlist(signoff_cells):
+    """Text of the project's cells that the top needs and signoff does not give."""
+    project = {}
+    for path in sorted((ROOT / "spice").glob("*.spice")):
+        for name, cell in subcircuits(path.read_text(), path.relative_to(ROOT)).items():
+            if name in project:
+                raise BenchError(f"{path.relative_to(ROOT)}: {name} is also defined in {project[name]['file']}")
+            cell["file"] = path.relative_to(ROOT)
+            project[name] = cell
+    if TOP_CELL not in project and TOP_CELL not in signoff_cells:
+        raise BenchError(f"no .subckt {TOP_CELL} in spice/*.spice")
+
+    # walk down from the top, leaving out what signoff supplies and the kit's devices
+    needed = []
+    pending = [TOP_CELL]
+    while pending:
+        name = pending.pop()
+        if name in signoff_cells or name in needed or name not in project:
+            continue
+        needed.append(name)
+        pending += [instance["cell"] for instance in project[name]["instances"]]
+    every = {**project, **signoff_cells}
+    blocks = [f"* {name} from {project[name]['file']}\n{project[name]['text']}" for name in reversed(needed)]
+    return "\n\n".join(blocks) + "\n", every
+
+
+def flat_node(cells, path, node):
+    """Flat ngspice name of node inside the instance path below the bench.
+
+    A port of a subcircuit takes the name of the net it is wired to one
+    level up, so v(xdut.xcore.top) is v(xdut.top) when top is a port of
+    the core.
+    """
+    cell = TOP_CELL
+    chain = [cell]
+    for instance_name in path[1:]:
+        instances = {instance["name"]: instance for instance in cells[cell]["instances"]}
+        if instance_name not in instances:
+            raise BenchError(f"{cell} has no instance {instance_name}")
+        chain.append(instances[instance_name])
+        cell = instances[instance_name]["cell"]
+        if cell not in cells:
+            raise BenchError(f"cell {cell} of {instance_name} is not defined")
+
+    name = node.lower()
+    for depth in range(len(path) - 1, 0, -1):
+        instance = chain[depth]
+        ports = cells[instance["cell"]]["ports"]
+        if name not in ports:
+            return ".".join(path[: depth + 1] + (name,))
+        if len(instance["nodes"]) != len(ports):
+            raise BenchError(
+                f"{instance['name']} wires {len(instance['nodes'])} nodes to {len(ports)} ports of {instance['cell']}"
+            )
+        name = instance["nodes"][ports.index(name)]
+    if name in cells[TOP_CELL]["ports"]:
+        raise BenchError(f"{node} of {'.'.join(path)} is the top port {name}, not an inner node")
+    return f"{path[0]}.{name}"
+
+
+class TopBench:
+    """The analog top with its bench loads, run as DC operating points and sweeps."""
+
+    def __init__(self, bench, settings):
+        self.bench = bench
+        self.settings = settings
+        self.folder = settings["dir"]
+        self.runs = 0
+
+        signoff_text = settings["netlist"].read_text()
+        signoff_cells = subcircuits(signoff_text, settings["netlist"].name)
+        cells_text, every = project_netlist(signoff_cells)
+        self.cells_file = self.folder / f"{bench}_cells.spice"
+        self.cells_file.write_text(f"* cells of the analog top not in the signoff netlist\n\n{cells_text}")
+        self.top_node = flat_node(every, CORE_PATH, CORE_NODE)
+        shutil.copy(KIT_SPICEINIT, self.folder / ".spiceinit")
+
+    def deck(self, title, code, calibrating, control):
+        vddd = self.settings["vddd"]
+        levels = [(code >> bit) & 1 for bit in reversed(range(TRIM_BITS))]
+        trim_sources = "\n".join(
+            f"VTRIM{bit} trim{bit} 0 {vddd * level:g}" for bit, level in zip(reversed(range(TRIM_BITS)), levels)
+        )
+        enable = vddd if calibrating else 0.0
+        half_step = 0.0 if calibrating else vddd
+        return f"""* mektrimbias {title}
+
+.include {self.settings['header']}
+.include {self.settings['netlist']}
+.include {self.cells_file}
+.option method=gear reltol=1e-4
+
+* start on the wanted branch, away from the zero-current state
+.nodeset v({self.top_node})={NODESET_TOP_V:g}
+
+* supplies
+VDDA vdda 0 {{vdd}}
+VDDD vddd 0 {{vddd}}
+
+* sar_cal outputs held at vddd levels
+{trim_sources}
+VHALF half_step 0 {half_step:g}
+VPADEN pad_en 0 {enable:g}
+VCMPEN cmp_en 0 {enable:g}
+
+* pad, precision resistor and pad capacitance off chip
+RPAD pad 0 100k
+CPAD pad 0 5p
+
+* reference through its source resistance
+VREF vref_source 0 1.0
+RREF vref_source vref 1k
+
+* column bias diode and line, current read by VIOUT
+VIOUT iout iout_load 0
+XMLOAD iout_load iout_load 0 0 sg13_hv_nmos w=2u l=2u
+XCLOAD iout_load 0 cparasitic c=2p
+
+XDUT vdda vddd 0 iout pad vref trim5 trim4 trim3 trim2 trim1 trim0 half_step pad_en cmp_en cmp_hi core_ok {TOP_CELL}
+
+.control
+set num_threads=1
+{control}
+.endc
+
+.end
+"""
+
+    def simulate(self, name, deck):
+        self.runs += 1
+        deck_file = self.folder / f"{name}.spice"
+        log_file = self.folder / f"{name}.log"
+        deck_file.write_text(deck)
+        environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+        result = subprocess.run(
+            ["ngspice", "-b", deck_file.name], cwd=self.folder, env=environment, capture_output=True, text=True
+        )
+        log = result.stdout + result.stderr
+        log_file.write_text(log)
+        failures = [line.strip() for line in log.splitlines() if FAILURE_PATTERNS.search(line)]
+        if result.returncode != 0 or failures:
+            detail = failures[0] if failures else f"exit status {result.returncode}"
+            raise BenchError(f"{name}: ngspice failed ({detail}), see {log_file}")
+        if "transient op" in log.lower():
+            print(f"{self.bench}: note, {name} found its operating point by the transient fallback", flush=True)
+        return log
+
+    def operating_point(self, name, code, calibrating, temp=None):
+        quantities = {
+            "iout": "i(viout)",
+            "pad": "v(pad)",
+            "cmp_hi": "v(cmp_hi)",
+            "core_ok": "v(core_ok)",
+            "top": f"v({self.top_node})",
+        }
+        control = [] if temp is None else [f"option temp={temp:g}"]
+        control.append("op")
+        for key, vector in quantities.items():
+            control += [f"let dcop_{key} = {vector}", f'echo "dcop {key} $&dcop_{key}"']
+        log = self.simulate(name, self.deck(f"{self.bench} operating point {name}", code, calibrating, "\n".join(control)))
+
+        values = {}
+        for line in log.splitlines():
+            words = line.split()
+            if len(words) == 3 and words[0] == "dcop" and words[1] in quantities:
+                try:
+                    values[words[1]] = float(words[2])
+                except ValueError:
+                    raise BenchError(f"{name}: {words[1]} reads {words[2]!r}") from None
+        missing = [key for key in quantities if key not in values]
+        if missing:
+            raise BenchError(f"{name}: no value for {', '.join(missing)} in the log")
+        self.check_current(name, values["iout"])
+        return values
+
+    def check_current(self, name, current):
+        current = np.min(current)
+        if current < MIN_CURRENT_A:
+            raise BenchError(
+                f"{name}: delivered current {current * 1e6:.3g} uA is below {MIN_CURRENT_A * 1e6:g} uA, "
+                "so the core is not on its wanted branch"
+            )
+
+    def logic_level(self, name, signal, volts):
+        vddd = self.settings["vddd"]
+        if LOGIC_LOW * vddd < volts < LOGIC_HIGH * vddd:
+            raise BenchError(f"{name}: {signal} at {volts:.3g} V is no logic level on a {vddd:g} V vddd")
+        return volts > 0.5 * vddd
+
+    def calibrate(self, temp=None):
+        """Trim code from the SAR rule over operating points, comparator offset included."""
+        place = "the corner temperature" if temp is None else f"{temp:g} C"
+        print(f"{self.bench}: calibrating at {place} and {self.settings['vdd']:g} V", flush=True)
+
+        def pad_high(code):
+            name = f"{self.bench}_cal_{code:06b}"
+            values = self.operating_point(name, code, calibrating=True, temp=temp)
+            if not self.logic_level(name, "core_ok", values["core_ok"]):
+                raise BenchError(f"{name}: core_ok is low, so sar_cal would not calibrate")
+            high = self.logic_level(name, "cmp_hi", values["cmp_hi"])
+            print(
+                f"{self.bench}: trial {code:06b}, pad {values['pad']:.4f} V, "
+                f"iout {values['iout'] * 1e6:.4f} uA, cmp_hi {'high' if high else 'low'}",
+                flush=True,
+            )
+            return high
+
+        code = sar_search(pad_high)
+        print(f"{self.bench}: code {code:06b} ({code})", flush=True)
+        return code
+
+    def sweep(self, name, analysis, code, points):
+        """Delivered current over a DC sweep with the code held and the comparator off."""
+        output = f"{name}.txt"
+        control = "\n".join([
+            "set wr_vecnames",
+            "set wr_singlescale",
+            f"save i(viout) v({self.top_node})",
+            analysis,
+            f"wrdata {output} i(viout) v({self.top_node})",
+        ])
+        (self.folder / output).unlink(missing_ok=True)
+        self.simulate(name, self.deck(f"{self.bench} sweep, code {code:06b} held", code, False, control))
+        try:
+            data = read_wrdata(self.folder / output)
+        except MeasureError as error:
+            raise BenchError(f"{name}: {error}") from None
+        scale, current = list(data.values())[0], data["i(viout)"]
+        if scale.size != points:
+            raise BenchError(f"{name}: the sweep holds {scale.size} points, expected {points}")
+        self.check_current(name, current)
+        return scale, current

@@ -1,0 +1,139 @@
+* ZTC current core
+
+.subckt ztc_core vdda vss top pg pcas vn iout pad cmpb
++ short5 short4 short3 short2 short1 short0 short_half pad_en pad_en_n cmp_en cmp_en_n
+
+* ZTC pair
+* The hv NMOS crosses its ZTC at VGS 1.05 V, 10 uA per square, at L 2 um.
+* Source degeneration keeps the pair slope low, so the loop gain stays
+* below one, and moves each gate above its tap-free ZTC voltage.
+XMLO drain lo slo vss sg13_hv_nmos w=4.5u l=4u     $ below ZTC, positive TC, sets the TC balance with MN_HI
+XRLO slo vss vss rppd w=1u l=189.23u                $ 49.2 kOhm degeneration
+XMHI drain hi shi vss sg13_hv_nmos w=0.91u l=4u     $ above ZTC, negative TC
+XRHI shi vss vss rppd w=1u l=81.54u                 $ 21.2 kOhm degeneration
+
+* pair cascode
+XMCAS pg vncas drain vss sg13_hv_nmos w=10u l=1u    $ holds the pair drain near 0.75 V against vdda
+
+* divider
+XRTOP top hi vss rppd w=1u l=197.23u                $ 51.3 kOhm, HI tap at 0.937 of V_TOP
+XRHL hi lo vss rppd w=1u l=18.79u                   $ 4.9 kOhm, LO tap at 0.931
+XRLF lo t6 vss rppd w=1u l=534.92u                  $ 139 kOhm, trim chain below it
+XRFB fb vss vss rppd w=1u l=2360.6u                 $ 614 kOhm, FB tap at 0.754 with the chain at mid code
+
+* trim chain
+* Units are 900 Ohm (w 1 um, l 3.46 um), so the binary weights hold at
+* every resistor corner. A high shortN shorts segment N. Each switch is
+* sized to 2% of its segment at ss, 2.7 V and -20 C (7.7 kOhm per square
+* of W/L), so the closed switches move the current by less than 0.3%/V.
+XR5A t6 t5a vss rppd w=1u l=3.46u
+XR5B t5a t5b vss rppd w=1u l=3.46u
+XR5C t5b t5c vss rppd w=1u l=3.46u
+XR5D t5c t5d vss rppd w=1u l=3.46u
+XR5E t5d t5e vss rppd w=1u l=3.46u
+XR5F t5e t5f vss rppd w=1u l=3.46u
+XR5G t5f t5g vss rppd w=1u l=3.46u
+XR5H t5g t5h vss rppd w=1u l=3.46u
+XR5I t5h t5i vss rppd w=1u l=3.46u
+XR5J t5i t5j vss rppd w=1u l=3.46u
+XR5K t5j t5k vss rppd w=1u l=3.46u
+XR5L t5k t5l vss rppd w=1u l=3.46u
+XR5M t5l t5m vss rppd w=1u l=3.46u
+XR5N t5m t5n vss rppd w=1u l=3.46u
+XR5O t5n t5o vss rppd w=1u l=3.46u
+XR5P t5o t5 vss rppd w=1u l=3.46u
+XMS5 t6 short5 t5 vss sg13_hv_nmos w=12u l=0.45u ng=1
+
+XR4A t5 t4a vss rppd w=1u l=3.46u
+XR4B t4a t4b vss rppd w=1u l=3.46u
+XR4C t4b t4c vss rppd w=1u l=3.46u
+XR4D t4c t4d vss rppd w=1u l=3.46u
+XR4E t4d t4e vss rppd w=1u l=3.46u
+XR4F t4e t4f vss rppd w=1u l=3.46u
+XR4G t4f t4g vss rppd w=1u l=3.46u
+XR4H t4g t4 vss rppd w=1u l=3.46u
+XMS4 t5 short4 t4 vss sg13_hv_nmos w=24u l=0.45u ng=2
+
+XR3A t4 t3a vss rppd w=1u l=3.46u
+XR3B t3a t3b vss rppd w=1u l=3.46u
+XR3C t3b t3c vss rppd w=1u l=3.46u
+XR3D t3c t3 vss rppd w=1u l=3.46u
+XMS3 t4 short3 t3 vss sg13_hv_nmos w=48u l=0.45u ng=4
+
+XR2A t3 t2a vss rppd w=1u l=3.46u
+XR2B t2a t2 vss rppd w=1u l=3.46u
+XMS2 t3 short2 t2 vss sg13_hv_nmos w=96u l=0.45u ng=8
+
+XR1A t2 t1 vss rppd w=1u l=3.46u
+XMS1 t2 short1 t1 vss sg13_hv_nmos w=192u l=0.45u ng=16
+
+XR0A t1 t0 vss rppd w=1u l=3.46u
+XR0B t1 t0 vss rppd w=1u l=3.46u
+XMS0 t1 short0 t0 vss sg13_hv_nmos w=384u l=0.45u ng=32
+
+* half step, shorted during calibration
+XRHA t0 fb vss rppd w=1u l=3.46u
+XRHB t0 fb vss rppd w=1u l=3.46u
+XRHC t0 fb vss rppd w=1u l=3.46u
+XRHD t0 fb vss rppd w=1u l=3.46u
+XMSH t0 short_half fb vss sg13_hv_nmos w=96u l=0.45u ng=8   $ only closed while the comparator runs
+
+* feedback device
+* It takes most of the feed, so the divider current grows faster than the
+* pair current and the wanted crossing is stable.
+XMFB top fb vss vss sg13_hv_nmos w=1.67u l=2u       $ gate 1.07 V near ZTC, so it adds little TC
+
+* speed-up capacitor
+* The trim switches put about 1.5 pF on the FB tap behind 110 kOhm. The tap
+* then lags V_TOP, MN_FB stops taking its share above 1 MHz, and the loop
+* gain there reaches 15. This capacitor holds the tap ratio at high frequency.
+XCFF top fb cap_cmim w=52u l=52u                    $ 4 pF, three times the tap's own load
+
+* PMOS mirror, master
+* 40/4 gives VSG 0.92 V at 10 uA (moderate inversion) and 0.36% sigma of
+* current between copies.
+XMPM pm pg vdda vdda sg13_hv_pmos w=40u l=4u
+XMPMC pg pcas pm vdda sg13_hv_pmos w=40u l=1u
+
+* divider feed
+XMPF pf pg vdda vdda sg13_hv_pmos w=40u l=4u
+XMPFC top pcas pf vdda sg13_hv_pmos w=40u l=1u
+
+* output copy
+XMPO po pg vdda vdda sg13_hv_pmos w=40u l=4u
+XMPOC iout pcas po vdda sg13_hv_pmos w=40u l=1u
+
+* pad copy, switched at its cascode gate
+XMPP pp pg vdda vdda sg13_hv_pmos w=40u l=4u
+XMPPC pad padcas pp vdda sg13_hv_pmos w=40u l=1u
+XMPPS padcas pad_en_n pcas vdda sg13_hv_pmos w=1u l=0.45u    $ passes pcas while pad_en is high
+XMPPU padcas pad_en vdda vdda sg13_hv_pmos w=1u l=0.45u      $ parks the cascode off
+
+* comparator bias, 2 uA, switched the same way
+XMPB pb pg vdda vdda sg13_hv_pmos w=8u l=4u                  $ one fifth of a unit
+XMPBC cmpb cmpcas pb vdda sg13_hv_pmos w=8u l=1u
+XMPBS cmpcas cmp_en_n pcas vdda sg13_hv_pmos w=1u l=0.45u
+XMPBU cmpcas cmp_en vdda vdda sg13_hv_pmos w=1u l=0.45u
+
+* NMOS bias stack, 1 uA
+XMPN pn pg vdda vdda sg13_hv_pmos w=4u l=4u                  $ one tenth of a unit
+XMPNC vncas pcas pn vdda sg13_hv_pmos w=4u l=1u
+XMNB2 vncas vncas vn vss sg13_hv_nmos w=4u l=4u              $ 0.71 V at 1 uA, stacked for MN_CAS
+XMNB1 vn vn vss vss sg13_hv_nmos w=4u l=4u                   $ NMOS mirror master
+
+* PMOS cascode bias
+XMPCD pcas pcas vdda vdda sg13_hv_pmos w=4u l=20u            $ VSG 1.27 V at 1 uA, leaves 0.35 V across the mirror
+XMNCD pcas vn vss vss sg13_hv_nmos w=4u l=4u
+
+* wire loads
+XCPG pg vss cparasitic c=120f
+XCPC pcas vss cparasitic c=80f
+XCTP top vss cparasitic c=40f
+XCDR drain vss cparasitic c=20f
+XCLO lo vss cparasitic c=15f
+XCHI hi vss cparasitic c=15f
+XCFB fb vss cparasitic c=30f
+XCVN vn vss cparasitic c=30f
+XCVC vncas vss cparasitic c=20f
+
+.ends ztc_core

@@ -1,0 +1,207 @@
+# Transient waveform figure tests
+
+import unittest
+
+import numpy as np
+
+from measure import (
+    MeasureError,
+    NotSettled,
+    calibration_cycles,
+    code_from_bits,
+    rising_crossings,
+    settle_time,
+    window_mean,
+)
+
+PERIOD = 5e-6
+EDGE = 10e-9
+VDDD = 1.2
+
+
+def clock(t, first_edge):
+    # trapezoid clock with 10 ns edges, rising at first_edge + k * PERIOD
+    phase = np.mod(t - first_edge + EDGE / 2, PERIOD)
+    rising = np.clip(phase / EDGE, 0, 1)
+    falling = np.clip((phase - PERIOD / 2) / EDGE, 0, 1)
+    return VDDD * (rising - falling) * (t >= first_edge - EDGE / 2)
+
+
+def step(t, at, edge=EDGE):
+    return VDDD * np.clip((t - at) / edge + 0.5, 0, 1)
+
+
+class WindowMean(unittest.TestCase):
+    def test_ramp(self):
+        t = np.linspace(0, 10, 11)
+        self.assertAlmostEqual(window_mean(t, 3 * t, 2.0, 6.0), 12.0, places=12)
+
+    def test_edges_between_samples(self):
+        t = np.linspace(0, 10, 11)
+        self.assertAlmostEqual(window_mean(t, t, 2.5, 7.5), 5.0, places=12)
+
+    def test_uneven_samples_are_time_weighted(self):
+        # dense samples on the low half must not pull the mean down
+        t = np.concatenate((np.linspace(0, 1, 1001), [2.0]))
+        self.assertAlmostEqual(window_mean(t, t, 0.0, 2.0), 1.0, places=12)
+
+    def test_sine_over_whole_periods(self):
+        t = np.linspace(0, 3e-6, 3001)
+        y = 10e-6 + 2e-6 * np.sin(2 * np.pi * 1e6 * t)
+        self.assertAlmostEqual(window_mean(t, y, 1e-6, 3e-6) / 10e-6, 1.0, places=6)
+
+    def test_bad_windows(self):
+        t = np.linspace(0, 10, 11)
+        cases = {
+            "not after its start": (t, t, 6.0, 2.0),
+            "leaves the record": (t, t, -1.0, 5.0),
+            "holds 1 samples": (t, t, 4.5, 5.5),
+            "runs backwards": (t[::-1], t, 2.0, 6.0),
+            "lengths differ": (t, t[:-1], 2.0, 6.0),
+            "NaN": (t, np.where(t > 4, np.nan, t), 2.0, 6.0),
+            "t_from is not a number": (t, t, "start", 6.0),
+        }
+        for pattern, (times, values, start, end) in cases.items():
+            with self.subTest(pattern=pattern):
+                with self.assertRaisesRegex(MeasureError, pattern):
+                    window_mean(times, values, start, end)
+
+
+class SettleTime(unittest.TestCase):
+    tau = 2e-6
+    t = np.linspace(0, 40e-6, 40001)
+
+    def test_rising_exponential(self):
+        y = 10e-6 * (1 - np.exp(-self.t / self.tau))
+        expected = self.tau * np.log(100)
+        self.assertAlmostEqual(settle_time(self.t, y, 10e-6) / expected, 1.0, places=4)
+
+    def test_falling_onto_reference(self):
+        y = 10e-6 * (1 + 0.5 * np.exp(-self.t / self.tau))
+        expected = self.tau * np.log(50)
+        self.assertAlmostEqual(settle_time(self.t, y, 10e-6) / expected, 1.0, places=4)
+
+    def test_tolerance_scales(self):
+        y = 10e-6 * (1 - np.exp(-self.t / self.tau))
+        expected = self.tau * np.log(1000)
+        self.assertAlmostEqual(settle_time(self.t, y, 10e-6, tol=0.001) / expected, 1.0, places=4)
+
+    def test_last_excursion_in_both_orders(self):
+        # a large and a small glitch, the result follows the later one
+        base = np.full(self.t.shape, 10e-6)
+        for early, late in ((0.2, 0.03), (0.03, 0.2)):
+            with self.subTest(early=early, late=late):
+                y = base.copy()
+                y[(self.t > 5e-6) & (self.t < 6e-6)] *= 1 + early
+                y[(self.t > 20e-6) & (self.t < 21e-6)] *= 1 - late
+                self.assertAlmostEqual(settle_time(self.t, y, 10e-6) * 1e6, 21.0, places=2)
+
+    def test_only_from_start_time(self):
+        y = np.full(self.t.shape, 10e-6)
+        y[self.t < 3e-6] = 0.0
+        self.assertEqual(settle_time(self.t, y, 10e-6, t_start=5e-6), 5e-6)
+        self.assertAlmostEqual(settle_time(self.t, y, 10e-6) * 1e6, 3.0, places=2)
+
+    def test_ends_outside_band(self):
+        y = 10e-6 * (1 - np.exp(-self.t / self.tau))
+        with self.assertRaises(NotSettled) as caught:
+            settle_time(self.t, y, 11e-6)
+        self.assertIn("outside", str(caught.exception))
+        self.assertAlmostEqual(caught.exception.reference, 11e-6)
+
+    def test_bad_arguments(self):
+        y = np.ones_like(self.t)
+        cases = {
+            "tol must be positive": dict(reference=1.0, tol=0.0),
+            "reference is zero": dict(reference=0.0),
+            "after the end": dict(reference=1.0, t_start=1.0),
+            "reference is not a number": dict(reference=None),
+        }
+        for pattern, keywords in cases.items():
+            with self.subTest(pattern=pattern):
+                with self.assertRaisesRegex(MeasureError, pattern):
+                    settle_time(self.t, y, **keywords)
+
+
+class RisingCrossings(unittest.TestCase):
+    def test_sine_rises_only(self):
+        t = np.linspace(0, 3e-6, 30001)
+        y = np.sin(2 * np.pi * 1e6 * t)
+        crossings = rising_crossings(t, y, 0.5)
+        expected = (np.arcsin(0.5) / (2 * np.pi) + np.arange(3)) * 1e-6
+        np.testing.assert_allclose(crossings, expected, atol=1e-11)
+
+    def test_interpolated_between_samples(self):
+        crossings = rising_crossings([0.0, 1.0, 2.0], [0.0, 0.0, 2.0], 0.5)
+        np.testing.assert_allclose(crossings, [1.25])
+
+    def test_none_for_a_falling_signal(self):
+        self.assertEqual(rising_crossings([0.0, 1.0], [1.0, 0.0], 0.5).size, 0)
+
+
+class CalibrationCycles(unittest.TestCase):
+    t = np.linspace(0, 60e-6, 600001)
+
+    def waveforms(self, done_at):
+        clk = clock(self.t, 5e-6)
+        rst_n = step(self.t, 13.75e-6)
+        done = step(self.t, done_at, edge=0.2e-9)
+        return clk, rst_n, done
+
+    def test_seven_edges(self):
+        # release between edges, done just after the seventh rising edge at 45 us
+        clk, rst_n, done = self.waveforms(45e-6 + 3e-9)
+        self.assertEqual(calibration_cycles(self.t, clk, rst_n, done, VDDD / 2), 7)
+
+    def test_done_just_ahead_of_its_edge(self):
+        clk, rst_n, done = self.waveforms(45e-6 - 0.5e-9)
+        self.assertEqual(calibration_cycles(self.t, clk, rst_n, done, VDDD / 2), 7)
+        self.assertEqual(calibration_cycles(self.t, clk, rst_n, done, VDDD / 2, slack=0.0), 6)
+
+    def test_later_done_counts_more(self):
+        clk, rst_n, done = self.waveforms(50e-6 + 3e-9)
+        self.assertEqual(calibration_cycles(self.t, clk, rst_n, done, VDDD / 2), 8)
+
+    def test_falling_clock_edges_not_counted(self):
+        # the falling edges of clk lie at 17.5 to 42.5 us, six of them
+        clk, rst_n, done = self.waveforms(45e-6 + 3e-9)
+        inverted = VDDD - clk
+        self.assertEqual(calibration_cycles(self.t, inverted, rst_n, done, VDDD / 2), 6)
+
+    def test_missing_events(self):
+        clk, rst_n, done = self.waveforms(45e-6 + 3e-9)
+        low = np.zeros_like(self.t)
+        cases = {
+            "rst_n never rises": (clk, low, done),
+            "done never rises": (clk, rst_n, low),
+            "before rst_n": (clk, step(self.t, 50e-6), done),
+            "lengths differ": (clk[:-1], rst_n, done),
+        }
+        for pattern, (clock_wave, reset_wave, done_wave) in cases.items():
+            with self.subTest(pattern=pattern):
+                with self.assertRaisesRegex(MeasureError, pattern):
+                    calibration_cycles(self.t, clock_wave, reset_wave, done_wave, VDDD / 2)
+
+    def test_negative_slack(self):
+        clk, rst_n, done = self.waveforms(45e-6 + 3e-9)
+        with self.assertRaisesRegex(MeasureError, "slack must not be negative"):
+            calibration_cycles(self.t, clk, rst_n, done, VDDD / 2, slack=-1e-9)
+
+
+class CodeFromBits(unittest.TestCase):
+    def test_msb_first(self):
+        self.assertEqual(code_from_bits([1.2, 0, 0, 0, 0, 0], 0.6), 32)
+        self.assertEqual(code_from_bits([0, 0, 0, 0, 0, 1.2], 0.6), 1)
+        self.assertEqual(code_from_bits([1.1, 0.1, 1.19, 0.0, 1.2, 1.2], 0.6), 0b101011)
+
+    def test_level_on_threshold(self):
+        with self.assertRaisesRegex(MeasureError, "exactly on the threshold"):
+            code_from_bits([1.2, 0.6, 0.0], 0.6)
+
+    def test_garbled_level(self):
+        with self.assertRaisesRegex(MeasureError, "not numeric"):
+            code_from_bits([1.2, "high", 0.0], 0.6)
+
+
+if __name__ == "__main__":
+    unittest.main()
