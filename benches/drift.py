@@ -23,9 +23,10 @@ def main(arguments):
     # calibrate at 27 C, then hold the code over temperature
     code = bench.calibrate(temp=CALIBRATION_TEMP_C)
     start, stop, step = SWEEP_C
-    points = int(round((stop - start) / step)) + 1
-    print(f"drift: sweeping {start:g} to {stop:g} C in {points} points", flush=True)
-    temps, current = bench.sweep("drift_sweep", f"dc temp {start:g} {stop:g} {step:g}", code, points)
+    print(f"drift: sweeping {start:g} to {stop:g} C in steps of {step:g} C", flush=True)
+    temps, current = bench.held_sweep(
+        "drift_sweep", "temp", CALIBRATION_TEMP_C, start, stop, step, code, temp=CALIBRATION_TEMP_C
+    )
 
     tc = box_tc_ppm(temps, current, t_nominal=CALIBRATION_TEMP_C)
     print(

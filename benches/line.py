@@ -22,9 +22,8 @@ def main(arguments):
     # calibrate at the corner, then hold the code over vdda
     code = bench.calibrate()
     start, stop, step = SWEEP_V
-    points = int(round((stop - start) / step)) + 1
-    print(f"line: sweeping vdda {start:g} to {stop:g} V in {points} points", flush=True)
-    volts, current = bench.sweep("line_sweep", f"dc VDDA {start:g} {stop:g} {step:g}", code, points)
+    print(f"line: sweeping vdda {start:g} to {stop:g} V in steps of {step:g} V", flush=True)
+    volts, current = bench.held_sweep("line_sweep", "VDDA", settings["vdd"], start, stop, step, code)
 
     sensitivity = line_sensitivity_pct_per_v(volts, current)
     print(

@@ -20,15 +20,22 @@ CORE_NODE = "top"
 NODESET_TOP_V = 1.4
 MIN_CURRENT_A = 5e-6
 TRIM_BITS = 6
-START_CODE = 1 << (TRIM_BITS - 1)
+
+# A sweep resolves its small changes only with a tighter tolerance. The
+# operating points keep the looser one, at which SG13G2 converges reliably.
+OP_RELTOL = 1e-4
+SWEEP_RELTOL = 1e-6
 
 # a logic output counts only outside the middle of the vddd range
 LOGIC_LOW = 0.2
 LOGIC_HIGH = 0.8
 
 KIT_SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+# Warnings of a failed gmin or source step are left out, because ngspice
+# goes on to its next method. Only the end of the whole search counts.
 FAILURE_PATTERNS = re.compile(
-    r"error|aborted|non-existent|not available|singular matrix|timestep too small|no convergence",
+    r"error|aborted|solution failed|non-existent|not available|timestep too small",
     re.IGNORECASE,
 )
 
@@ -117,7 +124,7 @@ def subcircuits(text, source):
         raise BenchError(f"{source}: .subckt {current['name']} has no .ends")
 
     # keep each definition's own text for the run's netlist
-    pattern = re.compile(r"^\s*\.subckt\s+(\S+).*?^\s*\.ends\b[^\n]*", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    pattern = re.compile(r"^[ \t]*\.subckt\s+(\S+).*?^[ \t]*\.ends\b[^\n]*", re.IGNORECASE | re.MULTILINE | re.DOTALL)
     for match in pattern.finditer(text):
         cells[match.group(1).lower()]["text"] = match.group(0)
     return cells
@@ -156,8 +163,9 @@ def flat_node(cells, path, node):
     level up, so v(xdut.xcore.top) is v(xdut.top) when top is a port of
     the core.
     """
+    # find the instance at each level of the path
     cell = TOP_CELL
-    chain = [cell]
+    chain = []
     for instance_name in path[1:]:
         instances = {instance["name"]: instance for instance in cells[cell]["instances"]}
         if instance_name not in instances:
@@ -167,9 +175,10 @@ def flat_node(cells, path, node):
         if cell not in cells:
             raise BenchError(f"cell {cell} of {instance_name} is not defined")
 
+    # climb while the node is a port
     name = node.lower()
-    for depth in range(len(path) - 1, 0, -1):
-        instance = chain[depth]
+    for depth in range(len(chain), 0, -1):
+        instance = chain[depth - 1]
         ports = cells[instance["cell"]]["ports"]
         if name not in ports:
             return ".".join(path[: depth + 1] + (name,))
@@ -184,13 +193,19 @@ def flat_node(cells, path, node):
 
 
 class TopBench:
-    """The analog top with its bench loads, run as DC operating points and sweeps."""
+    """The analog top with its bench loads, run as DC operating points and sweeps.
+
+    The first operating point starts from a nodeset on V_TOP alone. Every
+    later run starts from a nodeset of all nodes of the run before it, so
+    ngspice stays on the wanted branch and seldom needs its slow fallbacks.
+    """
 
     def __init__(self, bench, settings):
         self.bench = bench
         self.settings = settings
         self.folder = settings["dir"]
         self.runs = 0
+        self.seed = None
 
         signoff_text = settings["netlist"].read_text()
         signoff_cells = subcircuits(signoff_text, settings["netlist"].name)
@@ -200,7 +215,7 @@ class TopBench:
         self.top_node = flat_node(every, CORE_PATH, CORE_NODE)
         shutil.copy(KIT_SPICEINIT, self.folder / ".spiceinit")
 
-    def deck(self, title, code, calibrating, control):
+    def deck(self, title, code, calibrating, control, reltol=OP_RELTOL):
         vddd = self.settings["vddd"]
         levels = [(code >> bit) & 1 for bit in reversed(range(TRIM_BITS))]
         trim_sources = "\n".join(
@@ -208,15 +223,18 @@ class TopBench:
         )
         enable = vddd if calibrating else 0.0
         half_step = 0.0 if calibrating else vddd
+        if self.seed is None:
+            start = f"* start on the wanted branch, away from the zero-current state\n.nodeset v({self.top_node})={NODESET_TOP_V:g}"
+        else:
+            start = f"* start from the solution of the run before\n.include {self.seed}"
         return f"""* mektrimbias {title}
 
 .include {self.settings['header']}
 .include {self.settings['netlist']}
 .include {self.cells_file}
-.option method=gear reltol=1e-4
+.option method=gear reltol={reltol:g}
 
-* start on the wanted branch, away from the zero-current state
-.nodeset v({self.top_node})={NODESET_TOP_V:g}
+{start}
 
 * supplies
 VDDA vdda 0 {{vdd}}
@@ -270,6 +288,24 @@ set num_threads=1
             print(f"{self.bench}: note, {name} found its operating point by the transient fallback", flush=True)
         return log
 
+    def take_seed(self, name):
+        # turn the .ic lines of wrnodev into a nodeset, leaving out the nodes that bench sources drive
+        source = self.folder / f"{name}.ic"
+        if not source.exists():
+            raise BenchError(f"{name}: ngspice wrote no {source.name}")
+        driven = {"vdda", "vddd", "half_step", "pad_en", "cmp_en", "vref_source"}
+        driven |= {f"trim{bit}" for bit in range(TRIM_BITS)}
+        lines = [f"* nodeset from {name}"]
+        for line in source.read_text().splitlines():
+            match = re.match(r"\.ic\s+v\((\S+)\)\s*=\s*(\S+)", line.strip(), re.IGNORECASE)
+            if match and match.group(1).lower() not in driven:
+                lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+        if len(lines) < 10:
+            raise BenchError(f"{name}: {source.name} holds only {len(lines) - 1} node voltages")
+        seed = self.folder / f"{name}_nodeset.spice"
+        seed.write_text("\n".join(lines) + "\n")
+        self.seed = seed
+
     def operating_point(self, name, code, calibrating, temp=None):
         quantities = {
             "iout": "i(viout)",
@@ -279,9 +315,10 @@ set num_threads=1
             "top": f"v({self.top_node})",
         }
         control = [] if temp is None else [f"option temp={temp:g}"]
-        control.append("op")
+        control += ["op", f"wrnodev {name}.ic"]
         for key, vector in quantities.items():
             control += [f"let dcop_{key} = {vector}", f'echo "dcop {key} $&dcop_{key}"']
+        (self.folder / f"{name}.ic").unlink(missing_ok=True)
         log = self.simulate(name, self.deck(f"{self.bench} operating point {name}", code, calibrating, "\n".join(control)))
 
         values = {}
@@ -296,6 +333,7 @@ set num_threads=1
         if missing:
             raise BenchError(f"{name}: no value for {', '.join(missing)} in the log")
         self.check_current(name, values["iout"])
+        self.take_seed(name)
         return values
 
     def check_current(self, name, current):
@@ -334,24 +372,46 @@ set num_threads=1
         print(f"{self.bench}: code {code:06b} ({code})", flush=True)
         return code
 
-    def sweep(self, name, analysis, code, points):
-        """Delivered current over a DC sweep with the code held and the comparator off."""
-        output = f"{name}.txt"
-        control = "\n".join([
-            "set wr_vecnames",
-            "set wr_singlescale",
-            f"save i(viout) v({self.top_node})",
-            analysis,
-            f"wrdata {output} i(viout) v({self.top_node})",
-        ])
-        (self.folder / output).unlink(missing_ok=True)
-        self.simulate(name, self.deck(f"{self.bench} sweep, code {code:06b} held", code, False, control))
-        try:
-            data = read_wrdata(self.folder / output)
-        except MeasureError as error:
-            raise BenchError(f"{name}: {error}") from None
-        scale, current = list(data.values())[0], data["i(viout)"]
-        if scale.size != points:
-            raise BenchError(f"{name}: the sweep holds {scale.size} points, expected {points}")
+    def held_sweep(self, name, variable, center, start, stop, step, code, temp=None):
+        """Delivered current with the code held and the comparator off, swept from center out to both ends.
+
+        variable is a source name or temp. The held operating point at center
+        is solved first, and each half of the sweep continues from it.
+        """
+        values = self.operating_point(f"{name}_held", code, calibrating=False, temp=temp)
+        print(f"{self.bench}: held code {code:06b} gives {values['iout'] * 1e6:.4f} uA", flush=True)
+
+        halves = [(f"{name}_down", start, -step), (f"{name}_up", stop, step)]
+        halves = [half for half in halves if abs(half[1] - center) > step / 2]
+        if not halves:
+            raise BenchError(f"{name}: the sweep from {start:g} to {stop:g} has no width")
+        control = ["set wr_vecnames", "set wr_singlescale", f"save i(viout) v({self.top_node})"]
+        for output, end, signed_step in halves:
+            (self.folder / f"{output}.txt").unlink(missing_ok=True)
+            control += [
+                f"dc {variable} {center:g} {end:g} {signed_step:g}",
+                f"wrdata {output}.txt i(viout) v({self.top_node})",
+            ]
+        deck = self.deck(f"{self.bench} sweep, code {code:06b} held", code, False, "\n".join(control), SWEEP_RELTOL)
+        self.simulate(name, deck)
+
+        # join the halves at their shared center point
+        axis, current = [], []
+        for index, (output, end, _) in enumerate(halves):
+            try:
+                data = read_wrdata(self.folder / f"{output}.txt")
+            except MeasureError as error:
+                raise BenchError(f"{name}: {error}") from None
+            scale = list(data.values())[0]
+            if abs(scale[0] - center) > step / 2 or abs(scale[-1] - end) > step / 2:
+                raise BenchError(
+                    f"{output}: the sweep runs {scale[0]:g} to {scale[-1]:g}, expected {center:g} to {end:g}"
+                )
+            first = 1 if index else 0
+            axis.append(scale[first:])
+            current.append(data["i(viout)"][first:])
+        axis, current = np.concatenate(axis), np.concatenate(current)
+        order = np.argsort(axis)
+        axis, current = axis[order], current[order]
         self.check_current(name, current)
-        return scale, current
+        return axis, current

@@ -90,7 +90,7 @@ def simulate(folder, name, device, length_um, vds, temp_c, sweep, saved):
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     result = subprocess.run(
         ["ngspice", "-b", f"{name}.spice"],
-        cwd=folder, env=environment, capture_output=True, text=True, timeout=600,
+        cwd=folder, env=environment, capture_output=True, text=True,
     )
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -281,7 +281,7 @@ def main(argv):
             nmos_tables = {length_um: tables["sg13_hv_nmos", length_um, vds] for length_um in LENGTHS_UM}
             ztc += ztc_rows(folder, nmos_tables, vds)
         lines = summary_lines(tables, ztc)
-    except (RunError, subprocess.TimeoutExpired) as error:
+    except RunError as error:
         print(f"gmid: FAILED {error}", file=sys.stderr)
         return 1
 

@@ -4,7 +4,7 @@
 + trim5 trim4 trim3 trim2 trim1 trim0 half_step pad_en cmp_en cmp_hi core_ok
 
 * core and start-up
-xcore vdda vss top pg pcas vn iout pad cmpb
+xcore vdda vss top top pg pcas vn iout pad cmpb
 + short5 short4 short3 short2 short1 short0 short_half
 + pad_on pad_on_n cmp_on cmp_on_n ztc_core
 xstart vdda vss top pg pcas vn core_ok_a startup

@@ -1,6 +1,6 @@
 * ZTC current core
 
-.subckt ztc_core vdda vss top pg pcas vn iout pad cmpb
+.subckt ztc_core vdda vss top feed pg pcas vn iout pad cmpb
 + short5 short4 short3 short2 short1 short0 short_half pad_en pad_en_n cmp_en cmp_en_n
 
 * ZTC pair
@@ -96,8 +96,10 @@ XMPM pm pg vdda vdda sg13_hv_pmos w=40u l=4u
 XMPMC pg pcas pm vdda sg13_hv_pmos w=40u l=1u
 
 * divider feed
+* feed and top are joined in the analog top, so a bench can break the loop
+* at the feed copy's high-impedance output.
 XMPF pf pg vdda vdda sg13_hv_pmos w=40u l=4u
-XMPFC top pcas pf vdda sg13_hv_pmos w=40u l=1u
+XMPFC feed pcas pf vdda sg13_hv_pmos w=40u l=1u
 
 * output copy
 XMPO po pg vdda vdda sg13_hv_pmos w=40u l=4u

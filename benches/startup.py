@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+# Start-up figures
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError, read_wrdata, settle_time  # noqa: E402
+from measure.cli import figure, run  # noqa: E402
+
+
+def read_wanted(path):
+    rows = [row.split() for row in path.read_text().split("\n") if row.strip()]
+    if len(rows) != 2 or rows[0] != ["wanted_iout", "wanted_top"] or len(rows[1]) != 2:
+        raise MeasureError(f"{path}: expected a header and one row of two numbers")
+    try:
+        return float(rows[1][0]), float(rows[1][1])
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in {rows[1]}") from None
+
+
+def main(arguments):
+    folder = Path(arguments[0]) if arguments else Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = read_wrdata(folder / "startup_tran.txt", ["v(top)", "i(viout)", "v(xstart.kick)", "v(vdda)"])
+    wanted, wanted_top = read_wanted(folder / "startup_op.txt")
+    print(f"startup: wanted point {wanted * 1e6:.4f} uA at V_TOP {wanted_top:.4f} V", flush=True)
+    if wanted < 1e-6:
+        raise MeasureError(f"the operating point found is {wanted * 1e6:.4g} uA, not the wanted point")
+
+    # the kick must have let go
+    vdda = data["v(vdda)"][-1]
+    kick = data["v(xstart.kick)"][-1]
+    if kick > 0.1 * vdda:
+        raise MeasureError(f"the kick is still at {kick:.3f} V at the end, so the start-up still conducts")
+
+    # settle against this sample's own wanted point
+    time = data["time"]
+    final = data["i(viout)"][-1]
+    figure("final_error_pct", (final / wanted - 1) * 100)
+    figure("settle_us", settle_time(time, data["i(viout)"], wanted, tol=0.01) * 1e6)
+    figure("kick_end_v", kick)
+
+
+if __name__ == "__main__":
+    run(main)
