@@ -9,33 +9,32 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, trim_steps  # noqa: E402
+from measure import MeasureError, read_wrdata, trim_steps  # noqa: E402
 from measure.cli import figure, run  # noqa: E402
 
 
-def read_codes(path):
-    rows = path.read_text().split("\n")
-    if not rows or rows[0].split() != ["code", "iout", "top"]:
-        raise MeasureError(f"{path}: header 'code iout top' missing")
-    codes, currents = [], []
-    for number, row in enumerate(rows[1:], start=2):
-        if not row.strip():
-            continue
-        fields = row.split()
-        if len(fields) != 3:
-            raise MeasureError(f"{path}:{number}: expected 3 fields, got {row!r}")
-        try:
-            codes.append(float(fields[0]))
-            currents.append(float(fields[1]))
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number in {row!r}") from None
-    return np.array(codes), np.array(currents)
+FIRST_CODE_US = 40.0
+SLOT_US = 10.0
+SAMPLE_US = 9.5
+
+
+def sample_codes(data):
+    """Current of each code, taken near the end of its slot."""
+    time = data["time"] * 1e6
+    codes = np.arange(64)
+    instants = FIRST_CODE_US + SLOT_US * codes + SAMPLE_US
+    if time[-1] < instants[-1]:
+        raise MeasureError(f"the record ends at {time[-1]:.1f} us, before the last code at {instants[-1]:.1f} us")
+    return codes, np.interp(instants, time, data["i(viout)"]), np.interp(instants, time, data["v(xstart.kick)"])
 
 
 def main(arguments):
     folder = Path(arguments[0]) if arguments else Path(os.environ.get("SIGNOFF_DIR", "."))
-    codes, currents = read_codes(folder / "trim_codes.txt")
-    print(f"trim: {len(codes)} codes read", flush=True)
+    data = read_wrdata(folder / "trim_tran.txt", ["i(viout)", "v(top)", "v(xstart.kick)"])
+    codes, currents, kick = sample_codes(data)
+    print(f"trim: 64 codes sampled, kick at most {kick.max():.3g} V", flush=True)
+    if kick.max() > 0.3:
+        raise MeasureError(f"the start-up kick reaches {kick.max():.3g} V while codes are stepped")
     if np.any(currents < 1e-6):
         raise MeasureError("a code delivers less than 1 uA, so the core did not start")
     steps = trim_steps(codes, currents)

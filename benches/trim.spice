@@ -9,18 +9,22 @@
 .param vdd=3.3
 .option method=gear reltol=1e-4
 
-* supply, switch gates and the held state
+* supply and the held state
 * The half-step segment is inserted and the pad copy and comparator bias
 * are off, as after done.
-VA vdda 0 {vdd}
-VS5 short5 0 0
-VS4 short4 0 0
-VS3 short3 0 0
-VS2 short2 0 0
-VS1 short1 0 0
-VS0 short0 0 0
+VA vdda 0 pwl(0 0 10u {vdd})
 VOPEN open 0 0
 VSHUT shut 0 {vdd}
+
+* codes 0 to 63, 10 us each after a 10 us ramp and 30 us of start-up
+* Each gate is a square wave of twice the period of the bit below it, so
+* the code counts up. A high gate shorts its segment, so the bit is clear.
+VS0 short0 0 pulse({vdd} 0 50u 100n 100n 9.8u 20u)
+VS1 short1 0 pulse({vdd} 0 60u 100n 100n 19.8u 40u)
+VS2 short2 0 pulse({vdd} 0 80u 100n 100n 39.8u 80u)
+VS3 short3 0 pulse({vdd} 0 120u 100n 100n 79.8u 160u)
+VS4 short4 0 pulse({vdd} 0 200u 100n 100n 159.8u 320u)
+VS5 short5 0 pulse({vdd} 0 360u 100n 100n 319.8u 640u)
 
 XCORE vdda 0 top top pg pcas vn iout pad cmpb
 + short5 short4 short3 short2 short1 short0 open open shut open shut ztc_core
@@ -32,36 +36,13 @@ XMLOAD iout_load iout_load 0 0 sg13_hv_nmos w=2u l=2u
 RPAD pad 0 100k
 XMBIAS cmpb cmpb 0 0 sg13_hv_nmos w=2u l=2u
 
-.nodeset v(top)=1.4 v(pg)={vdd-0.92} v(pcas)={vdd-1.28} v(xcore.drain)=0.7 v(vn)=0.71
-+ v(xcore.vncas)=1.45 v(xcore.lo)=1.3 v(xcore.hi)=1.31 v(xcore.fb)=1.05 v(xstart.kick)=0 v(xstart.kick_n)={vdd}
-
 .control
 set num_threads=1
-op
-let supply = v(vdda)
-set vsupply = "$&supply"
-echo "code iout top" > trim_codes.txt
-
-* every code from 0 to 63
-* Vectors live in the plot of their op, so the loop runs on variables.
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let gate5 = $vsupply*(1 - (floor($code/32) - 2*floor($code/64)))
-  let gate4 = $vsupply*(1 - (floor($code/16) - 2*floor($code/32)))
-  let gate3 = $vsupply*(1 - (floor($code/8) - 2*floor($code/16)))
-  let gate2 = $vsupply*(1 - (floor($code/4) - 2*floor($code/8)))
-  let gate1 = $vsupply*(1 - (floor($code/2) - 2*floor($code/4)))
-  let gate0 = $vsupply*(1 - ($code - 2*floor($code/2)))
-  alter VS5 dc = $&gate5
-  alter VS4 dc = $&gate4
-  alter VS3 dc = $&gate3
-  alter VS2 dc = $&gate2
-  alter VS1 dc = $&gate1
-  alter VS0 dc = $&gate0
-  op
-  let current = i(VIOUT)
-  let vtop = v(top)
-  echo "$code $&current $&vtop" >> trim_codes.txt
-end
+set wr_vecnames
+set wr_singlescale
+save i(VIOUT) v(top) v(xstart.kick)
+tran 50n 680u
+wrdata trim_tran.txt i(VIOUT) v(top) v(xstart.kick)
 .endc
 
 .end

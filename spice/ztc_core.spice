@@ -7,7 +7,7 @@
 * The hv NMOS crosses its ZTC at VGS 1.05 V, 10 uA per square, at L 2 um.
 * Source degeneration keeps the pair slope low, so the loop gain stays
 * below one, and moves each gate above its tap-free ZTC voltage.
-XMLO drain lo slo vss sg13_hv_nmos w=4.5u l=4u     $ below ZTC, positive TC, sets the TC balance with MN_HI
+XMLO drain lo slo vss sg13_hv_nmos w=5.1u l=4u     $ below ZTC, positive TC, its width sets the TC balance with MN_HI
 XRLO slo vss vss rppd w=1u l=189.23u                $ 49.2 kOhm degeneration
 XMHI drain hi shi vss sg13_hv_nmos w=0.91u l=4u     $ above ZTC, negative TC
 XRHI shi vss vss rppd w=1u l=81.54u                 $ 21.2 kOhm degeneration
@@ -18,7 +18,7 @@ XMCAS pg vncas drain vss sg13_hv_nmos w=10u l=1u    $ holds the pair drain near 
 * divider
 XRTOP top hi vss rppd w=1u l=197.23u                $ 51.3 kOhm, HI tap at 0.937 of V_TOP
 XRHL hi lo vss rppd w=1u l=18.79u                   $ 4.9 kOhm, LO tap at 0.931
-XRLF lo t6 vss rppd w=1u l=534.92u                  $ 139 kOhm, trim chain below it
+XRLF lo t6 vss rppd w=1u l=511.54u                  $ 133 kOhm, trim chain below it
 XRFB fb vss vss rppd w=1u l=2360.6u                 $ 614 kOhm, FB tap at 0.754 with the chain at mid code
 
 * trim chain
