@@ -1,0 +1,129 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures name the run
+that made them. All of them come from the schematic, since no block is
+drawn yet.
+
+Loop gain of 0.3 out of reach
+-----------------------------
+
+The plan asked for a loop gain T of 0.3 or less, with MN_FB near its own
+ZTC density. With the gate of MN_FB on V_TOP, the divider slope is about
+that of the pair, so T stays above 1 and the wanted crossing is unstable.
+T is the relative slope of the pair current against V_TOP divided by that
+of the feed (divider plus MN_FB). An undegenerated pair has a relative
+slope of about 5, and MN_FB at ZTC density has about the same, so no share
+of the feed through MN_FB brings T below 1.
+
+Fix: rppd source resistors on MN_LO (49.2 kOhm) and MN_HI (21.2 kOhm) bring
+the pair slope down to about 2.5, and the gate of MN_FB moves to a tap at
+0.754 of V_TOP, where it still runs near ZTC (gate about 1.05 V) with a
+relative slope of about 3.8. T is then 0.63 to 0.68 (loop bench, t_dc, at
+slow_cold, tt and fast_hot). A T of 0.3 would need MN_FB in weak
+inversion, where its current at fixed gate voltage rises by more than 1%/C,
+which breaks the drift limit. The design target is therefore T below 0.75
+with the loop gain row as the bar. The trim, drift and line budgets carry
+1/(1-T) of about 3 instead of 1.4, and the benches decide them.
+
+Trim below every tap went the wrong way
+---------------------------------------
+
+Segments at the bottom of the string, below the FB tap, lowered the current
+when inserted (12.16 to 11.88 uA for 20 kOhm at tt), because the FB tap
+fraction rises most and MN_FB takes a larger share of the feed.
+
+Fix: the six segments and the half-step segment sit between the LO tap and
+the FB tap. An inserted segment raises both pair taps and lowers the FB
+tap, so a higher code gives a higher current. The switches there have their
+sources near 1.1 V and still see at least 1.6 V of gate drive at 2.7 V.
+
+Relaxation oscillation of the loop
+----------------------------------
+
+The first closed loop oscillated between 0.15 and 3.1 V on V_TOP with an 8
+us period at tt. The trim switches put about 1.5 pF on the FB tap behind
+about 110 kOhm, so the tap lags V_TOP above 1 MHz. There MN_FB no longer
+takes its share of a change, the feed looks like the bare string, and the
+loop gain reaches about 15.
+
+Fix: a 4 pF MIM capacitor from V_TOP to the FB tap (about three times the
+tap's own load) holds the tap ratio at high frequency. The largest return
+ratio is then -2.0 to -3.1 dB with no unity crossing (loop bench).
+
+Kick never let go
+-----------------
+
+The V_TOP sense device had a diode in its source, so the kick node could not
+fall below one gate drop, and the kick device stayed partly on. The loop sat
+at 19 uA.
+
+Fix: the sense node drives an inverter whose long NMOS stays in weak
+inversion at that level, and a second inverter drives the kick devices.
+
+No start-up at ss and -20 C
+---------------------------
+
+The kick pulled the mirror gate down, but the cascode bias is made by a copy
+of the mirror itself, so pcas stayed near vdda and every copy stayed off.
+At tt leakage hid this.
+
+Fix: a second kick device pulls pcas down with the mirror gate.
+
+Start-up threshold above the wanted point
+-----------------------------------------
+
+A sense stack of two 2/2 um devices put the threshold at 1.56 V at ss and
+-20 C, above the wanted V_TOP of about 1.46 V, so the kick kept adding
+current (13.5 uA at code 100000).
+
+Fix: two 60/1 um devices in weak inversion give 1.31 V at slow_cold, 1.09 V
+at tt and 0.80 V at fast_hot, with at least 128 mV to either crossing (loop
+bench, v_kick, kick margins, three corners).
+
+Switch resistance follows vdda
+------------------------------
+
+The plan sized the trim switches to 5% of the smallest segment. The switch
+gates sit at vdda, so the on-resistance halves from 2.7 to 3.6 V, and at
+5% the closed switches alone would move the current by up to 0.8%/V.
+
+Fix: each switch is sized to 2% of its own segment at ss, 2.7 V and -20 C,
+so the on-resistance scales with the binary weight and the steps stay
+binary. The LSB switch is 384 um wide in 32 fingers.
+
+Operating point in the zero state
+---------------------------------
+
+A DC operating point or DC sweep of the core converges to zero current, or
+not at all, because the NMOS bias branch has a zero-current state of its own
+(MN_CAS has no gate bias until the mirror runs). ngspice then falls back to
+a transient operating point, which lands in the zero state.
+
+Fix: benches ramp the supply from 0 V and let the start-up act (trim,
+startup, main), the loop bench's open copy is powered only in the
+transient and started by a bench pulse, and the loop bench's closed copy
+has node guesses at the wanted point. The trim bench steps the codes in one
+transient instead of 64 operating points.
+
+Drift balance moved in the full core
+------------------------------------
+
+A DC harness with an ideal mirror and a fixed pair drain put the best TC
+balance at MN_LO 4.5 um. In the full core (mirror, MN_CAS, switches) that
+width gave 220 ppm/C at tt, because the current fell by 1.8% at 85 C.
+
+Fix: MN_LO at 5.1 um. DC temperature sweeps of the core and start-up, at
+the code nearest 10 uA at 27 C, gave 49 ppm/C at tt, 66 ppm/C at ss and 2.7 V,
+and 95 ppm/C at ff and 3.6 V. These are scratch runs outside the benches.
+The drift bench gives the figures that count.
+
+Trim window off centre
+----------------------
+
+After the drift change, code 0 gave 9.08 uA at tt, which left too little
+range below 10 uA at fast_hot.
+
+Fix: the fixed part of the LO to FB string went from 139 to 133 kOhm. The
+trim bench then gives 8.46 to 11.59 uA at tt, 7.93 to 10.82 uA at slow_cold
+and 9.13 to 12.28 uA at fast_hot.
