@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who had only
+the specification, the locked rows and the plan. The table keeps each
+finding with its failing case, its severity, the fix and the run that
+covers it. A second reading of the plan (findings 12 to 15) added four
+cases, each checked here by the shortest simulation that shows it. Where a
+run does not exist yet, the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Trim direction reversed. At the wanted point T < 1, so the current
+       rises with divider resistance, and shorting a segment for a set bit
+       drives every sample to a rail.
+     - blocking
+     - A set bit opens its switch and inserts its segment. The segments sit
+       between the LO and FB taps (see the design failures).
+     - trim bench, row trim_monotonic (every step positive) at three
+       corners. The calibrate bench covers the search.
+   * - 2
+     - MN_FB across the upper divider gives no stable point, and stacks its
+       VGS on V_TOP beyond the headroom at 2.7 V, ss, -20 C.
+     - blocking
+     - MN_FB from V_TOP to vss in parallel with the string, its gate on a
+       lower tap, with degenerated pair devices (finding 12).
+     - loop bench at three corners: two crossings, gain_db, v_wanted.
+   * - 3
+     - Six bits may not give both the 1% step and the range.
+     - blocking as first planned
+     - Step, range and window measured at three corners. The largest step
+       is 0.57% and the range is about 15% either side of code 32 at every
+       corner, so six bits hold both.
+     - trim bench at three corners (step_pct, min_step_pct,
+       range_low_pct, range_high_pct).
+   * - 4
+     - Quantisation error one-sided over a full step.
+     - serious
+     - Half-step segment shorted during calibration, inserted after done.
+     - calibrate bench. A run with the untrimmed current moved across two
+       codes does not exist yet.
+   * - 5
+     - Drift budget left out the beta corner moving the calibrated overdrive
+       off V_ZTC.
+     - serious
+     - Pair balance set in the full core. T could not reach 0.3 (finding
+       12), so the bench decides.
+     - drift bench at three corners.
+   * - 6
+     - Pair drain follows vdda without a cascode.
+     - serious
+     - MN_CAS on the pair drain, gate on a stacked NMOS bias fed by a
+       mirror copy.
+     - line bench at three corners.
+   * - 7
+     - Calibration can start before vdda and the core are good, and a plain
+       shifter reads ready and pad high with vdda absent.
+     - serious
+     - core_ok needs the kick released and vdda about 1.1 V above V_TOP,
+       and the level_down shifter reads low with vdda absent. sar_cal
+       returns to reset when core_ok falls.
+     - mode_slow_ramp, mode_early_reset and mode_vddd_first rows.
+   * - 8
+     - Asynchronous rst_n and core_ok let some flops leave reset an edge
+       late.
+     - serious
+     - One synchronising flop each, decisions on edges 2 to 7.
+     - main with release mid-period. The logic bench with a release-phase
+       sweep is not built into the sign-off yet.
+   * - 9
+     - Enabling the pad copy and comparator inside the first decision
+       period disturbs the mirror gate.
+     - serious
+     - Pad and comparator enabled in the reset state, copies switched at
+       their cascode gates.
+     - main bench. A run probing V_TOP at the first edge and at done at
+       slow_cold with 10 samples does not exist yet.
+   * - 10
+     - A loop bench with the start-up block present hides the lower
+       crossing.
+     - serious
+     - The loop bench sweeps an open copy without the start-up block and
+       finds the threshold with the start-up block alone.
+     - loop bench (v_lower, v_wanted, v_kick) and rows kick_below_wanted
+       and kick_above_lower.
+   * - 11
+     - A calibrate bench from a supply ramp costs too much CPU time.
+     - serious for CI time
+     - Calibration transient from the wanted point with no ramp.
+     - calibrate bench time, printed in the CI log.
+   * - 12
+     - MN_FB at its own ZTC density cannot bring T below 1, and T = 0.3
+       puts MN_FB in weak inversion, which breaks the drift limit.
+     - blocking
+     - rppd source resistors on MN_LO and MN_HI, MN_FB gate on a lower tap.
+       T is 0.63 to 0.68, and 0.3 is out of reach (design failures).
+     - loop bench t_dc and gain_db, drift bench, at three corners.
+   * - 13
+     - Calibration can start before the core has settled when rst_n is
+       released early at slow_cold, and a wrong code is held.
+     - serious
+     - Decisions wait for ten clock edges of synchronised core_ok high. The
+       count runs while rst_n is low, so a normal release still takes seven
+       cycles.
+     - mode_early_reset row at tt and slow_cold.
+   * - 14
+     - A sample that never starts, or rests at the start-up threshold, can
+       pass a settling figure defined only against its own final value.
+     - serious
+     - The startup bench finds the wanted point of the same sample at the
+       same code by an operating point, measures settling against it, and
+       fails the run if the final current is not within 1% of it or the
+       kick still conducts. The loop bench limits the threshold's margin to
+       both crossings.
+     - startup row at slow_cold with 10 samples, rows kick_below_wanted
+       and kick_above_lower.
+   * - 15
+     - With rst_n high through power-up, sar_cal can wake with done set and
+       never calibrate, and initial values in the RTL would hide it.
+     - serious
+     - rst_n must be low until vddd is valid (README, Ports). The slow-ramp
+       deck pulses rst_n low while vdda is still low. sar_cal has no
+       initial values, and core_ok falling returns it to reset at any time.
+     - mode_slow_ramp row. The reset test of the logic bench is not built
+       into the sign-off yet.
