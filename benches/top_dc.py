@@ -17,9 +17,13 @@ from measure import MeasureError, read_wrdata  # noqa: E402
 TOP_CELL = "mektrimbias"
 CORE_PATH = ("xdut", "xcore")
 CORE_NODE = "top"
-NODESET_TOP_V = 1.4
 MIN_CURRENT_A = 5e-6
 TRIM_BITS = 6
+
+# start-up transient that seeds each operating point
+RAMP_S = 10e-6
+SETTLE_S = 100e-6
+SETTLE_STEP_S = 0.1e-6
 
 # A sweep resolves its small changes only with a tighter tolerance. The
 # operating points keep the looser one, at which SG13G2 converges reliably.
@@ -195,9 +199,12 @@ def flat_node(cells, path, node):
 class TopBench:
     """The analog top with its bench loads, run as DC operating points and sweeps.
 
-    The first operating point starts from a nodeset on V_TOP alone. Every
-    later run starts from a nodeset of all nodes of the run before it, so
-    ngspice stays on the wanted branch and seldom needs its slow fallbacks.
+    The core has a zero-current solution, and a nodeset on V_TOP alone does
+    not bring the operating point of the whole top to the wanted branch once
+    the comparator is in it. So each operating point starts from the last
+    state of a start-up transient at the same code, a 10 us ramp of vdda and
+    100 us in all. Every node takes a nodeset from there, which puts V_TOP
+    near its wanted 1.4 V. A sweep starts from the operating point before it.
     """
 
     def __init__(self, bench, settings):
@@ -215,7 +222,7 @@ class TopBench:
         self.top_node = flat_node(every, CORE_PATH, CORE_NODE)
         shutil.copy(KIT_SPICEINIT, self.folder / ".spiceinit")
 
-    def deck(self, title, code, calibrating, control, reltol=OP_RELTOL):
+    def deck(self, title, code, calibrating, control, reltol=OP_RELTOL, ramp=False):
         vddd = self.settings["vddd"]
         levels = [(code >> bit) & 1 for bit in reversed(range(TRIM_BITS))]
         trim_sources = "\n".join(
@@ -223,10 +230,12 @@ class TopBench:
         )
         enable = vddd if calibrating else 0.0
         half_step = 0.0 if calibrating else vddd
-        if self.seed is None:
-            start = f"* start on the wanted branch, away from the zero-current state\n.nodeset v({self.top_node})={NODESET_TOP_V:g}"
+        if ramp:
+            start = "* start from zero with vdda, as at power-up"
+            supply = f"VDDA vdda 0 pwl(0 0 {RAMP_S:g} {{vdd}})"
         else:
-            start = f"* start from the solution of the run before\n.include {self.seed}"
+            start = f"* start from the state of the run before\n.include {self.seed}"
+            supply = "VDDA vdda 0 {vdd}"
         return f"""* mektrimbias {title}
 
 .include {self.settings['header']}
@@ -237,7 +246,7 @@ class TopBench:
 {start}
 
 * supplies
-VDDA vdda 0 {{vdd}}
+{supply}
 VDDD vddd 0 {{vddd}}
 
 * sar_cal outputs held at vddd levels
@@ -306,7 +315,7 @@ set num_threads=1
         seed.write_text("\n".join(lines) + "\n")
         self.seed = seed
 
-    def operating_point(self, name, code, calibrating, temp=None):
+    def run_and_read(self, name, deck, last_point):
         quantities = {
             "iout": "i(viout)",
             "pad": "v(pad)",
@@ -314,17 +323,17 @@ set num_threads=1
             "core_ok": "v(core_ok)",
             "top": f"v({self.top_node})",
         }
-        control = [] if temp is None else [f"option temp={temp:g}"]
-        control += ["op", f"wrnodev {name}.ic"]
+        index = "[length(time)-1]" if last_point else ""
+        control = [f"wrnodev {name}.ic"]
         for key, vector in quantities.items():
-            control += [f"let dcop_{key} = {vector}", f'echo "dcop {key} $&dcop_{key}"']
+            control += [f"let result_{key} = {vector}{index}", f'echo "result {key} $&result_{key}"']
         (self.folder / f"{name}.ic").unlink(missing_ok=True)
-        log = self.simulate(name, self.deck(f"{self.bench} operating point {name}", code, calibrating, "\n".join(control)))
+        log = self.simulate(name, deck("\n".join(control)))
 
         values = {}
         for line in log.splitlines():
             words = line.split()
-            if len(words) == 3 and words[0] == "dcop" and words[1] in quantities:
+            if len(words) == 3 and words[0] == "result" and words[1] in quantities:
                 try:
                     values[words[1]] = float(words[2])
                 except ValueError:
@@ -335,6 +344,30 @@ set num_threads=1
         self.check_current(name, values["iout"])
         self.take_seed(name)
         return values
+
+    def operating_point(self, name, code, calibrating, temp=None):
+        """DC operating point at a code, from the state of a start-up transient."""
+        temperature = [] if temp is None else [f"option temp={temp:g}"]
+
+        # settle from power-up at this code
+        settle = temperature + [f"tran {SETTLE_STEP_S:g} {SETTLE_S:g}"]
+        self.run_and_read(
+            f"{name}_start",
+            lambda readout: self.deck(
+                f"{self.bench} start-up for {name}", code, calibrating, "\n".join(settle + [readout]), ramp=True
+            ),
+            last_point=True,
+        )
+
+        # solve the operating point from there
+        solve = temperature + ["op"]
+        return self.run_and_read(
+            name,
+            lambda readout: self.deck(
+                f"{self.bench} operating point {name}", code, calibrating, "\n".join(solve + [readout])
+            ),
+            last_point=False,
+        )
 
     def check_current(self, name, current):
         current = np.min(current)
@@ -385,15 +418,19 @@ set num_threads=1
         halves = [half for half in halves if abs(half[1] - center) > step / 2]
         if not halves:
             raise BenchError(f"{name}: the sweep from {start:g} to {stop:g} has no width")
-        control = ["set wr_vecnames", "set wr_singlescale", f"save i(viout) v({self.top_node})"]
+
+        # run each half on its own, so both start from the held operating point
         for output, end, signed_step in halves:
             (self.folder / f"{output}.txt").unlink(missing_ok=True)
-            control += [
+            control = [
+                "set wr_vecnames",
+                "set wr_singlescale",
+                f"save i(viout) v({self.top_node})",
                 f"dc {variable} {center:g} {end:g} {signed_step:g}",
                 f"wrdata {output}.txt i(viout) v({self.top_node})",
             ]
-        deck = self.deck(f"{self.bench} sweep, code {code:06b} held", code, False, "\n".join(control), SWEEP_RELTOL)
-        self.simulate(name, deck)
+            title = f"{self.bench} sweep to {end:g}, code {code:06b} held"
+            self.simulate(output, self.deck(title, code, False, "\n".join(control), SWEEP_RELTOL))
 
         # join the halves at their shared center point
         axis, current = [], []

@@ -148,7 +148,7 @@ class CommandExit(unittest.TestCase):
         for bench in ("drift.py", "line.py"):
             with self.subTest(bench=bench):
                 result = self.run_bench(bench, self.settings(header))
-                self.assert_failed(result, r"^error: \w+_cal_100000: ngspice failed")
+                self.assert_failed(result, r"^error: \w+_cal_100000_start: ngspice failed \(Error: Could not find include file")
 
 
 if __name__ == "__main__":
