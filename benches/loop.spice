@@ -18,7 +18,9 @@ VOPEN open 0 0
 * The feed copy is a cascoded current source, so injecting current there
 * breaks the loop with the load seen as it is in the circuit.
 XLOOP vdda 0 top feed pg pcas vn iout pad cmpb
-+ open shorted shorted shorted shorted shorted shorted shorted open shorted open ztc_core
++ open shorted shorted shorted shorted shorted shorted
++ shorted open open open open open open
++ shorted open shorted open ztc_core
 XSTART vdda 0 top pg pcas vn core_ok_a startup
 VPROBE feed top 0
 IINJ 0 top dc 0 ac 1
@@ -38,7 +40,9 @@ VKICK_O kick_o 0 dc 0 pwl(0 0 6u 0 7u {vdd} 20u {vdd} 21u 0)
 XMKICK_G pg_o kick_o 0 0 sg13_hv_nmos w=0.5u l=2u
 XMKICK_C pcas_o kick_o 0 0 sg13_hv_nmos w=0.5u l=2u
 XOPEN vdda_o 0 top_o feed_o pg_o pcas_o vn_o iout_o pad_o cmpb_o
-+ open shorted shorted shorted shorted shorted shorted shorted open shorted open ztc_core
++ open shorted shorted shorted shorted shorted shorted
++ shorted open open open open open open
++ shorted open shorted open ztc_core
 VFEED feed_o top_o 0
 VTOP top_o 0 dc 0 pwl(0 0 5u 2.0 50u 2.0 1.05m 0.6)
 VIOUT_O iout_o iout_load_o 0
@@ -55,6 +59,7 @@ VVN_K vn_k 0 0.7
 
 .nodeset v(top)=1.4 v(pg)={vdd-0.92} v(pcas)={vdd-1.28} v(xloop.drain)=0.7 v(vn)=0.71
 + v(xloop.vncas)=1.45 v(xloop.lo)=1.3 v(xloop.hi)=1.31 v(xloop.fb)=1.05 v(xstart.kick)=0 v(xstart.kick_n)={vdd}
++ v(xstart.low)=0.3 v(xstart.sense)=0.55 v(xstart.vok)={vdd} v(xstart.ok_n)=0 v(core_ok_a)={vdd}
 
 .control
 set num_threads=1

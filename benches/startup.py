@@ -25,6 +25,14 @@ def main(arguments):
     folder = Path(arguments[0]) if arguments else Path(os.environ.get("SIGNOFF_DIR", "."))
     data = read_wrdata(folder / "startup_tran.txt", ["v(top)", "i(viout)", "v(xstart.kick)", "v(vdda)"])
     wanted, wanted_top = read_wanted(folder / "startup_op.txt")
+
+    # the wanted point must come from Newton, not from a transient
+    log = (folder / "run.log").read_text(errors="replace")
+    marker = log.find("startup: wanted point")
+    if marker < 0:
+        raise MeasureError("run.log does not show the wanted-point analysis")
+    if "Transient op" in log[marker:]:
+        raise MeasureError("the wanted point came from the transient fallback, so it was not found apart from the start-up")
     print(f"startup: wanted point {wanted * 1e6:.4f} uA at V_TOP {wanted_top:.4f} V", flush=True)
     if wanted < 1e-6:
         raise MeasureError(f"the operating point found is {wanted * 1e6:.4g} uA, not the wanted point")

@@ -18,7 +18,9 @@ ESHORT shorted 0 vdda 0 1
 VOPEN open 0 0
 
 XCORE vdda 0 top top pg pcas vn iout pad cmpb
-+ open shorted shorted shorted shorted shorted shorted shorted open shorted open ztc_core
++ open shorted shorted shorted shorted shorted shorted
++ shorted open open open open open open
++ shorted open shorted open ztc_core
 XSTART vdda 0 top pg pcas vn core_ok_a startup
 
 * loads
@@ -29,9 +31,12 @@ RPAD pad 0 100k
 CPAD pad 0 5p
 XMBIAS cmpb cmpb 0 0 sg13_hv_nmos w=2u l=2u
 
-* guesses for the operating point after the transient
-.nodeset v(top)=1.4 v(pg)={vdd-0.92} v(pcas)={vdd-1.28} v(xcore.drain)=0.7 v(vn)=0.71
-+ v(xcore.vncas)=1.45 v(xcore.lo)=1.3 v(xcore.hi)=1.31 v(xcore.fb)=1.05 v(xstart.kick)=0 v(xstart.kick_n)={vdd}
+* guesses for the operating point after the transient, fitted to the
+* three corners' transients
+.nodeset v(top)={1.40+0.08*(3.3-vdd)} v(pg)={vdd-0.917-0.14*(3.3-vdd)} v(pcas)={vdd-1.286-0.07*(3.3-vdd)}
++ v(xcore.drain)={0.71+0.13*(3.3-vdd)} v(vn)={0.71+0.13*(3.3-vdd)} v(xcore.vncas)={1.62+0.3*(3.3-vdd)}
++ v(xcore.fb)={1.047+0.066*(3.3-vdd)} v(xstart.kick)=0 v(xstart.kick_n)={vdd}
++ v(xstart.low)={0.49+0.15*(3.3-vdd)} v(xstart.sense)={0.49+0.15*(3.3-vdd)} v(xstart.vok)={vdd} v(xstart.ok_n)=0 v(core_ok_a)={vdd}
 
 .control
 set num_threads=1
@@ -47,6 +52,10 @@ wrdata startup_tran.txt v(top) i(VIOUT) v(xstart.kick) v(vdda)
 let supply = v(vdda)[length(v(vdda))-1]
 set vsupply = "$&supply"
 alter @VA[pwl] = [ 0 $vsupply 1 $vsupply ]
+* Newton from the guesses above needs more than the default 100 iterations
+* in some samples.
+option itl1=1000
+echo "startup: wanted point"
 op
 let wanted = i(VIOUT)
 let wanted_top = v(top)

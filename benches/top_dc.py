@@ -27,8 +27,13 @@ SETTLE_STEP_S = 0.1e-6
 
 # A sweep resolves its small changes only with a tighter tolerance. The
 # operating points keep the looser one, at which SG13G2 converges reliably.
+# At 1e-6 the line current stepped by 0.8 nA between neighbouring points,
+# because the nodes of the disabled comparator float.
 OP_RELTOL = 1e-4
-SWEEP_RELTOL = 1e-6
+SWEEP_RELTOL = 1e-5
+
+# each half of a sweep must start on the held operating point
+START_MATCH = 1e-3
 
 # a logic output counts only outside the middle of the vddd range
 LOGIC_LOW = 0.2
@@ -443,6 +448,12 @@ set num_threads=1
             if abs(scale[0] - center) > step / 2 or abs(scale[-1] - end) > step / 2:
                 raise BenchError(
                     f"{output}: the sweep runs {scale[0]:g} to {scale[-1]:g}, expected {center:g} to {end:g}"
+                )
+            start_error = data["i(viout)"][0] / values["iout"] - 1
+            if abs(start_error) > START_MATCH:
+                raise BenchError(
+                    f"{output}: the sweep starts {start_error:+.2%} off the held operating point, "
+                    "so it left the held state"
                 )
             first = 1 if index else 0
             axis.append(scale[first:])

@@ -26,8 +26,17 @@ VS3 short3 0 pulse({vdd} 0 120u 100n 100n 79.8u 160u)
 VS4 short4 0 pulse({vdd} 0 200u 100n 100n 159.8u 320u)
 VS5 short5 0 pulse({vdd} 0 360u 100n 100n 319.8u 640u)
 
+* complements for the switch dummies
+VK0 keep0 0 pulse(0 {vdd} 50u 100n 100n 9.8u 20u)
+VK1 keep1 0 pulse(0 {vdd} 60u 100n 100n 19.8u 40u)
+VK2 keep2 0 pulse(0 {vdd} 80u 100n 100n 39.8u 80u)
+VK3 keep3 0 pulse(0 {vdd} 120u 100n 100n 79.8u 160u)
+VK4 keep4 0 pulse(0 {vdd} 200u 100n 100n 159.8u 320u)
+VK5 keep5 0 pulse(0 {vdd} 360u 100n 100n 319.8u 640u)
+
 XCORE vdda 0 top top pg pcas vn iout pad cmpb
-+ short5 short4 short3 short2 short1 short0 open open shut open shut ztc_core
++ short5 short4 short3 short2 short1 short0 open
++ keep5 keep4 keep3 keep2 keep1 keep0 shut open shut open shut ztc_core
 XSTART vdda 0 top pg pcas vn core_ok_a startup
 
 * loads

@@ -6,6 +6,7 @@
 * core and start-up
 xcore vdda vss top top pg pcas vn iout pad cmpb
 + short5 short4 short3 short2 short1 short0 short_half
++ keep5 keep4 keep3 keep2 keep1 keep0 keep_half
 + pad_on pad_on_n cmp_on cmp_on_n ztc_core
 xstart vdda vss top pg pcas vn core_ok_a startup
 
@@ -14,14 +15,14 @@ xcmp vdda vss pad vref cmpb cmp_on cmp_on_n cmp_out comparator
 
 * trim and enables up to vdda
 * A clear bit leaves out_n high, which closes its switch and shorts the
-* segment, so a set bit inserts it.
-xup5 vdda vddd vss trim5 trim5_a short5 level_up
-xup4 vdda vddd vss trim4 trim4_a short4 level_up
-xup3 vdda vddd vss trim3 trim3_a short3 level_up
-xup2 vdda vddd vss trim2 trim2_a short2 level_up
-xup1 vdda vddd vss trim1 trim1_a short1 level_up
-xup0 vdda vddd vss trim0 trim0_a short0 level_up
-xuph vdda vddd vss half_step half_step_a short_half level_up
+* segment, so a set bit inserts it. out drives the switch's dummies.
+xup5 vdda vddd vss trim5 keep5 short5 level_up
+xup4 vdda vddd vss trim4 keep4 short4 level_up
+xup3 vdda vddd vss trim3 keep3 short3 level_up
+xup2 vdda vddd vss trim2 keep2 short2 level_up
+xup1 vdda vddd vss trim1 keep1 short1 level_up
+xup0 vdda vddd vss trim0 keep0 short0 level_up
+xuph vdda vddd vss half_step keep_half short_half level_up
 xupp vdda vddd vss pad_en pad_on pad_on_n level_up
 xupc vdda vddd vss cmp_en cmp_on cmp_on_n level_up
 
