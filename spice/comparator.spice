@@ -24,8 +24,14 @@ XM6 outb side_b vss vss sg13_hv_nmos w=0.75u l=10u       $ matched to XM5, so ou
 XM7 mirror mirror vdda vdda sg13_hv_pmos w=0.6u l=6u     $ gm/ID near 3 at 0.6 uA keeps its dVT small at the input, and the narrow drain keeps outb near 3 fF
 XM8 outb mirror vdda vdda sg13_hv_pmos w=0.6u l=6u       $ matched to XM7
 
-* hold outb low while disabled
+* park every node while disabled
+* Left floating, these nodes wander by hundreds of mV between operating
+* points and move the pad and iout by up to 0.8 nA through leakage.
 XMOS outb en_n vss vss sg13_hv_nmos w=0.3u l=0.45u       $ minimum size to keep outb light
+XMTS tail en_n vss vss sg13_hv_nmos w=0.3u l=0.45u       $ tail below both gates, so the pair stays off
+XMAS side_a en_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+XMBS2 side_b en_n vss vss sg13_hv_nmos w=0.3u l=0.45u
+XMMS mirror en vdda vdda sg13_hv_pmos w=0.3u l=0.45u
 
 * first inverter, crowbar capped
 XMI1P mid outb ps vdda sg13_hv_pmos w=0.3u l=0.4u        $ minimum input devices, about 1 fF on outb

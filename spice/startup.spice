@@ -33,9 +33,11 @@ XMKC pcas kick vss vss sg13_hv_nmos w=0.5u l=2u
 
 * vdda sense against a core copy
 * The PMOS sees vdda less V_TOP, so vok rises once vdda exceeds V_TOP by
-* about 1.1 V, which is 2.5 V at the wanted point.
+* its VSG at 0.35 uA. That puts the threshold at 2.47 V at tt, 2.59 V at
+* ss and -20 C and 2.33 V at ff and 85 C, which keeps 110 mV below the
+* lowest supply at the slow corner.
 XMVP vok top vdda vdda sg13_hv_pmos w=1u l=7u
-XMVN vok vn vss vss sg13_hv_nmos w=1u l=4u            $ quarter of the 1 uA bias master
+XMVN vok vn vss vss sg13_hv_nmos w=1.4u l=4u          $ 0.35 of the 1 uA bias master
 
 * core_ok_a = vok and not kick
 XMAP1 ok_n vok vdda vdda sg13_hv_pmos w=0.5u l=2u
