@@ -5,12 +5,13 @@
 + keep5 keep4 keep3 keep2 keep1 keep0 keep_half pad_en pad_en_n cmp_en cmp_en_n
 
 * ZTC pair
-* The hv NMOS crosses its ZTC at VGS 1.05 V, 10 uA per square, at L 2 um.
-* Source degeneration keeps the pair slope low, so the loop gain stays
-* below one, and moves each gate above its tap-free ZTC voltage.
-XMLO drain lo slo vss sg13_hv_nmos w=5.1u l=4u     $ below ZTC, positive TC, its width sets the TC balance with MN_HI
+* From the gm/ID tables, the hv NMOS at L 4 um crosses its ZTC at VGS 1.10 V
+* and 12.6 uA per square (gm/ID 4.0). Source degeneration keeps the pair
+* slope low, so the loop gain stays below one. MN_LO runs below its ZTC
+* density and MN_HI above it, and their widths set the TC balance.
+XMLO drain lo slo vss sg13_hv_nmos w=5.1u l=4u     $ 1.3 squares, runs below its ZTC density, positive TC
 XRLO slo vss vss rppd w=1u l=189.23u                $ 49.2 kOhm degeneration
-XMHI drain hi shi vss sg13_hv_nmos w=0.91u l=4u     $ above ZTC, negative TC
+XMHI drain hi shi vss sg13_hv_nmos w=0.91u l=4u     $ 0.23 squares, runs above its ZTC density, negative TC
 XRHI shi vss vss rppd w=1u l=81.54u                 $ 21.2 kOhm degeneration
 
 * pair cascode
@@ -99,7 +100,7 @@ XMDHB fb keep_half fb vss sg13_hv_nmos w=48u l=0.45u ng=4
 * feedback device
 * It takes most of the feed, so the divider current grows faster than the
 * pair current and the wanted crossing is stable.
-XMFB top fb vss vss sg13_hv_nmos w=1.67u l=2u       $ gate 1.07 V near ZTC, so it adds little TC
+XMFB top fb vss vss sg13_hv_nmos w=1.67u l=2u       $ ZTC at L 2 um is 1.09 V and 11.7 uA per square, so 0.84 squares at 1.05 V carry 8 uA near ZTC
 
 * speed-up capacitor
 * The trim switches put about 1.5 pF on the FB tap behind 110 kOhm. The tap
