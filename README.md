@@ -40,7 +40,33 @@ Every figure below comes from the schematic. No block is drawn yet, so no
 figure is from an extracted layout. Each names the bench of
 `signoff/mektrimbias.toml` that made it.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|
+| Delivered current, whole circuit from power-up | 9.7 to 10.3 uA | 9.98 | 9.98 | 9.99 | main |
+| Calibrated current, 10 mismatch samples a corner | 9.7 to 10.3 uA | 9.96 to 10.06 | 9.95 to 10.05 | 9.94 to 9.99 | calibrate |
+| Drift, calibrated at 27 C, -20 to 85 C, box method | 350 ppm/C | 48.7 | 69.2 | 93.9 | drift |
+| Line sensitivity, 2.7 to 3.6 V | 1 %/V | 0.074 | 0.044 | 0.124 | line |
+| Start-up settling, 10 mismatch samples | 50 us | 13.9 to 14.1 | 13.5 to 13.9 | 15.1 to 15.5 | startup |
+| Calibration cycles | 8 | 7 | 7 | 7 | main |
+| Supply current after calibration | 60 uA | 32.6 | | | main |
+| Largest trim step | 1 % | 0.574 | 0.567 | 0.559 | trim |
+| Smallest trim step | above 0 % | 0.440 | 0.436 | 0.396 | trim |
+| Trim range, codes 0 and 63 against code 32 | | -15.6, +15.5 % | -15.5, +15.3 % | -15.0, +14.2 % | trim |
+| Largest loop gain at the wanted point | 0 dB | -1.94 | -2.57 | -1.47 | loop |
+| Phase margin (no unity crossing) | 45 deg | 180 | 180 | 180 | loop |
+| Loop gain at DC, T | | 0.66 | 0.63 | 0.68 | loop |
+| Start-up threshold against the lower and wanted crossings | 50 mV each | 310, 306 mV | 437, 145 mV | 129, 541 mV | loop |
+| Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | logic |
+| Model against transistors | 1 % | not built | | | model |
+
+The figures come from one `signoff run signoff/mektrimbias.toml`, except
+the start-up settling at tt and fast_hot, which comes from `signoff sim`
+runs of the startup bench made while working. The specification judges
+start-up at slow_cold only. The stretch row (drift of 120 ppm/C or less at
+typical) is met at 48.7 ppm/C. The comparator's offset is included in the
+calibrated current. A Monte-Carlo copy of the comparator block bench
+(benches/blocks/comparator_tb.spice) gave a 3-sigma offset of 5.4 mV over
+200 samples at tt.
 
 The whole list of what is not met yet, with the reason for each, is in
 signoff/pending.
