@@ -127,3 +127,56 @@ range below 10 uA at fast_hot.
 Fix: the fixed part of the LO to FB string went from 139 to 133 kOhm. The
 trim bench then gives 8.46 to 11.59 uA at tt, 7.93 to 10.82 uA at slow_cold
 and 9.13 to 12.28 uA at fast_hot.
+
+Trim switch edges knocked the core
+----------------------------------
+
+In the whole circuit, the gate edge of the 384 um LSB switch threw about
+1.7 pC onto the FB tap. V_TOP fell from 1.40 to 0.65 V, the current fell to
+a third and overshot to 16 uA, and it took about 5 us to settle, which is a
+whole decision period. core_ok dropped out for 35 ns at one edge.
+
+Fix: every switch has two half-size dummies, shorted and driven from the
+complement of its gate, one on each side. In the main bench at tt the
+lowest V_TOP during the decisions is now 1.09 V, and 0.86 V at the done
+edge, where the LSB and half-step switches move together. core_ok no
+longer drops, and the pad changes by less than 0.4 mV over the last 0.5 us
+before each decision. The dummies cancel only part of the charge, because
+the shifter's two outputs switch a few ns apart. This was read from a copy
+of the main deck run by hand with V_TOP, core_ok and the pad saved.
+
+core_ok at 2.3 V
+----------------
+
+The vdda sense first gave core_ok from 2.28 V at tt, below the 2.5 V of the
+plan. Its threshold is vdda less V_TOP against the VSG of a 1/7 um PMOS at a
+quarter of the 1 uA bias.
+
+Fix: the sink is 1.4/4 um, for 0.35 uA. A DC sweep of the sense devices
+alone gives 2.47 V at tt, 2.59 V at ss and -20 C and 2.33 V at ff and 85 C.
+The spread over the corners is 0.26 V, so 2.5 V cannot hold at every corner
+while 2.7 V still reads ready at the slow corner. The core itself works
+from about 2.2 V, so a search that starts at 2.33 V still holds its code
+within the line sensitivity.
+
+Operating point of a mismatch sample
+------------------------------------
+
+The startup bench finds each sample's wanted point by an operating point
+after its transient. With node guesses from tt only, Newton failed in one
+to four samples of ten at some corners, and the transient fallback then
+failed too.
+
+Fix: the guesses follow the supply with slopes fitted to the three corners'
+transients, and the operating point may take up to 1000 Newton iterations.
+All 30 samples then converge without the fallback. The post script fails a
+run whose wanted point came from the transient fallback.
+
+Comparator nodes floating while disabled
+----------------------------------------
+
+With the comparator off, its tail, load and mirror nodes floated and moved
+by hundreds of mV between DC points of the drift and line benches, which
+moved the pad and iout by up to 0.8 nA.
+
+Fix: minimum-size devices park each of these nodes while en is low.
