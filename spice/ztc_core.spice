@@ -15,7 +15,7 @@ XMHI drain hi shi vss sg13_hv_nmos w=0.91u l=4u     $ 0.23 squares, runs above i
 XRHI shi vss vss rppd w=1u l=81.54u                 $ 21.2 kOhm degeneration
 
 * pair cascode
-XMCAS pg vncas drain vss sg13_hv_nmos w=10u l=1u    $ holds the pair drain near 0.75 V against vdda
+XMCAS pg vncas drain vss sg13_hv_nmos w=10u l=1u    $ 1 uA per square, gm/ID 10, VDSAT 0.18 V, holds the pair drain near 0.7 V against vdda
 
 * divider
 XRTOP top hi vss rppd w=1u l=197.23u                $ 51.3 kOhm, HI tap at 0.937 of V_TOP
@@ -109,10 +109,9 @@ XMFB top fb vss vss sg13_hv_nmos w=1.67u l=2u       $ ZTC at L 2 um is 1.09 V an
 XCFF top fb cap_cmim w=52u l=52u                    $ 4 pF, three times the tap's own load
 
 * PMOS mirror, master
-* 40/4 gives VSG 0.92 V at 10 uA (moderate inversion) and 0.36% sigma of
-* current between copies.
-XMPM pm pg vdda vdda sg13_hv_pmos w=40u l=4u
-XMPMC pg pcas pm vdda sg13_hv_pmos w=40u l=1u
+* Every copy has the same pair of sizes, so copies match as repeated units.
+XMPM pm pg vdda vdda sg13_hv_pmos w=40u l=4u         $ 1 uA per square, gm/ID 7, VSG 0.92 V, VDSAT 0.2 V, large area for 0.36% sigma between copies
+XMPMC pg pcas pm vdda sg13_hv_pmos w=40u l=1u        $ 0.25 uA per square at L 1 um, gm/ID 9, VDSAT 0.17 V
 
 * divider feed
 * feed and top are joined in the analog top, so a bench can break the loop
@@ -139,12 +138,12 @@ XMPBU cmpcas cmp_en vdda vdda sg13_hv_pmos w=1u l=0.45u
 * NMOS bias stack, 1 uA
 XMPN pn pg vdda vdda sg13_hv_pmos w=4u l=4u                  $ one tenth of a unit
 XMPNC vncas pcas pn vdda sg13_hv_pmos w=4u l=1u
-XMNB2 vncas vncas vn vss sg13_hv_nmos w=4u l=4u              $ 0.71 V at 1 uA, stacked for MN_CAS
-XMNB1 vn vn vss vss sg13_hv_nmos w=4u l=4u                   $ NMOS mirror master
+XMNB2 vncas vncas vn vss sg13_hv_nmos w=4u l=4u              $ 1 uA per square, gm/ID 11, 0.71 V, stacked for MN_CAS
+XMNB1 vn vn vss vss sg13_hv_nmos w=4u l=4u                   $ NMOS mirror master, same density
 
 * PMOS cascode bias
-XMPCD pcas pcas vdda vdda sg13_hv_pmos w=4u l=20u            $ VSG 1.27 V at 1 uA, leaves 0.35 V across the mirror
-XMNCD pcas vn vss vss sg13_hv_nmos w=4u l=4u
+XMPCD pcas pcas vdda vdda sg13_hv_pmos w=4u l=20u            $ 5 uA per square, gm/ID below 4, VSG 1.27 V, leaves 0.35 V across the mirror
+XMNCD pcas vn vss vss sg13_hv_nmos w=4u l=4u                 $ copy of the 1 uA master
 
 * wire loads
 XCPG pg vss cparasitic c=120f
