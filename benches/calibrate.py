@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Calibration figures
 
-import os
 import sys
 from pathlib import Path
 
@@ -16,21 +15,13 @@ from measure import (  # noqa: E402
     rising_crossings,
     window_mean,
 )
-from measure.cli import figure, run  # noqa: E402
+from measure.cli import figure, run, run_folder  # noqa: E402
 
 WINDOW = (95e-6, 110e-6)
 DECISIONS = 6
 SAMPLE_BEFORE_EDGE = 20e-9
 TRIM = [f"v(trim{bit})" for bit in range(5, -1, -1)]
 VECTORS = ["v(clk)", "v(rst_n)", "v(done)", *TRIM, "v(pad)", "v(vref)", "v(vddd)", "i(viout)"]
-
-
-def run_folder(arguments):
-    if arguments:
-        return Path(arguments[0])
-    if "SIGNOFF_DIR" not in os.environ:
-        raise MeasureError("give the run folder, or set SIGNOFF_DIR")
-    return Path(os.environ["SIGNOFF_DIR"])
 
 
 def main(arguments):

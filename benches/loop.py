@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Self-bias loop figures
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, loop_margins, read_wrdata  # noqa: E402
-from measure.cli import figure, run  # noqa: E402
+from measure.cli import figure, run, run_folder  # noqa: E402
 
 # the sweep of V_TOP starts after the open copy has been started and held
 SWEEP_START = 60e-6
@@ -30,7 +29,7 @@ def crossings(volts, difference, rising):
 
 
 def main(arguments):
-    folder = Path(arguments[0]) if arguments else Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder(arguments)
 
     # return ratio at the wanted point
     # The loop feeds back positively at DC, so its negative-feedback return

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Whole-circuit figures
 
-import os
 import sys
 from pathlib import Path
 
@@ -17,19 +16,11 @@ from measure import (  # noqa: E402
     rising_crossings,
     window_mean,
 )
-from measure.cli import figure, run  # noqa: E402
+from measure.cli import figure, run, run_folder  # noqa: E402
 
 WINDOW = (105e-6, 120e-6)
 TRIM = [f"v(trim{bit})" for bit in range(5, -1, -1)]
 VECTORS = ["v(clk)", "v(rst_n)", "v(done)", *TRIM, "v(vddd)", "i(viout)", "i(va)"]
-
-
-def run_folder(arguments):
-    if arguments:
-        return Path(arguments[0])
-    if "SIGNOFF_DIR" not in os.environ:
-        raise MeasureError("give the run folder, or set SIGNOFF_DIR")
-    return Path(os.environ["SIGNOFF_DIR"])
 
 
 def main(arguments):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Mode-change figures
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,19 +9,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, code_from_bits, read_wrdata, window_mean  # noqa: E402
-from measure.cli import figure, run  # noqa: E402
+from measure.cli import figure, run, run_folder  # noqa: E402
 
 WINDOW_LENGTH = 15e-6
 TRIM = [f"v(trim{bit})" for bit in range(5, -1, -1)]
 VECTORS = ["v(done)", *TRIM, "v(vdda)", "v(vddd)", "i(viout)"]
-
-
-def run_folder(arguments):
-    if arguments:
-        return Path(arguments[0])
-    if "SIGNOFF_DIR" not in os.environ:
-        raise MeasureError("give the run folder, or set SIGNOFF_DIR")
-    return Path(os.environ["SIGNOFF_DIR"])
 
 
 def main(arguments):

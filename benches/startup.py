@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 # Start-up figures
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, read_wrdata, settle_time  # noqa: E402
-from measure.cli import figure, run  # noqa: E402
+from measure.cli import figure, run, run_folder  # noqa: E402
 
 
 def read_wanted(path):
@@ -22,7 +21,7 @@ def read_wanted(path):
 
 
 def main(arguments):
-    folder = Path(arguments[0]) if arguments else Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder(arguments)
     data = read_wrdata(folder / "startup_tran.txt", ["v(top)", "i(viout)", "v(xstart.kick)", "v(vdda)"])
     wanted, wanted_top = read_wanted(folder / "startup_op.txt")
 

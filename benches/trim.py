@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Trim step and range figures
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, read_wrdata, trim_steps  # noqa: E402
-from measure.cli import figure, run  # noqa: E402
+from measure.cli import figure, run, run_folder  # noqa: E402
 
 
 FIRST_CODE_US = 40.0
@@ -29,7 +28,7 @@ def sample_codes(data):
 
 
 def main(arguments):
-    folder = Path(arguments[0]) if arguments else Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder(arguments)
     data = read_wrdata(folder / "trim_tran.txt", ["i(viout)", "v(top)", "v(xstart.kick)"])
     codes, currents, kick = sample_codes(data)
     print(f"trim: 64 codes sampled, kick at most {kick.max():.3g} V", flush=True)

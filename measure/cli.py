@@ -1,8 +1,19 @@
 # Command-line entry for post-processing
 
+import os
 import sys
+from pathlib import Path
 
 from .errors import MeasureError
+
+
+def run_folder(arguments):
+    """The run folder: the first argument, or else $SIGNOFF_DIR."""
+    if arguments:
+        return Path(arguments[0])
+    if "SIGNOFF_DIR" not in os.environ:
+        raise MeasureError("give the run folder, or set SIGNOFF_DIR")
+    return Path(os.environ["SIGNOFF_DIR"])
 
 
 def figure(name, value):
