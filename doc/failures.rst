@@ -180,3 +180,17 @@ by hundreds of mV between DC points of the drift and line benches, which
 moved the pad and iout by up to 0.8 nA.
 
 Fix: minimum-size devices park each of these nodes while en is low.
+
+Qualification count unknown at wake
+-----------------------------------
+
+With core_ok already high at the first clock edge, the ten-edge count of
+sar_cal starts unknown in Icarus and is never cleared, so no decision is
+taken. The count may not have a power-on value, and a reset by rst_n would
+stop it from running while rst_n is low.
+
+No fix in the logic. Every supply sequence of the mode-change decks gives a
+clock edge with core_ok low first, because core_ok reads low until vdda is
+good. The calibrate bench, which starts from the operating point, holds
+vddd off for its first 5.5 us for the same reason. The README states the
+case where vdda is good before vddd.

@@ -113,6 +113,14 @@ edges first. Six decisions take clock edges 2 to 7 after release. If
 core_ok falls at any time, sar_cal returns to its reset state and
 calibrates again once core_ok is back.
 
+The ten-edge count has no reset of its own, so it is cleared only by a
+clock edge that sees core_ok low. In any power-up with vddd valid before
+vdda is good, that edge comes first. If vdda is already good when vddd
+comes up, the count wakes in an arbitrary state, and the first decision can
+come up to 15 edges later. In Icarus such a count stays unknown and the
+search never starts, so the calibrate bench keeps vddd off for its first
+5.5 us.
+
 ## Layout of the repository
 
 | Path | Contents |
