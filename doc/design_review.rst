@@ -37,8 +37,11 @@ run does not exist yet, the table says so.
      - Six bits may not give both the 1% step and the range.
      - blocking as first planned
      - Step, range and window measured at three corners. The largest step
-       is 0.57% and the range is about 15% either side of code 32 at every
-       corner, so six bits hold both.
+       is 0.574% at tt, 0.567% at slow_cold and 0.559% at fast_hot, so the
+       sensitivity moves by only 1% between the extremes. The range is -15.5
+       to +15.3% of code 32 at slow_cold and -15.0 to +14.2% at fast_hot.
+       Ten mismatch samples calibrate to codes 39 to 52 at slow_cold and 10
+       to 24 at fast_hot, so six bits hold both.
      - trim bench at three corners (step_pct, min_step_pct,
        range_low_pct, range_high_pct).
    * - 4
