@@ -14,6 +14,10 @@ from measure.cli import figure, run, run_folder  # noqa: E402
 # the sweep of V_TOP starts after the open copy has been started and held
 SWEEP_START = 60e-6
 
+# the closed copy must sit on the wanted crossing of the open one
+MATCH_V = 0.02
+MIN_CURRENT_A = 5e-6
+
 
 def crossings(volts, difference, rising):
     """V_TOP where difference changes sign, in the given direction."""
@@ -26,6 +30,16 @@ def crossings(volts, difference, rising):
             fraction = difference[i] / (difference[i] - difference[i + 1])
             found.append(volts[i] + fraction * (volts[i + 1] - volts[i]))
     return found
+
+
+def read_operating_point(path):
+    rows = [row.split() for row in path.read_text().split("\n") if row.strip()]
+    if len(rows) != 2 or rows[0] != ["top", "iout", "kick"] or len(rows[1]) != 3:
+        raise MeasureError(f"{path}: expected a header and one row of three numbers")
+    try:
+        return [float(value) for value in rows[1]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in {rows[1]}") from None
 
 
 def main(arguments):
@@ -56,6 +70,20 @@ def main(arguments):
         raise MeasureError(f"expected one wanted crossing, found {len(wanted)} at {wanted}")
     if len(lower) != 1:
         raise MeasureError(f"expected one lower crossing, found {len(lower)} at {lower}")
+
+    # the return ratio means nothing unless the closed copy runs at the wanted point
+    top, iout, kick = read_operating_point(folder / "loop_op.txt")
+    log = (folder / "run.log").read_text(errors="replace")
+    marker = log.find("loop: wanted point")
+    if marker < 0:
+        raise MeasureError("run.log does not show the operating point of the closed copy")
+    if "Transient op" in log[marker:log.find("loop: crossings", marker) if "loop: crossings" in log else None]:
+        raise MeasureError("the closed copy's operating point came from the transient fallback")
+    if iout < MIN_CURRENT_A or kick > 0.1 * sweep["v(vdda_o)"][-1]:
+        raise MeasureError(f"the closed copy runs at {iout * 1e6:.3g} uA with the kick at {kick:.3g} V")
+    if abs(top - wanted[0]) > MATCH_V:
+        raise MeasureError(f"the closed copy sits at V_TOP {top:.4f} V, not at the wanted crossing {wanted[0]:.4f} V")
+    print(f"loop: closed copy at {top:.4f} V and {iout * 1e6:.4f} uA", flush=True)
     figure("v_lower", lower[0])
     figure("v_wanted", wanted[0])
 

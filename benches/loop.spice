@@ -67,13 +67,19 @@ set wr_vecnames
 set wr_singlescale
 
 * return ratio at the wanted point
+echo "loop: wanted point"
 op
-print v(top) i(VIOUT) v(xstart.kick)
+let closed_top = v(top)
+let closed_iout = i(VIOUT)
+let closed_kick = v(xstart.kick)
+echo "top iout kick" > loop_op.txt
+echo "$&closed_top $&closed_iout $&closed_kick" >> loop_op.txt
 ac dec 20 10 1g
 let ratio = i(VPROBE)/(1+i(VPROBE))
 wrdata loop_ac.txt ratio
 
 * crossings and the start-up threshold
+echo "loop: crossings"
 tran 0.5u 1.05m
 let load = i(VFEED)-i(VTOP)
 let feed_current = i(VFEED)

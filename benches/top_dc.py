@@ -28,7 +28,7 @@ SETTLE_STEP_S = 0.1e-6
 # A sweep resolves its small changes only with a tighter tolerance. The
 # operating points keep the looser one, at which SG13G2 converges reliably.
 # At 1e-6 the line current stepped by 0.8 nA between neighbouring points,
-# because the nodes of the disabled comparator float.
+# seen while the nodes of the disabled comparator still floated.
 OP_RELTOL = 1e-4
 SWEEP_RELTOL = 1e-5
 

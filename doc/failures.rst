@@ -194,3 +194,27 @@ clock edge with core_ok low first, because core_ok reads low until vdda is
 good. The calibrate bench, which starts from the operating point, holds
 vddd off for its first 5.5 us for the same reason. The README states the
 case where vdda is good before vddd.
+
+Loop gain peaked after the dummies
+----------------------------------
+
+The switch dummies added load to the FB tap, and the largest return ratio
+at fast_hot rose from -2.0 to -1.5 dB, 1.8 dB above its DC value of 0.68.
+
+Fix: the speed-up capacitor went from 4 to 6.9 pF. The loop bench then
+gives -3.0 dB at tt, -3.6 dB at slow_cold and -2.6 dB at fast_hot, within
+0.8 dB of the DC value at every corner. Start-up at slow_cold settles in
+15.8 us instead of 13.9 us.
+
+Loop figures from the zero state
+--------------------------------
+
+The loop bench read its return ratio from an operating point that nothing
+checked. Had that point fallen into the zero-current state, the return
+ratio would have been near zero and both stability rows would have passed.
+
+Fix: the bench writes the closed copy's V_TOP, current and kick at its
+operating point, and the post script fails the run unless the current is
+at least 5 uA, the kick is off, the point did not come from the transient
+fallback, and V_TOP lies within 20 mV of the wanted crossing of the open
+copy.

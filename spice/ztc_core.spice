@@ -10,9 +10,9 @@
 * slope low, so the loop gain stays below one. MN_LO runs below its ZTC
 * density and MN_HI above it, and their widths set the TC balance.
 XMLO drain lo slo vss sg13_hv_nmos w=5.1u l=4u     $ 1.3 squares, runs below its ZTC density, positive TC
-XRLO slo vss vss rppd w=1u l=189.23u                $ 49.2 kOhm degeneration
+XRLO slo vss vss rppd w=1u l=189.23u                $ 49.2 kOhm, brings the pair's relative slope from 5 to about 2.5
 XMHI drain hi shi vss sg13_hv_nmos w=0.91u l=4u     $ 0.23 squares, runs above its ZTC density, negative TC
-XRHI shi vss vss rppd w=1u l=81.54u                 $ 21.2 kOhm degeneration
+XRHI shi vss vss rppd w=1u l=81.54u                 $ 21.2 kOhm, fitted with XRLO for the slope and the TC balance
 
 * pair cascode
 XMCAS pg vncas drain vss sg13_hv_nmos w=10u l=1u    $ 1 uA per square, gm/ID 10, VDSAT 0.18 V, holds the pair drain near 0.7 V against vdda
@@ -21,7 +21,7 @@ XMCAS pg vncas drain vss sg13_hv_nmos w=10u l=1u    $ 1 uA per square, gm/ID 10,
 XRTOP top hi vss rppd w=1u l=197.23u                $ 51.3 kOhm, HI tap at 0.937 of V_TOP
 XRHL hi lo vss rppd w=1u l=18.79u                   $ 4.9 kOhm, LO tap at 0.931
 XRLF lo t6 vss rppd w=1u l=511.54u                  $ 133 kOhm, trim chain below it
-XRFB fb vss vss rppd w=1u l=2360.6u                 $ 614 kOhm, FB tap at 0.754 with the chain at mid code
+XRFB fb vss vss rppd w=1u l=2360.6u                 $ 614 kOhm, FB tap at 0.75 with the chain at mid code
 
 * trim chain
 * Units are 900 Ohm (w 1 um, l 3.46 um), so the binary weights hold at
@@ -103,10 +103,13 @@ XMDHB fb keep_half fb vss sg13_hv_nmos w=48u l=0.45u ng=4
 XMFB top fb vss vss sg13_hv_nmos w=1.67u l=2u       $ ZTC at L 2 um is 1.09 V and 11.7 uA per square, so 0.84 squares at 1.05 V carry 8 uA near ZTC
 
 * speed-up capacitor
-* The trim switches put about 1.5 pF on the FB tap behind 110 kOhm. The tap
-* then lags V_TOP, MN_FB stops taking its share above 1 MHz, and the loop
-* gain there reaches 15. This capacitor holds the tap ratio at high frequency.
-XCFF top fb cap_cmim w=52u l=52u                    $ 4 pF, three times the tap's own load
+* The trim switches and their dummies load the FB tap behind 110 kOhm. The
+* tap then lags V_TOP, MN_FB stops taking its share above 1 MHz, and the
+* loop gain there reaches 15. This capacitor holds the tap ratio at high
+* frequency. At 4 pF the return ratio still peaked 1.5 dB above its DC
+* value at ff and 85 C. At 6.9 pF the peak is within 0.8 dB of the DC value
+* at every corner.
+XCFF top fb cap_cmim w=68u l=68u                    $ 6.9 pF
 
 * PMOS mirror, master
 * Every copy has the same pair of sizes, so copies match as repeated units.
@@ -131,13 +134,13 @@ XMPPU padcas pad_en vdda vdda sg13_hv_pmos w=1u l=0.45u      $ parks the cascode
 
 * comparator bias, 2 uA, switched the same way
 XMPB pb pg vdda vdda sg13_hv_pmos w=8u l=4u                  $ one fifth of a unit
-XMPBC cmpb cmpcas pb vdda sg13_hv_pmos w=8u l=1u
-XMPBS cmpcas cmp_en_n pcas vdda sg13_hv_pmos w=1u l=0.45u
-XMPBU cmpcas cmp_en vdda vdda sg13_hv_pmos w=1u l=0.45u
+XMPBC cmpb cmpcas pb vdda sg13_hv_pmos w=8u l=1u             $ same density as the unit cascode
+XMPBS cmpcas cmp_en_n pcas vdda sg13_hv_pmos w=1u l=0.45u    $ as XMPPS
+XMPBU cmpcas cmp_en vdda vdda sg13_hv_pmos w=1u l=0.45u      $ as XMPPU
 
 * NMOS bias stack, 1 uA
 XMPN pn pg vdda vdda sg13_hv_pmos w=4u l=4u                  $ one tenth of a unit
-XMPNC vncas pcas pn vdda sg13_hv_pmos w=4u l=1u
+XMPNC vncas pcas pn vdda sg13_hv_pmos w=4u l=1u              $ same density as the unit cascode
 XMNB2 vncas vncas vn vss sg13_hv_nmos w=4u l=4u              $ 1 uA per square, gm/ID 11, 0.71 V, stacked for MN_CAS
 XMNB1 vn vn vss vss sg13_hv_nmos w=4u l=4u                   $ NMOS mirror master, same density
 
