@@ -218,17 +218,3 @@ operating point, and the post script fails the run unless the current is
 at least 5 uA, the kick is off, the point did not come from the transient
 fallback, and V_TOP lies within 20 mV of the wanted crossing of the open
 copy.
-
-Time reversal in the Icarus shim
---------------------------------
-
-One calibrate sample of 30 (tt, seed 7) stopped with "time reversal in
-Icarus Shim VPI" at 90.0008 us. ngspice had retried an analog step 0.6 ns
-behind a logic event that Icarus had already passed, and Icarus cannot
-step back. With 1 ps ticks the shim reports this as an error, which voids
-the run.
-
-Fix: sar_cal and its wrapper use a 1 ns time precision. The logic has no
-delays and a 5 us clock, so a logic event that lands a fraction of a ns
-early changes nothing. The same sample then runs clean and calibrates to
-10.00 uA at code 38. A retry of more than 1 ns would still be reported.

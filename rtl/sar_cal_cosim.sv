@@ -1,10 +1,6 @@
 // sar_cal d_cosim wrapper
 
-// The precision is 1 ns on purpose. Icarus cannot step back, and ngspice
-// sometimes retries an analog step a fraction of a ns behind a logic event.
-// With 1 ps ticks the shim reports that as a time reversal, which voids the
-// run, although the logic has no delays and a 5 us clock.
-`timescale 1ns / 1ns
+`timescale 1ns / 1ps
 
 // Keep one input and one output vector, because d_cosim maps its node lists
 // onto the ports in declaration order with the first node as the MSB.
