@@ -200,11 +200,19 @@ Loop gain peaked after the dummies
 
 The switch dummies added load to the FB tap, and the largest return ratio
 at fast_hot rose from -2.0 to -1.5 dB, 1.8 dB above its DC value of 0.68.
+The row (at most 0 dB) is still met.
 
-Fix: the speed-up capacitor went from 4 to 6.9 pF. The loop bench then
-gives -3.0 dB at tt, -3.6 dB at slow_cold and -2.6 dB at fast_hot, within
-0.8 dB of the DC value at every corner. Start-up at slow_cold settles in
-15.8 us instead of 13.9 us.
+Tried: the speed-up capacitor at 6.9 pF instead of 4 pF. The loop bench
+then gave -3.0 dB at tt, -3.6 dB at slow_cold and -2.6 dB at fast_hot. But
+one calibrate sample of 30 (tt, seed 7) then stopped with "time reversal in
+Icarus Shim VPI" at 90.0008 us. ngspice had retried an analog step 0.6 ns
+behind a logic event that Icarus had already passed, and Icarus cannot step
+back. A 1 ns time precision in sar_cal hid the report but made the fast_hot
+main run fail with "timestep too small" 1.8 ns after the start. Smaller
+time steps, other tolerances and slower bridge edges did not remove the
+retry. The capacitor is back at 4 pF, where every calibrate, main and mode
+run completes, and the retry stays a risk of the co-simulation for any
+change of the circuit's dynamics.
 
 Loop figures from the zero state
 --------------------------------

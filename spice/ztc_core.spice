@@ -106,10 +106,9 @@ XMFB top fb vss vss sg13_hv_nmos w=1.67u l=2u       $ ZTC at L 2 um is 1.09 V an
 * The trim switches and their dummies load the FB tap behind 110 kOhm. The
 * tap then lags V_TOP, MN_FB stops taking its share above 1 MHz, and the
 * loop gain there reaches 15. This capacitor holds the tap ratio at high
-* frequency. At 4 pF the return ratio still peaked 1.5 dB above its DC
-* value at ff and 85 C. At 6.9 pF the peak is within 0.8 dB of the DC value
-* at every corner.
-XCFF top fb cap_cmim w=68u l=68u                    $ 6.9 pF
+* frequency. The return ratio still peaks up to 1.8 dB above its DC value
+* at ff and 85 C.
+XCFF top fb cap_cmim w=52u l=52u                    $ 4 pF
 
 * PMOS mirror, master
 * Every copy has the same pair of sizes, so copies match as repeated units.
