@@ -1,12 +1,24 @@
 # mektrimbias build and runs
 
-PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD := build
 CONFIG := signoff/mektrimbias.toml
 
-.PHONY: all cosim gmid test tt corners clean
+# The layout scripts and tests need gdstk beside the klayout module of
+# PYTHON_EXE, so they run in a venv that sees its packages.
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
 
-all: cosim
+.PHONY: all cosim venv gmid test tt corners clean
+
+all: cosim venv
+
+# python with gdstk and klayout
+venv: $(PYTHON)
+
+$(PYTHON):
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check gdstk==1.0.3
 
 # compile the calibration logic for d_cosim
 cosim: $(BUILD)/sar_cal.vvp
@@ -16,11 +28,11 @@ $(BUILD)/sar_cal.vvp: rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 	iverilog -g2012 -o $@ rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
 # tabulate gm/ID of the hv devices
-gmid:
+gmid: venv
 	$(PYTHON) scripts/gmid.py $(BUILD)/gmid
 
 # run the measurement tests
-test:
+test: venv
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # whole circuit at the typical corner
