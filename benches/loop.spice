@@ -1,26 +1,45 @@
 * mektrimbias self-bias loop
 
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $ROOT/spice/ztc_core.spice
 .include $ROOT/spice/startup.spice
+.include $ROOT/spice/level_up.spice
+.include $ROOT/benches/core_inputs.inc
 
-.param vdd=3.3
+.param vdd=3.3 vddd=1.2
 .option method=gear reltol=1e-4
 
-* supply and held code 100000, pad copy and comparator bias on
+* supplies
 VA vdda 0 {vdd}
-VSHORT shorted 0 {vdd}
-VOPEN open 0 0
+VD vddd 0 {vddd}
+
+* reset state of sar_cal through its output resistance
+* code 100000, half step shorted, pad copy and comparator bias on
+VHIGH high 0 {vddd}
+VLOW low 0 0
+RT5 high trim5 2k
+RT4 low trim4 2k
+RT3 low trim3 2k
+RT2 low trim2 2k
+RT1 low trim1 2k
+RT0 low trim0 2k
+RHS low half_step 2k
+RPE high pad_en 2k
+RCE high cmp_en 2k
+XIN vdda vddd 0 trim5 trim4 trim3 trim2 trim1 trim0 half_step pad_en cmp_en
++ short5 short4 short3 short2 short1 short0 short_half
++ keep5 keep4 keep3 keep2 keep1 keep0 keep_half pad_on pad_on_n cmp_on cmp_on_n core_inputs
 
 * closed loop, current injected at the feed copy output
 * The feed copy is a cascoded current source, so injecting current there
 * breaks the loop with the load seen as it is in the circuit.
 XLOOP vdda 0 top feed pg pcas vn iout pad cmpb
-+ open shorted shorted shorted shorted shorted shorted
-+ shorted open open open open open open
-+ shorted open shorted open ztc_core
++ short5 short4 short3 short2 short1 short0 short_half
++ keep5 keep4 keep3 keep2 keep1 keep0 keep_half
++ pad_on pad_on_n cmp_on cmp_on_n ztc_core
 XSTART vdda 0 top pg pcas vn core_ok_a startup
 VPROBE feed top 0
 IINJ 0 top dc 0 ac 1
@@ -39,10 +58,13 @@ VA_O vdda_o 0 dc 0 pwl(0 0 5u {vdd})
 VKICK_O kick_o 0 dc 0 pwl(0 0 6u 0 7u {vdd} 20u {vdd} 21u 0)
 XMKICK_G pg_o kick_o 0 0 sg13_hv_nmos w=0.5u l=2u
 XMKICK_C pcas_o kick_o 0 0 sg13_hv_nmos w=0.5u l=2u
+XIN_O vdda_o vddd 0 trim5 trim4 trim3 trim2 trim1 trim0 half_step pad_en cmp_en
++ short5_o short4_o short3_o short2_o short1_o short0_o short_half_o
++ keep5_o keep4_o keep3_o keep2_o keep1_o keep0_o keep_half_o pad_on_o pad_on_n_o cmp_on_o cmp_on_n_o core_inputs
 XOPEN vdda_o 0 top_o feed_o pg_o pcas_o vn_o iout_o pad_o cmpb_o
-+ open shorted shorted shorted shorted shorted shorted
-+ shorted open open open open open open
-+ shorted open shorted open ztc_core
++ short5_o short4_o short3_o short2_o short1_o short0_o short_half_o
++ keep5_o keep4_o keep3_o keep2_o keep1_o keep0_o keep_half_o
++ pad_on_o pad_on_n_o cmp_on_o cmp_on_n_o ztc_core
 VFEED feed_o top_o 0
 VTOP top_o 0 dc 0 pwl(0 0 5u 2.0 50u 2.0 1.05m 0.6)
 VIOUT_O iout_o iout_load_o 0
@@ -57,9 +79,22 @@ VPG_K pg_k 0 {vdd-0.9}
 VPCAS_K pcas_k 0 {vdd-1.3}
 VVN_K vn_k 0 0.7
 
-.nodeset v(top)=1.4 v(pg)={vdd-0.92} v(pcas)={vdd-1.28} v(xloop.drain)=0.7 v(vn)=0.71
-+ v(xloop.vncas)=1.45 v(xloop.lo)=1.3 v(xloop.hi)=1.31 v(xloop.fb)=1.05 v(xstart.kick)=0 v(xstart.kick_n)={vdd}
-+ v(xstart.low)=0.3 v(xstart.sense)=0.55 v(xstart.vok)={vdd} v(xstart.ok_n)=0 v(core_ok_a)={vdd}
+.nodeset v(top)={1.40+0.08*(3.3-vdd)} v(pg)={vdd-0.917-0.14*(3.3-vdd)} v(pcas)={vdd-1.286-0.07*(3.3-vdd)}
++ v(xloop.drain)={0.71+0.13*(3.3-vdd)} v(vn)={0.71+0.13*(3.3-vdd)} v(xloop.vncas)={1.62+0.3*(3.3-vdd)}
++ v(xloop.fb)={1.047+0.066*(3.3-vdd)} v(xstart.kick)=0 v(xstart.kick_n)={vdd}
++ v(xstart.low)={0.49+0.15*(3.3-vdd)} v(xstart.sense)={0.49+0.15*(3.3-vdd)} v(xstart.vok)={vdd} v(xstart.ok_n)=0 v(core_ok_a)={vdd}
+* the shifters at the reset state
++ v(keep5)={vdd} v(short5)=0 v(xin.xup5.held)={vdd} v(xin.xup5.held_n)=0 v(xin.xup5.phase_a)=0
++ v(xin.xup5.phase_b)={vdd} v(keep4)=0 v(short4)={vdd} v(xin.xup4.held)=0 v(xin.xup4.held_n)={vdd}
++ v(xin.xup4.phase_a)={vdd} v(xin.xup4.phase_b)=0 v(keep3)=0 v(short3)={vdd} v(xin.xup3.held)=0
++ v(xin.xup3.held_n)={vdd} v(xin.xup3.phase_a)={vdd} v(xin.xup3.phase_b)=0 v(keep2)=0 v(short2)={vdd}
++ v(xin.xup2.held)=0 v(xin.xup2.held_n)={vdd} v(xin.xup2.phase_a)={vdd} v(xin.xup2.phase_b)=0 v(keep1)=0
++ v(short1)={vdd} v(xin.xup1.held)=0 v(xin.xup1.held_n)={vdd} v(xin.xup1.phase_a)={vdd} v(xin.xup1.phase_b)=0
++ v(keep0)=0 v(short0)={vdd} v(xin.xup0.held)=0 v(xin.xup0.held_n)={vdd} v(xin.xup0.phase_a)={vdd}
++ v(xin.xup0.phase_b)=0 v(keep_half)=0 v(short_half)={vdd} v(xin.xuph.held)=0 v(xin.xuph.held_n)={vdd}
++ v(xin.xuph.phase_a)={vdd} v(xin.xuph.phase_b)=0 v(pad_on)={vdd} v(pad_on_n)=0 v(xin.xupp.held)={vdd}
++ v(xin.xupp.held_n)=0 v(xin.xupp.phase_a)=0 v(xin.xupp.phase_b)={vdd} v(cmp_on)={vdd} v(cmp_on_n)=0
++ v(xin.xupc.held)={vdd} v(xin.xupc.held_n)=0 v(xin.xupc.phase_a)=0 v(xin.xupc.phase_b)={vdd}
 
 .control
 set num_threads=1
@@ -68,6 +103,9 @@ set wr_singlescale
 
 * return ratio at the wanted point
 echo "loop: wanted point"
+* Newton from the guesses above needs more than the default 100 iterations
+* at some corners.
+option itl1=1000
 op
 let closed_top = v(top)
 let closed_iout = i(VIOUT)

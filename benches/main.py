@@ -14,13 +14,18 @@ from measure import (  # noqa: E402
     code_from_bits,
     read_wrdata,
     rising_crossings,
+    swing_before,
+    undershoot_pct,
     window_mean,
 )
 from measure.cli import figure, run, run_folder  # noqa: E402
 
 WINDOW = (105e-6, 120e-6)
 TRIM = [f"v(trim{bit})" for bit in range(5, -1, -1)]
-VECTORS = ["v(clk)", "v(rst_n)", "v(done)", *TRIM, "v(vddd)", "i(viout)", "i(va)"]
+VECTORS = ["v(clk)", "v(rst_n)", "v(done)", *TRIM, "v(vddd)", "i(viout)", "i(va)", "v(xdut.top)", "v(pad)"]
+DECISIONS = 6
+PERIOD = 5e-6
+PAD_SPAN = 0.5e-6
 
 
 def main(arguments):
@@ -42,6 +47,14 @@ def main(arguments):
     if np.any(data["v(done)"][inside] < threshold):
         raise MeasureError("done falls again inside the window")
 
+    # judge V_TOP after each trim edge and the pad before each decision
+    edges = rising_crossings(time, data["v(clk)"], threshold)
+    decisions = edges[(edges > 0) & (edges <= finish + 1e-9)][-DECISIONS:]
+    if decisions.size < DECISIONS:
+        raise MeasureError(f"only {decisions.size} clock edges up to done, a search takes {DECISIONS}")
+    undershoot = undershoot_pct(time, data["v(xdut.top)"], decisions, decisions + PERIOD)
+    pad_settle = swing_before(time, data["v(pad)"], decisions, PAD_SPAN)
+
     # average the held current and the supply
     iout = window_mean(time, data["i(viout)"], *WINDOW)
     idd = -window_mean(time, data["i(va)"], *WINDOW)
@@ -51,6 +64,8 @@ def main(arguments):
     figure("cal_cycles", cycles)
     figure("idd_ua", idd * 1e6)
     figure("code", code_from_bits(levels, threshold))
+    figure("top_undershoot_pct", undershoot)
+    figure("pad_settle_mv", pad_settle * 1e3)
 
 
 if __name__ == "__main__":

@@ -8,7 +8,9 @@
 .include $ROOT/spice/sar_cal_dig.inc
 
 .param vdd=3.3 vddd=1.2
-.option method=gear reltol=1e-4
+* A tighter charge tolerance than the default 1e-14 C keeps the trim edges
+* from stopping the run with 'timestep too small' at ff and 85 C.
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 * supplies, vdda ramps in 10 us
 VA vdda 0 pwl(0 0 10u {vdd})
@@ -44,9 +46,9 @@ XMLOAD diode diode 0 0 sg13_hv_nmos w=2u l=2u
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vddd) i(VIOUT) i(VA)
+save v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vddd) i(VIOUT) i(VA) v(xdut.top) v(pad)
 tran 20n 120u
-wrdata main.txt v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vddd) i(VIOUT) i(VA)
+wrdata main.txt v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vddd) i(VIOUT) i(VA) v(xdut.top) v(pad)
 .endc
 
 .end

@@ -8,7 +8,9 @@
 .include $ROOT/spice/sar_cal_dig.inc
 
 .param vdd=3.3 vddd=1.2
-.option method=gear reltol=1e-4
+* A tighter charge tolerance than the default 1e-14 C keeps the trim edges
+* from stopping the run with 'timestep too small' at ff and 85 C.
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 * supplies, vdda ramps in 10 us after 100 us
 VA vdda 0 pwl(0 0 100u 0 110u {vdd})

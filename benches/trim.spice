@@ -5,38 +5,47 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $ROOT/spice/ztc_core.spice
 .include $ROOT/spice/startup.spice
+.include $ROOT/spice/level_up.spice
+.include $ROOT/benches/core_inputs.inc
 
-.param vdd=3.3
+.param vdd=3.3 vddd=1.2
 .option method=gear reltol=1e-4
 
-* supply and the held state
+* supplies and the held state
 * The half-step segment is inserted and the pad copy and comparator bias
 * are off, as after done.
 VA vdda 0 pwl(0 0 10u {vdd})
-VOPEN open 0 0
-VSHUT shut 0 {vdd}
+VD vddd 0 {vddd}
+VHIGH high 0 {vddd}
+VLOW low 0 0
+RHS high half_step 2k
+RPE low pad_en 2k
+RCE low cmp_en 2k
 
 * codes 0 to 63, 10 us each after a 10 us ramp and 30 us of start-up
-* Each gate is a square wave of twice the period of the bit below it, so
-* the code counts up. A high gate shorts its segment, so the bit is clear.
-VS0 short0 0 pulse({vdd} 0 50u 100n 100n 9.8u 20u)
-VS1 short1 0 pulse({vdd} 0 60u 100n 100n 19.8u 40u)
-VS2 short2 0 pulse({vdd} 0 80u 100n 100n 39.8u 80u)
-VS3 short3 0 pulse({vdd} 0 120u 100n 100n 79.8u 160u)
-VS4 short4 0 pulse({vdd} 0 200u 100n 100n 159.8u 320u)
-VS5 short5 0 pulse({vdd} 0 360u 100n 100n 319.8u 640u)
+* Each bit is a square wave of twice the period of the bit below it, so
+* the code counts up. Logic levels come through 2 kOhm as from sar_cal.
+VT0 src0 0 pulse(0 {vddd} 50u 1n 1n 10u 20u)
+VT1 src1 0 pulse(0 {vddd} 60u 1n 1n 20u 40u)
+VT2 src2 0 pulse(0 {vddd} 80u 1n 1n 40u 80u)
+VT3 src3 0 pulse(0 {vddd} 120u 1n 1n 80u 160u)
+VT4 src4 0 pulse(0 {vddd} 200u 1n 1n 160u 320u)
+VT5 src5 0 pulse(0 {vddd} 360u 1n 1n 320u 640u)
+RT0 src0 trim0 2k
+RT1 src1 trim1 2k
+RT2 src2 trim2 2k
+RT3 src3 trim3 2k
+RT4 src4 trim4 2k
+RT5 src5 trim5 2k
 
-* complements for the switch dummies
-VK0 keep0 0 pulse(0 {vdd} 50u 100n 100n 9.8u 20u)
-VK1 keep1 0 pulse(0 {vdd} 60u 100n 100n 19.8u 40u)
-VK2 keep2 0 pulse(0 {vdd} 80u 100n 100n 39.8u 80u)
-VK3 keep3 0 pulse(0 {vdd} 120u 100n 100n 79.8u 160u)
-VK4 keep4 0 pulse(0 {vdd} 200u 100n 100n 159.8u 320u)
-VK5 keep5 0 pulse(0 {vdd} 360u 100n 100n 319.8u 640u)
+XIN vdda vddd 0 trim5 trim4 trim3 trim2 trim1 trim0 half_step pad_en cmp_en
++ short5 short4 short3 short2 short1 short0 short_half
++ keep5 keep4 keep3 keep2 keep1 keep0 keep_half pad_on pad_on_n cmp_on cmp_on_n core_inputs
 
 XCORE vdda 0 top top pg pcas vn iout pad cmpb
-+ short5 short4 short3 short2 short1 short0 open
-+ keep5 keep4 keep3 keep2 keep1 keep0 shut open shut open shut ztc_core
++ short5 short4 short3 short2 short1 short0 short_half
++ keep5 keep4 keep3 keep2 keep1 keep0 keep_half
++ pad_on pad_on_n cmp_on cmp_on_n ztc_core
 XSTART vdda 0 top pg pcas vn core_ok_a startup
 
 * loads

@@ -13,6 +13,8 @@ from .waveform import (
     code_from_bits,
     rising_crossings,
     settle_time,
+    swing_before,
+    undershoot_pct,
     window_mean,
 )
 from .wrdata import read_wrdata
@@ -29,6 +31,8 @@ __all__ = [
     "read_wrdata",
     "rising_crossings",
     "settle_time",
+    "swing_before",
     "trim_steps",
+    "undershoot_pct",
     "window_mean",
 ]

@@ -18,6 +18,10 @@ def loop_margins(freq, return_ratio):
                  these. It is 180 when |T| stays below unity at every
                  frequency.
     crossings_hz the unity crossings, in order (empty when there are none).
+    min_distance the smallest |1 + T| over the sweep, the distance of T from
+                 the critical point -1. For a loop that feeds back
+                 positively, whose own ratio is -T, this is |1 - (-T)|, and
+                 1/min_distance is the largest closed-loop gain.
 
     The phase is unwrapped along the sweep from its value at the lowest
     frequency, taken in (-180, 180], so a lag beyond 180 degrees gives a
@@ -70,4 +74,5 @@ def loop_margins(freq, return_ratio):
         margins.append(180.0 - abs(np.degrees(crossing_phase)))
 
     pm_deg = float(min(margins)) if margins else 180.0
-    return {"gain_db": gain_db, "pm_deg": pm_deg, "crossings_hz": tuple(crossings)}
+    min_distance = float(np.abs(1.0 + ratio).min())
+    return {"gain_db": gain_db, "pm_deg": pm_deg, "crossings_hz": tuple(crossings), "min_distance": min_distance}

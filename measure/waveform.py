@@ -135,3 +135,67 @@ def code_from_bits(bit_levels, threshold):
     for level in levels:
         code = 2 * code + int(level > threshold)
     return code
+
+
+def _window_values(t, y, start, end):
+    # samples inside the window, with both edges interpolated
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(end, t, y)]))
+    return times, values
+
+
+def _windows(t, starts, ends):
+    starts = real_vector("starts", starts)
+    ends = real_vector("ends", ends)
+    same_length(starts=starts, ends=ends)
+    for start, end in zip(starts, ends):
+        if end <= start:
+            raise MeasureError(f"window end {end:g} is not after its start {start:g}")
+        if start < t[0] or end > t[-1]:
+            raise MeasureError(f"window {start:g} to {end:g} leaves the record {t[0]:g} to {t[-1]:g}")
+    return starts, ends
+
+
+def undershoot_pct(t, y, starts, ends, before=20e-9):
+    """Largest dip of y below the value it settles to, in percent of that value.
+
+    Each window runs from starts[i] (an edge that disturbs y) to ends[i] (the
+    next edge). y settles to its value at ends[i] - before, and the dip is
+    that value less the lowest y in the window up to that instant. A window
+    where y never falls below its settled value counts as 0. The result is
+    the largest over all windows.
+    """
+    t = time_axis("t", t)
+    y = real_vector("y", y)
+    same_length(t=t, y=y)
+    before = real_scalar("before", before)
+    starts, ends = _windows(t, starts, ends)
+    worst = 0.0
+    for start, end in zip(starts, ends):
+        settled_at = end - before
+        if settled_at <= start:
+            raise MeasureError(f"window {start:g} to {end:g} is shorter than the settling offset {before:g}")
+        settled = float(np.interp(settled_at, t, y))
+        if settled <= 0:
+            raise MeasureError(f"y settles to {settled:g} at {settled_at:g}, so a dip has no relative size")
+        _, values = _window_values(t, y, start, settled_at)
+        worst = max(worst, (settled - values.min()) / settled * 100.0)
+    return worst
+
+
+def swing_before(t, y, edges, span):
+    """Largest change of y (highest less lowest) over span ahead of each edge."""
+    t = time_axis("t", t)
+    y = real_vector("y", y)
+    same_length(t=t, y=y)
+    edges = real_vector("edges", edges)
+    span = real_scalar("span", span)
+    if span <= 0:
+        raise MeasureError(f"span must be positive, got {span:g}")
+    starts, ends = _windows(t, edges - span, edges)
+    worst = 0.0
+    for start, end in zip(starts, ends):
+        _, values = _window_values(t, y, start, end)
+        worst = max(worst, float(values.max() - values.min()))
+    return worst

@@ -141,3 +141,27 @@ class BadInputs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ReturnDistance(unittest.TestCase):
+    def test_positive_loop_flat(self):
+        # a positive loop of 0.66 at every frequency stays 0.34 from +1
+        result = loop_margins(FREQ, -poles(0.66, 1e7))
+        self.assertAlmostEqual(result["min_distance"], 0.34, places=3)
+
+    def test_peak_of_a_positive_loop(self):
+        # 0.6 at DC rising to 0.9 in phase near 300 kHz lies 0.1 from +1 there
+        ratio = piecewise([(1, 0.6, 0), (1e5, 0.6, 0), (3e5, 0.9, 0), (1e6, 0.5, -60), (1e9, 1e-3, -170)], FREQ)
+        result = loop_margins(FREQ, -ratio)
+        self.assertAlmostEqual(result["min_distance"], 0.1, delta=0.003)
+
+    def test_negative_loop(self):
+        # negative feedback of 0.5 lies 1.5 from the critical point at DC and nears 1 as it rolls off
+        result = loop_margins(FREQ, poles(0.5, 1e7))
+        self.assertAlmostEqual(result["min_distance"], 1.0, places=3)
+        self.assertAlmostEqual(abs(1 + poles(0.5, 1e7)[0]), 1.5, places=6)
+
+    def test_sign_matters(self):
+        flat = poles(0.4, 1e7)
+        self.assertAlmostEqual(loop_margins(FREQ, flat)["min_distance"], 1.0, places=3)
+        self.assertAlmostEqual(loop_margins(FREQ, -flat)["min_distance"], 0.6, places=3)

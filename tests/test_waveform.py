@@ -11,6 +11,8 @@ from measure import (
     code_from_bits,
     rising_crossings,
     settle_time,
+    swing_before,
+    undershoot_pct,
     window_mean,
 )
 
@@ -205,3 +207,78 @@ class CodeFromBits(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Undershoot(unittest.TestCase):
+    t = np.linspace(0, 10e-6, 10001)
+
+    def dip(self, at, depth, settle=1.4):
+        # a knock at each edge that recovers with a 0.2 us time constant
+        y = np.full_like(self.t, settle)
+        for edge, size in zip(at, depth):
+            after = self.t >= edge
+            y[after] -= size * np.exp(-(self.t[after] - edge) / 0.2e-6)
+        return y
+
+    def test_known_dip(self):
+        y = self.dip([1e-6], [0.14])
+        result = undershoot_pct(self.t, y, [1e-6], [5e-6])
+        self.assertAlmostEqual(result, 10.0, places=3)
+
+    def test_worst_in_both_orders(self):
+        first = self.dip([1e-6, 5e-6], [0.07, 0.21])
+        second = self.dip([1e-6, 5e-6], [0.21, 0.07])
+        for y in (first, second):
+            with self.subTest():
+                self.assertAlmostEqual(undershoot_pct(self.t, y, [1e-6, 5e-6], [5e-6, 9.9e-6]), 15.0, places=2)
+
+    def test_overshoot_is_not_a_dip(self):
+        y = self.dip([1e-6], [-0.2])
+        self.assertEqual(undershoot_pct(self.t, y, [1e-6], [5e-6]), 0.0)
+
+    def test_relative_to_the_settled_value(self):
+        # a dip that has not recovered by the next edge is judged against that level
+        y = 1.0 + 0.1 * (self.t > 2e-6)
+        y = y - 0.11 * ((self.t > 2e-6) & (self.t < 2.1e-6))
+        self.assertAlmostEqual(undershoot_pct(self.t, y, [2e-6], [5e-6]), 0.11 / 1.1 * 100, places=3)
+
+    def test_bad_windows(self):
+        y = self.dip([1e-6], [0.1])
+        cases = {
+            "not after its start": ([5e-6], [1e-6]),
+            "leaves the record": ([1e-6], [12e-6]),
+            "lengths differ": ([1e-6, 2e-6], [5e-6]),
+            "shorter than the settling": ([1e-6], [1.01e-6]),
+        }
+        for pattern, (starts, ends) in cases.items():
+            with self.subTest(pattern=pattern):
+                with self.assertRaisesRegex(MeasureError, pattern):
+                    undershoot_pct(self.t, y, starts, ends)
+
+    def test_negative_level_fails(self):
+        with self.assertRaisesRegex(MeasureError, "no relative size"):
+            undershoot_pct(self.t, -np.ones_like(self.t), [1e-6], [5e-6])
+
+
+class SwingBefore(unittest.TestCase):
+    t = np.linspace(0, 20e-6, 20001)
+
+    def test_settling_tail(self):
+        # 3 mV tail decaying with 1 us: over the 0.5 us before 5 us it moves 3 mV * (e^-3.5 - e^-4)
+        y = 1.0 - 3e-3 * np.exp(-(self.t - 1e-6) / 1e-6) * (self.t >= 1e-6)
+        expected = 3e-3 * (np.exp(-3.5) - np.exp(-4.0))
+        self.assertAlmostEqual(swing_before(self.t, y, [5e-6], 0.5e-6) / expected, 1.0, places=3)
+
+    def test_worst_in_both_orders(self):
+        ramp = np.interp(self.t, [0, 4.5e-6, 5e-6, 9.5e-6, 10e-6], [0, 0, 2e-3, 2e-3, 2.5e-3])
+        flipped = np.interp(self.t, [0, 4.5e-6, 5e-6, 9.5e-6, 10e-6], [0, 0, 0.5e-3, 0.5e-3, 2.5e-3])
+        for y in (ramp, flipped):
+            with self.subTest():
+                self.assertAlmostEqual(swing_before(self.t, y, [5e-6, 10e-6], 0.5e-6), 2e-3, places=9)
+
+    def test_bad_inputs(self):
+        y = np.zeros_like(self.t)
+        with self.assertRaisesRegex(MeasureError, "span must be positive"):
+            swing_before(self.t, y, [5e-6], 0.0)
+        with self.assertRaisesRegex(MeasureError, "leaves the record"):
+            swing_before(self.t, y, [0.2e-6], 0.5e-6)
