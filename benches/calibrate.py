@@ -13,6 +13,7 @@ from measure import (  # noqa: E402
     code_from_bits,
     read_wrdata,
     rising_crossings,
+    undershoot_pct,
     window_mean,
 )
 from measure.cli import figure, run, run_folder  # noqa: E402
@@ -21,12 +22,19 @@ WINDOW = (95e-6, 110e-6)
 DECISIONS = 6
 SAMPLE_BEFORE_EDGE = 20e-9
 TRIM = [f"v(trim{bit})" for bit in range(5, -1, -1)]
-VECTORS = ["v(clk)", "v(rst_n)", "v(done)", *TRIM, "v(pad)", "v(vref)", "v(vddd)", "i(viout)"]
+VECTORS = ["v(clk)", "v(rst_n)", "v(done)", *TRIM, "v(pad)", "v(vref)", "v(vddd)", "i(viout)", "v(xdut.top)"]
+PERIOD = 5e-6
 
 
 def main(arguments):
-    path = run_folder(arguments) / "calibrate.txt"
+    folder = run_folder(arguments)
+    path = folder / "calibrate.txt"
     print(f"calibrate: reading {path}", flush=True)
+
+    # the run must not rest on ngspice's transient fallback
+    log = (folder / "run.log").read_text(errors="replace")
+    if "Transient op" in log:
+        raise MeasureError("the operating point came from ngspice's transient fallback")
     data = read_wrdata(path, VECTORS)
     time = data["time"]
     threshold = 0.5 * data["v(vddd)"][-1]
@@ -57,11 +65,15 @@ def main(arguments):
         errors.append((pad - vref) * 1e3)
         print(f"calibrate: decision at {edge * 1e6:.3f} us, pad {pad:.4f} V", flush=True)
 
+    decisions = edges[-DECISIONS:]
+    undershoot = undershoot_pct(time, data["v(xdut.top)"], decisions, decisions + PERIOD)
+
     iout = window_mean(time, data["i(viout)"], *WINDOW)
     levels = [window_mean(time, data[name], *WINDOW) for name in TRIM]
 
     figure("iout_ua", iout * 1e6)
     figure("code", code_from_bits(levels, threshold))
+    figure("top_undershoot_pct", undershoot)
     for error in errors:
         figure("pad_error_mv", error)
 

@@ -12,18 +12,17 @@
 * from stopping the run with 'timestep too small' at ff and 85 C.
 .option method=gear reltol=1e-4 chgtol=1e-16
 
-* supplies
-* vddd is held off over the first clock edges so that sar_cal sees core_ok
-* low. Its qualification count has no reset, and in Icarus it stays unknown
-* while core_ok is high from the start, so no decision would ever be taken.
-VA vdda 0 {vdd}
-VD vddd 0 pwl(0 0 5.5u 0 6.5u {vddd})
+* supplies, vdda ramps in 10 us
+* A ramp starts the core by its own start-up, because an operating point
+* of the whole top converges only through ngspice's transient fallback.
+VA vdda 0 pwl(0 0 10u {vdd})
+VD vddd 0 {vddd}
 
 * clock, rising edges at multiples of 5 us
 VCLK clk_src 0 pulse(0 {vddd} 0 10n 10n 2.49u 5u)
 RCLK clk_src clk 1k
 
-* release once vddd is up
+* release once vdda is up
 VRST rst_src 0 pwl(0 0 12.495u 0 12.505u {vddd})
 RRST rst_src rst_n 1k
 
@@ -49,9 +48,9 @@ XMLOAD diode diode 0 0 sg13_hv_nmos w=2u l=2u
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(pad) v(vref) v(vddd) i(VIOUT)
+save v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(pad) v(vref) v(vddd) i(VIOUT) v(xdut.top)
 tran 20n 110u
-wrdata calibrate.txt v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(pad) v(vref) v(vddd) i(VIOUT)
+wrdata calibrate.txt v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(pad) v(vref) v(vddd) i(VIOUT) v(xdut.top)
 .endc
 
 .end
