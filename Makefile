@@ -9,7 +9,7 @@ CONFIG := signoff/mektrimbias.toml
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cosim venv gmid test tt corners clean
+.PHONY: all cosim venv gmid test tt corners crossings rules clean
 
 all: cosim venv
 
@@ -38,6 +38,14 @@ test: venv
 # whole circuit at the typical corner
 tt: cosim
 	signoff sim $(CONFIG) main --corner tt
+
+# own LU.b and wide-metal spacing on the drawn core
+rules: venv
+	$(PYTHON) scripts/rules.py $(BUILD)/gds/ztc_core.gds ztc_core
+
+# Each block's shortest bench once at the corner crossings, outside CI.
+crossings: cosim
+	python3 scripts/crossings.py
 
 clean:
 	rm -rf $(BUILD)
