@@ -20,82 +20,82 @@ XMCAS pg vncas drain vss sg13_hv_nmos w=10u l=1u    $ 1 uA per square, gm/ID 10,
 * divider
 XRTOP top hi vss rppd w=1u l=197.23u                $ 51.3 kOhm, HI tap at 0.937 of V_TOP
 XRHL hi lo vss rppd w=1u l=18.79u                   $ 4.9 kOhm, LO tap at 0.931
-XRLF lo t6 vss rppd w=1u l=511.54u                  $ 133 kOhm, trim chain below it
+XRLF lo t6 vss rppd w=1u l=486.63u                  $ 127 kOhm, trim chain below it
 XRFB fb vss vss rppd w=1u l=2360.6u                 $ 614 kOhm, FB tap at 0.75 with the chain at mid code
 
 * trim chain
-* Units are 900 Ohm (w 1 um, l 3.46 um), so the binary weights hold at
+* Units are 1.3 kOhm (w 1 um, l 5.02 um), so the binary weights hold at
 * every resistor corner. A high shortN shorts segment N. Each switch is
 * sized to 2% of its segment at ss, 2.7 V and -20 C (7.7 kOhm per square
 * of W/L), so the closed switches move the current by less than 0.3%/V.
 * Each switch has two half-size dummies, shorted and driven from the
 * complement, one on each side. Without them the LSB switch edge throws
 * about 1.7 pC onto the FB tap and the current falls to a third for 1 us.
-XR5A t6 t5a vss rppd w=1u l=3.46u
-XR5B t5a t5b vss rppd w=1u l=3.46u
-XR5C t5b t5c vss rppd w=1u l=3.46u
-XR5D t5c t5d vss rppd w=1u l=3.46u
-XR5E t5d t5e vss rppd w=1u l=3.46u
-XR5F t5e t5f vss rppd w=1u l=3.46u
-XR5G t5f t5g vss rppd w=1u l=3.46u
-XR5H t5g t5h vss rppd w=1u l=3.46u
-XR5I t5h t5i vss rppd w=1u l=3.46u
-XR5J t5i t5j vss rppd w=1u l=3.46u
-XR5K t5j t5k vss rppd w=1u l=3.46u
-XR5L t5k t5l vss rppd w=1u l=3.46u
-XR5M t5l t5m vss rppd w=1u l=3.46u
-XR5N t5m t5n vss rppd w=1u l=3.46u
-XR5O t5n t5o vss rppd w=1u l=3.46u
-XR5P t5o t5 vss rppd w=1u l=3.46u
-XMS5 t6 short5 t5 vss sg13_hv_nmos w=12u l=0.45u ng=1
-XMD5A t6 keep5 t6 vss sg13_hv_nmos w=6u l=0.45u ng=1
-XMD5B t5 keep5 t5 vss sg13_hv_nmos w=6u l=0.45u ng=1
+XR5A t6 t5a vss rppd w=1u l=5.02u
+XR5B t5a t5b vss rppd w=1u l=5.02u
+XR5C t5b t5c vss rppd w=1u l=5.02u
+XR5D t5c t5d vss rppd w=1u l=5.02u
+XR5E t5d t5e vss rppd w=1u l=5.02u
+XR5F t5e t5f vss rppd w=1u l=5.02u
+XR5G t5f t5g vss rppd w=1u l=5.02u
+XR5H t5g t5h vss rppd w=1u l=5.02u
+XR5I t5h t5i vss rppd w=1u l=5.02u
+XR5J t5i t5j vss rppd w=1u l=5.02u
+XR5K t5j t5k vss rppd w=1u l=5.02u
+XR5L t5k t5l vss rppd w=1u l=5.02u
+XR5M t5l t5m vss rppd w=1u l=5.02u
+XR5N t5m t5n vss rppd w=1u l=5.02u
+XR5O t5n t5o vss rppd w=1u l=5.02u
+XR5P t5o t5 vss rppd w=1u l=5.02u
+XMS5 t6 short5 t5 vss sg13_hv_nmos w=8.28u l=0.45u ng=1
+XMD5A t6 keep5 t6 vss sg13_hv_nmos w=4.14u l=0.45u ng=1
+XMD5B t5 keep5 t5 vss sg13_hv_nmos w=4.14u l=0.45u ng=1
 
-XR4A t5 t4a vss rppd w=1u l=3.46u
-XR4B t4a t4b vss rppd w=1u l=3.46u
-XR4C t4b t4c vss rppd w=1u l=3.46u
-XR4D t4c t4d vss rppd w=1u l=3.46u
-XR4E t4d t4e vss rppd w=1u l=3.46u
-XR4F t4e t4f vss rppd w=1u l=3.46u
-XR4G t4f t4g vss rppd w=1u l=3.46u
-XR4H t4g t4 vss rppd w=1u l=3.46u
-XMS4 t5 short4 t4 vss sg13_hv_nmos w=24u l=0.45u ng=2
-XMD4A t5 keep4 t5 vss sg13_hv_nmos w=12u l=0.45u ng=1
-XMD4B t4 keep4 t4 vss sg13_hv_nmos w=12u l=0.45u ng=1
+XR4A t5 t4a vss rppd w=1u l=5.02u
+XR4B t4a t4b vss rppd w=1u l=5.02u
+XR4C t4b t4c vss rppd w=1u l=5.02u
+XR4D t4c t4d vss rppd w=1u l=5.02u
+XR4E t4d t4e vss rppd w=1u l=5.02u
+XR4F t4e t4f vss rppd w=1u l=5.02u
+XR4G t4f t4g vss rppd w=1u l=5.02u
+XR4H t4g t4 vss rppd w=1u l=5.02u
+XMS4 t5 short4 t4 vss sg13_hv_nmos w=16.6u l=0.45u ng=2
+XMD4A t5 keep4 t5 vss sg13_hv_nmos w=8.28u l=0.45u ng=1
+XMD4B t4 keep4 t4 vss sg13_hv_nmos w=8.28u l=0.45u ng=1
 
-XR3A t4 t3a vss rppd w=1u l=3.46u
-XR3B t3a t3b vss rppd w=1u l=3.46u
-XR3C t3b t3c vss rppd w=1u l=3.46u
-XR3D t3c t3 vss rppd w=1u l=3.46u
-XMS3 t4 short3 t3 vss sg13_hv_nmos w=48u l=0.45u ng=4
-XMD3A t4 keep3 t4 vss sg13_hv_nmos w=24u l=0.45u ng=2
-XMD3B t3 keep3 t3 vss sg13_hv_nmos w=24u l=0.45u ng=2
+XR3A t4 t3a vss rppd w=1u l=5.02u
+XR3B t3a t3b vss rppd w=1u l=5.02u
+XR3C t3b t3c vss rppd w=1u l=5.02u
+XR3D t3c t3 vss rppd w=1u l=5.02u
+XMS3 t4 short3 t3 vss sg13_hv_nmos w=33.1u l=0.45u ng=4
+XMD3A t4 keep3 t4 vss sg13_hv_nmos w=16.6u l=0.45u ng=2
+XMD3B t3 keep3 t3 vss sg13_hv_nmos w=16.6u l=0.45u ng=2
 
-XR2A t3 t2a vss rppd w=1u l=3.46u
-XR2B t2a t2 vss rppd w=1u l=3.46u
-XMS2 t3 short2 t2 vss sg13_hv_nmos w=96u l=0.45u ng=8
-XMD2A t3 keep2 t3 vss sg13_hv_nmos w=48u l=0.45u ng=4
-XMD2B t2 keep2 t2 vss sg13_hv_nmos w=48u l=0.45u ng=4
+XR2A t3 t2a vss rppd w=1u l=5.02u
+XR2B t2a t2 vss rppd w=1u l=5.02u
+XMS2 t3 short2 t2 vss sg13_hv_nmos w=66.2u l=0.45u ng=8
+XMD2A t3 keep2 t3 vss sg13_hv_nmos w=33.1u l=0.45u ng=4
+XMD2B t2 keep2 t2 vss sg13_hv_nmos w=33.1u l=0.45u ng=4
 
-XR1A t2 t1 vss rppd w=1u l=3.46u
-XMS1 t2 short1 t1 vss sg13_hv_nmos w=192u l=0.45u ng=16
-XMD1A t2 keep1 t2 vss sg13_hv_nmos w=96u l=0.45u ng=8
-XMD1B t1 keep1 t1 vss sg13_hv_nmos w=96u l=0.45u ng=8
+XR1A t2 t1 vss rppd w=1u l=5.02u
+XMS1 t2 short1 t1 vss sg13_hv_nmos w=132u l=0.45u ng=16
+XMD1A t2 keep1 t2 vss sg13_hv_nmos w=66.2u l=0.45u ng=8
+XMD1B t1 keep1 t1 vss sg13_hv_nmos w=66.2u l=0.45u ng=8
 
-XR0A t1 t0 vss rppd w=1u l=3.46u
-XR0B t1 t0 vss rppd w=1u l=3.46u
-XMS0 t1 short0 t0 vss sg13_hv_nmos w=384u l=0.45u ng=32
-XMD0A t1 keep0 t1 vss sg13_hv_nmos w=192u l=0.45u ng=16
-XMD0B t0 keep0 t0 vss sg13_hv_nmos w=192u l=0.45u ng=16
+XR0A t1 t0 vss rppd w=1u l=5.02u
+XR0B t1 t0 vss rppd w=1u l=5.02u
+XMS0 t1 short0 t0 vss sg13_hv_nmos w=265u l=0.45u ng=32
+XMD0A t1 keep0 t1 vss sg13_hv_nmos w=132u l=0.45u ng=16
+XMD0B t0 keep0 t0 vss sg13_hv_nmos w=132u l=0.45u ng=16
 
 * half step, shorted during calibration
-XRHA t0 fb vss rppd w=1u l=3.46u
-XRHB t0 fb vss rppd w=1u l=3.46u
-XRHC t0 fb vss rppd w=1u l=3.46u
-XRHD t0 fb vss rppd w=1u l=3.46u
-XMSH t0 short_half fb vss sg13_hv_nmos w=96u l=0.45u ng=8   $ only closed while the comparator runs
-XMDHA t0 keep_half t0 vss sg13_hv_nmos w=48u l=0.45u ng=4
-XMDHB fb keep_half fb vss sg13_hv_nmos w=48u l=0.45u ng=4
+XRHA t0 fb vss rppd w=1u l=5.02u
+XRHB t0 fb vss rppd w=1u l=5.02u
+XRHC t0 fb vss rppd w=1u l=5.02u
+XRHD t0 fb vss rppd w=1u l=5.02u
+XMSH t0 short_half fb vss sg13_hv_nmos w=66.2u l=0.45u ng=8   $ only closed while the comparator runs
+XMDHA t0 keep_half t0 vss sg13_hv_nmos w=33.1u l=0.45u ng=4
+XMDHB fb keep_half fb vss sg13_hv_nmos w=33.1u l=0.45u ng=4
 
 * feedback device
 * It takes most of the feed, so the divider current grows faster than the
