@@ -226,3 +226,118 @@ operating point, and the post script fails the run unless the current is
 at least 5 uA, the kick is off, the point did not come from the transient
 fallback, and V_TOP lies within 20 mV of the wanted crossing of the open
 copy.
+
+Trim knock from the shifter skew
+--------------------------------
+
+The latch of each level_up cell pulls one output down hard and the other
+up weakly, so the two outputs crossed tens of ns apart. A trim switch then
+gave up its channel charge before its dummies took it back. In the main
+bench V_TOP fell from 1.40 to 0.86 V (38.5%) at the done edge at tt, and
+the review saw 0.28 V at fast_hot, below the lower crossing.
+
+Fix: both phases are taken from one latch node, one small inverter apart,
+and each gate is driven through its own 100 kOhm rppd resistor, so the
+switch and its dummies see equal RC edges at every corner. The undershoot
+of V_TOP (main bench, schematic) is 6.9% at tt, 7.5% at slow_cold and
+12.8% at fast_hot, against the bound of 5%. The remainder comes from the
+threshold: a channel holds charge only above about 2 V on these gates, so
+two RC edges that cross at mid-supply still let the switch release its
+charge before the dummies form theirs, and the loop (T near 0.66) rings on
+what is left. Further attempts, each from a main run at one corner:
+
+#. The falling output waits until the other output passes an NMOS
+   threshold: 6.9% at tt.
+#. The same with a sense inverter that trips near 2 V: the dummies then
+   take their charge first, V_TOP rises by 7% and dips by 10% as the loop
+   rings (tt).
+#. 5 pF from V_TOP to vss: 2.5% at tt, but the pad still moved 2.9 mV in
+   the last 0.5 us before a decision, because the capacitor slows the
+   closed loop by 1/(1-T).
+#. Driver resistors of 150, 250 and 500 kOhm: 11.4% at fast_hot (150
+   kOhm), 5.0% at tt (250 kOhm) and 4.6% at tt (500 kOhm), with the pad
+   moving 5.1 and 16.7 mV before the last decision at the two slower ones.
+#. Trim units 1.45 times longer with switches 1.45 times narrower (the
+   present design): 6.9, 7.5 and 12.8%.
+
+The rows trim_knock and trim_knock_samples stay in signoff/pending.
+
+Loop damping out of reach at this loop gain
+-------------------------------------------
+
+The smallest distance of the return ratio from +1 must be at least 0.5.
+At DC it is 1 - T, so T must stay below 0.5 at every frequency, while the
+core runs at T of 0.63 to 0.68. Attempts, from the loop bench and a DC and
+AC harness of the closed copy:
+
+#. Speed-up capacitor 7.4 pF instead of 4 pF: the peak of the return ratio
+   falls from 0.80 to 0.70 at tt, and the distance rises from 0.23 to
+   0.32, the DC value. The larger capacitor couples the FB tap's share of
+   the switch charge straight onto V_TOP, so the main bench's undershoot
+   rose from 7.2 to 8.0% at tt.
+#. Source resistors 1.5 times longer: the operating point fell to 5.2 uA at
+   a V_TOP of 1.19 V. A degenerated device's relative slope tends to
+   Vg/(Vg - Vgs), which stays above 4 while the pair runs near its ZTC gate
+   voltage, so degeneration cannot bring T below 0.5 at the headroom of
+   2.7 V without moving the pair towards weak inversion.
+#. MN_FB two and three times wider, at a lower density with a steeper
+   slope: the wanted point was lost (the kick held the core at 24.6 uA, or
+   it settled at 2.65 uA).
+
+The narrower trim switches of the present design load the FB tap less,
+which gives a distance of 0.29 at tt, 0.33 at slow_cold and 0.26 at
+fast_hot (loop bench, schematic). The row loop_damping stays in
+signoff/pending.
+
+Trim range short at the passives crossings
+------------------------------------------
+
+At ff MOS with wcs resistors and capacitors, 85 C and 3.6 V, the search
+ended at code 63 with 9.51 uA, and at ss MOS with bcs passives, -20 C and
+2.7 V at code 0 with 10.04 uA. The untrimmed spread there is about -17 to
++19% against a range of about -15 to +15% (crossings run).
+
+Fix: the trim units are 1.45 times longer (l 5.02 um), the switches 1.45
+times narrower so each stays at 2% of its segment, and the fixed part of
+the string is 5.8 kOhm shorter so that code 32 stays at the centre. The
+trim bench gives a range of -22.0 to +22.0% at tt and a largest step of
+0.87% (schematic).
+
+Loop bench operating point at the cold crossings
+------------------------------------------------
+
+With one fixed set of node guesses, Newton failed at ff and at ss with bcs
+passives, both at -20 C and 2.7 V, and the post refused the transient
+fallback.
+
+Fix: the loop bench takes the supply-dependent guesses of the startup
+bench and up to 1000 Newton iterations.
+
+Shifters in the block benches
+-----------------------------
+
+Once the startup, loop and trim benches fed the switch gates through
+level_up cells, Newton failed in 6 of 10 startup samples at slow_cold,
+because the shifter latches had no guesses.
+
+Fix: the guesses name each shifter's latch and phase nodes at the reset
+state.
+
+Timestep failure at a trim edge
+-------------------------------
+
+After the shifter change the main run at fast_hot stopped with 'timestep
+too small' 0.76 ns after the decision edge at 90 us, on the thin-oxide
+inverter of a shifter.
+
+Fix: the co-simulation decks set chgtol to 1e-16 C. Trapezoidal
+integration also completed the run, but the project keeps Gear.
+
+Calibration from a fallback operating point
+-------------------------------------------
+
+The calibrate bench started from an operating point of the whole top,
+which converged only through ngspice's transient fallback.
+
+Fix: the bench ramps vdda in 10 us and lets the start-up act, as the main
+bench does, and its post fails a run whose log shows the fallback.
