@@ -147,15 +147,4 @@ XMNB1 vn vn vss vss sg13_hv_nmos w=4u l=4u                   $ NMOS mirror maste
 XMPCD pcas pcas vdda vdda sg13_hv_pmos w=4u l=20u            $ 5 uA per square, gm/ID below 4, VSG 1.27 V, leaves 0.35 V across the mirror
 XMNCD pcas vn vss vss sg13_hv_nmos w=4u l=4u                 $ copy of the 1 uA master
 
-* wire loads
-XCPG pg vss cparasitic c=120f
-XCPC pcas vss cparasitic c=80f
-XCTP top vss cparasitic c=40f
-XCDR drain vss cparasitic c=20f
-XCLO lo vss cparasitic c=15f
-XCHI hi vss cparasitic c=15f
-XCFB fb vss cparasitic c=30f
-XCVN vn vss cparasitic c=30f
-XCVC vncas vss cparasitic c=20f
-
 .ends ztc_core
