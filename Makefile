@@ -9,7 +9,7 @@ CONFIG := signoff/mektrimbias.toml
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cosim venv gmid test tt corners clean
+.PHONY: all cosim venv gmid test tt corners clean layout
 
 all: cosim venv
 
@@ -50,3 +50,25 @@ logic: $(BUILD)/sar_cal_tb.vvp
 $(BUILD)/sar_cal_tb.vvp: rtl/sar_cal.sv benches/sar_cal_tb.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ rtl/sar_cal.sv benches/sar_cal_tb.sv
+
+# draw the core and its picture
+# The kit's PCell library and layer colours are read in place, with
+# KLAYOUT_PATH and KLAYOUT_HOME on a scratch folder outside the project,
+# so no tool writes beside the kit or into the work tree.
+GDS := $(BUILD)/gds/ztc_core.gds
+KIT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+PDK_ROOT ?= /opt/pdk
+
+layout: $(GDS) doc/ztc_core.png
+
+$(GDS): scripts/layout_ztc_core.py spice/ztc_core.spice | $(PYTHON)
+	scratch=$$(mktemp -d) && \
+	KLAYOUT_PATH=$$scratch KLAYOUT_HOME=$$scratch PYTHONDONTWRITEBYTECODE=1 \
+	$(PYTHON) scripts/layout_ztc_core.py --schematic spice/ztc_core.spice --out $@; \
+	status=$$?; rm -rf $$scratch; exit $$status
+
+doc/ztc_core.png: $(GDS) scripts/layout_png.py
+	scratch=$$(mktemp -d) && cp $(KIT_LAYERS) $$scratch/ && \
+	KLAYOUT_PATH=$$scratch KLAYOUT_HOME=$$scratch PYTHONDONTWRITEBYTECODE=1 \
+	$(PYTHON) scripts/layout_png.py $(GDS) $@ --layers $$scratch/sg13g2.lyp; \
+	status=$$?; rm -rf $$scratch; exit $$status

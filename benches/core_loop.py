@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# Loop gain of the drawn core alone
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError, loop_margins, read_wrdata  # noqa: E402
+from measure.cli import figure, run, run_folder  # noqa: E402
+
+# the core must carry its own current, not a trickle or the kick's
+MIN_CURRENT_A = 5e-6
+KICK_OFF_V = 0.1
+
+# the operating point must be the one the kick starts the core into
+MATCH = 0.02
+
+
+def read_operating_point(path):
+    """V_TOP, output current and kick voltage of the operating point."""
+    rows = [row.split() for row in Path(path).read_text().split("\n") if row.strip()]
+    if len(rows) != 2 or rows[0] != ["top", "iout", "kick"] or len(rows[1]) != 3:
+        raise MeasureError(f"{path}: expected a header and one row of three numbers")
+    try:
+        return [float(value) for value in rows[1]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in {rows[1]}") from None
+
+
+def check_newton(log, start, end):
+    """The operating point between two markers of run.log came from Newton, not from a transient."""
+    first = log.find(start)
+    if first < 0:
+        raise MeasureError(f"run.log does not show '{start}'")
+    last = log.find(end, first)
+    if last < 0:
+        raise MeasureError(f"run.log does not show '{end}' after '{start}'")
+    if "Transient op" in log[first:last]:
+        raise MeasureError("the operating point came from the transient fallback")
+
+
+def check_running(iout, kick, started):
+    """The core runs at its wanted point: enough current, the kick off, as the started transient."""
+    if kick > KICK_OFF_V:
+        raise MeasureError(f"the kick is at {kick:.3g} V at the operating point")
+    if iout < MIN_CURRENT_A:
+        raise MeasureError(f"the core runs at {iout * 1e6:.3g} uA, below {MIN_CURRENT_A * 1e6:.3g} uA")
+    if abs(iout - started) > MATCH * started:
+        raise MeasureError(
+            f"the operating point gives {iout * 1e6:.4g} uA, the started core {started * 1e6:.4g} uA"
+        )
+
+
+def main(arguments):
+    folder = run_folder(arguments)
+    log = (folder / "run.log").read_text(errors="replace")
+
+    # current after the start-up transient, with the kick released
+    start = read_wrdata(folder / "core_loop_start.txt", ["start_iout", "start_kick"])
+    if start["start_kick"][-1] > KICK_OFF_V:
+        raise MeasureError(f"the kick is still at {start['start_kick'][-1]:.3g} V at the end of the start")
+    started = start["start_iout"][-1]
+    print(f"core_loop: started core at {started * 1e6:.4f} uA", flush=True)
+
+    # the return ratio means nothing unless the core runs at its wanted point
+    check_newton(log, "core_loop: wanted point", "core_loop: done")
+    top, iout, kick = read_operating_point(folder / "core_loop_op.txt")
+    check_running(iout, kick, started)
+    print(f"core_loop: operating point at V_TOP {top:.4f} V and {iout * 1e6:.4f} uA", flush=True)
+
+    # The loop feeds back positively at DC, so its negative-feedback return
+    # ratio is the injected ratio with its sign turned.
+    ac = read_wrdata(folder / "core_loop_ac.txt", ["ratio"])
+    margins = loop_margins(ac["frequency"], -ac["ratio"])
+    print(f"core_loop: unity crossings at {margins['crossings_hz']} Hz", flush=True)
+    figure("gain_db", margins["gain_db"])
+    figure("pm_deg", margins["pm_deg"])
+    figure("t_dc", abs(ac["ratio"][0]))
+
+
+if __name__ == "__main__":
+    run(main)
