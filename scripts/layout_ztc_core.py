@@ -18,8 +18,8 @@ GRID = 0.005
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "Metal2": (10, 0), "Via1": (19, 0), "Metal3": (30, 0), "Via2": (29, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal4": (50, 0), "Via3": (49, 0), "Metal5": (67, 0),
-    "Via4": (66, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "ThickGateOx": (44, 0), "Metal4": (50, 0), "Via3": (49, 0), "Metal5": (67, 0), "Via4": (66, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
@@ -27,17 +27,21 @@ SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Meta
 
 # wiring sizes
 VIA = 0.19
-PAD = 0.38
+PAD = 0.38          # 0.144 um2, the least area of a lone Metal2 to Metal5 piece
 STUB = 0.22
 TRACK = 0.26
 TRACK_PITCH = 0.5
 
 # rppd arrays
-RES_PITCH = 1.9
+RES_PITCH = 1.9     # keeps each segment's own salicide block 0.42 um from the next (Sal.b)
 DIVIDER_MAX_SEGMENT = 60.0
 
-# gaps between MOS in a row
+# MOS rows
 MOS_GAP = 1.6
+
+# block edge
+RING = 1.0
+CORRIDOR = 3.5
 
 
 def snap(value):
@@ -49,45 +53,51 @@ def um(text):
     scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
     match = re.fullmatch(r"([-+0-9.eE]+)([unmp]?)", text.strip())
     if not match:
-        raise ValueError(f"not a size: {text}")
+        raise SystemExit(f"not a size: {text}")
     return float(match.group(1)) * scale.get(match.group(2), 1e6)
+
+
+def microns(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
 
 
 # schematic
 
-def read_schematic(path, cell):
-    """Ports and instances of one subcircuit: name -> (nodes, model, params in um)."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        text = raw.split("$")[0].rstrip()
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        if text.lstrip().startswith("+") and lines:
-            lines[-1] += " " + text.lstrip()[1:]
-        else:
-            lines.append(text.strip())
-    ports, devices, inside = None, {}, False
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == cell:
-            ports, inside = words[2:], True
-        elif words[0].lower() == ".ends" and inside:
-            inside = False
-        elif inside and words[0][0] in "xX":
-            plain = [word for word in words[1:] if "=" not in word]
-            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            devices[words[0].upper()] = (plain[:-1], plain[-1], params)
-    if ports is None:
-        raise SystemExit(f"{path}: no subcircuit {cell}")
-    return ports, devices
-
-
 class Schematic:
+    """Ports and instances of the subcircuit: name -> (nodes, model, parameters)."""
+
     def __init__(self, path):
-        self.ports, self.devices = read_schematic(path, CELL)
+        lines = []
+        for raw in Path(path).read_text().splitlines():
+            text = raw.split("$")[0].strip()
+            if not text or text.startswith("*"):
+                continue
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:]
+            else:
+                lines.append(text)
+        self.ports, self.devices, inside = None, {}, False
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt" and words[1] == CELL:
+                self.ports, inside = words[2:], True
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0][0] in "xX":
+                plain = [word for word in words[1:] if "=" not in word]
+                params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                self.devices[words[0].upper()] = (plain[:-1], plain[-1], params)
+        if self.ports is None:
+            raise SystemExit(f"{path}: no subcircuit {CELL}")
 
     def nodes(self, name):
         return self.devices[name][0]
+
+    def model(self, name):
+        return self.devices[name][1]
+
+    def of_model(self, model):
+        return [name for name in self.devices if self.model(name) == model]
 
     def size(self, name, key, default=None):
         params = self.devices[name][2]
@@ -99,9 +109,6 @@ class Schematic:
 
     def mos(self, name):
         return self.size(name, "w"), self.size(name, "l"), int(self.size(name, "ng", 1))
-
-    def matching(self, pattern):
-        return sorted(name for name in self.devices if re.fullmatch(pattern, name))
 
 
 # kit PCells
@@ -121,10 +128,12 @@ class Kit:
         self.cells = {}
 
     def cell(self, pcell, **params):
-        text = {key: (f"{value:g}u" if isinstance(value, float) else value) for key, value in params.items()}
+        text = {key: (microns(value) if isinstance(value, float) else value) for key, value in params.items()}
         key = pcell + "".join(f"_{k}{v}" for k, v in sorted(text.items()))
         if key in self.cells:
             return self.cells[key]
+
+        # make the device alone, flat, and read it back
         name = f"{pcell}_{hashlib.sha1(key.encode()).hexdigest()[:8]}"
         layout = self.db.Layout()
         layout.dbu = 0.001
@@ -152,7 +161,7 @@ def boxes(cell, layer):
     return sorted(found)
 
 
-# drawing with net bookkeeping
+# drawing with nets
 
 class Drawing:
     """Shapes in local coordinates, each wire with its net for the spacing check."""
@@ -161,6 +170,7 @@ class Drawing:
         self.shapes = []
         self.references = []
         self.labels = []
+        self.drawn = []
 
     def box(self, layer, x0, y0, x1, y1, net=None):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -174,15 +184,19 @@ class Drawing:
         self.labels.append((text, layer, snap(x), snap(y)))
 
     def via(self, lower, x, y, net):
-        """One via from metal index lower (1 = Metal1) to the next, with its pads."""
+        """One via from metal number lower to the next, with a pad on both."""
         half, pad = VIA / 2, PAD / 2
         self.box(VIAS[lower - 1], x - half, y - half, x + half, y + half)
         self.box(METALS[lower - 1], x - pad, y - pad, x + pad, y + pad, net)
         self.box(METALS[lower], x - pad, y - pad, x + pad, y + pad, net)
 
     def landing(self, lower, x, y, net, toward):
-        """A via from a vertical stub on metal lower onto a horizontal track just above it; toward
-        is +1 when the stub comes from above, -1 from below, 0 for none."""
+        """A via from a vertical stub on metal lower onto a track above it.
+
+        toward is +1 for a stub from above, -1 from below, 0 for none. The stub's
+        end reaches only 0.05 um past the via on the far side, so that drops from
+        both sides can land on neighbouring tracks.
+        """
         half = VIA / 2
         self.box(VIAS[lower - 1], x - half, y - half, x + half, y + half)
         reach = half + 0.05
@@ -194,16 +208,6 @@ class Drawing:
         for level in range(bottom, top):
             self.via(level, x, y, net)
 
-    def wire(self, layer, x0, y0, x1, y1, net, width):
-        """A straight wire between two points on one axis."""
-        half = width / 2
-        if abs(x0 - x1) < 1e-9:
-            self.box(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half, net)
-        elif abs(y0 - y1) < 1e-9:
-            self.box(layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half, net)
-        else:
-            raise ValueError("wires run on one axis")
-
     def merge(self, other, dx, dy):
         for layer, (x0, y0, x1, y1), net in other.shapes:
             self.shapes.append((layer, (snap(x0 + dx), snap(y0 + dy), snap(x1 + dx), snap(y1 + dy)), net))
@@ -211,6 +215,7 @@ class Drawing:
             self.references.append((cell, snap(x + dx), snap(y + dy)))
         for text, layer, x, y in other.labels:
             self.labels.append((text, layer, snap(x + dx), snap(y + dy)))
+        self.drawn += other.drawn
 
     def write(self, library, name):
         top = gdstk.Cell(name)
@@ -229,8 +234,8 @@ def spacing_errors(shapes):
     """Wires of different nets on one metal that touch or come closer than its spacing."""
     errors = []
     for layer, space in SPACING.items():
-        buckets = {}
         items = [(box, net) for name, box, net in shapes if name == layer and net is not None]
+        buckets = {}
         for index, ((x0, y0, x1, y1), _) in enumerate(items):
             for bx in range(int((x0 - space) // 5), int((x1 + space) // 5) + 1):
                 for by in range(int((y0 - space) // 5), int((y1 + space) // 5) + 1):
@@ -253,17 +258,17 @@ def spacing_errors(shapes):
     return errors
 
 
-# MOS with gate bar and pins
+# MOS
 
 class Mos:
-    """One MOS PCell placed at (x, y), the lower left corner of its active area."""
+    """One MOS PCell with the lower left corner of its active area at (x, y)."""
 
-    def __init__(self, drawing, kit, kind, w, l, ng, x, y):
-        pcell = {"n": "nmosHV", "p": "pmosHV"}[kind]
-        self.cell = kit.cell(pcell, w=w, l=l, ng=str(ng))
-        self.d, self.x, self.y, self.ng, self.l = drawing, snap(x), snap(y), ng, l
+    def __init__(self, drawing, kit, kind, name, w, l, ng, x, y):
+        self.cell = kit.cell({"n": "nmosHV", "p": "pmosHV"}[kind], w=w, l=l, ng=str(ng))
+        self.d, self.x, self.y = drawing, snap(x), snap(y)
         self.wf = snap(w / ng)
         drawing.place(self.cell, self.x, self.y)
+        drawing.drawn.append(name)
         self.strips = [(self.x + x0, self.x + x1) for x0, _, x1, _ in boxes(self.cell, "Metal1")]
         self.gates = [(self.x + x0, self.x + x1) for x0, _, x1, _ in boxes(self.cell, "GatPoly")]
         active = boxes(self.cell, "Activ")
@@ -276,7 +281,7 @@ class Mos:
         return (x0 + x1) / 2
 
     def strip_nets(self, nets):
-        """Record the strips for the spacing check."""
+        """Record the PCell's strips for the spacing check."""
         for (x0, x1), net in zip(self.strips, nets):
             self.d.box("Metal1", x0, self.y, x1, self.top, net)
 
@@ -285,21 +290,28 @@ class Mos:
         self.d.box("Metal1", x0, min(y, self.y), x1, max(y, self.top), net)
 
     def gate_bar(self, side, net, left_to=None, right_to=None):
-        """Poly bar with contacts across all fingers, and its Metal1 bar out to left_to and right_to."""
+        """Contact the gates with a poly bar across the finger ends, its Metal1 out to left_to and right_to."""
         if side == "bottom":
             y0, y1 = self.y - 0.54, self.y - 0.18
         else:
             y0, y1 = self.top + 0.18, self.top + 0.54
         self.d.box("GatPoly", self.gates[0][0], y0, self.gates[-1][1], y1)
-        centre = (y0 + y1) / 2
+        self.bar_y = centre = (y0 + y1) / 2
         xs = [(g0 + g1) / 2 for g0, g1 in self.gates]
         for x in xs:
             self.d.box("Cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
         x0, x1 = xs[0] - 0.13, xs[-1] + 0.13
-        self.bar_x = (min(x0, left_to) if left_to is not None else x0, max(x1, right_to) if right_to is not None else x1)
+        self.bar_x = (x0 if left_to is None else min(x0, left_to), x1 if right_to is None else max(x1, right_to))
         self.d.box("Metal1", self.bar_x[0], centre - 0.13, self.bar_x[1], centre + 0.13, net)
-        self.bar_y = centre
-        return centre
+
+    def gate_pin(self, side, net, joined_to_drain=False):
+        """Gate bar with a Metal3 pad left of the device; returns the pad's (x, y)."""
+        x = self.x0 - 0.45
+        self.gate_bar(side, net, left_to=x - PAD / 2, right_to=self.sx(1) + 0.08 if joined_to_drain else None)
+        if joined_to_drain:
+            self.extend_strip(1, self.bar_y, net)
+        self.d.stack(1, 3, x, self.bar_y, net)
+        return x, self.bar_y
 
     def strip_via(self, index, y, net, top=3):
         x = self.sx(index)
@@ -308,7 +320,7 @@ class Mos:
         return x
 
     def strip_bar(self, indices, y, net):
-        """Metal2 across some strips, with a via on each."""
+        """Join some strips on Metal2, with a via on each."""
         for index in indices:
             self.strip_via(index, y, net, top=2)
         xs = [self.sx(index) for index in indices]
@@ -318,10 +330,10 @@ class Mos:
 # rppd arrays
 
 def interleave(groups):
-    """Symmetric order of segment groups: name -> count; at most one odd count, placed at the centre."""
+    """Mirror-symmetric order of segment groups (name -> count); an odd group, at most one, takes the centre."""
     odd = [name for name, count in groups.items() if count % 2]
     if len(odd) > 1:
-        raise SystemExit(f"only one group may have an odd count: {odd}")
+        raise SystemExit(f"only one segment group may have an odd count, not {odd}")
     halves = {name: count // 2 for name, count in groups.items()}
     total = sum(halves.values())
     slots = []
@@ -329,15 +341,14 @@ def interleave(groups):
         for k in range(half):
             slots.append(((k + 0.5) * total / half, name))
     half_order = [name for _, name in sorted(slots)]
-    middle = odd[:1]
-    return half_order + middle + half_order[::-1]
+    return half_order + odd + half_order[::-1]
 
 
 class SegmentArray:
     """Straight rppd segments side by side, linked on Metal2 tracks above and below the row.
 
-    slots: per place (length, net at the bottom end, net at the top end); links: (place, place, side, net);
-    pins: (net, place, side). A dummy segment stands at each end, both of its ends on dummy_net.
+    slots: per place (length, net at the lower end, net at the upper end); links: (place, place,
+    side, net); pins: (net, place, side). A dummy segment, both ends on dummy_net, stands at each end.
     """
 
     def __init__(self, drawing, kit, slots, links, pins, dummy_length, dummy_net, side):
@@ -345,18 +356,20 @@ class SegmentArray:
         rows = [(dummy_length, dummy_net, dummy_net)] + slots + [(dummy_length, dummy_net, dummy_net)]
         self.width = len(rows) * RES_PITCH
         self.body = max(length for length, _, _ in rows)
+
+        # place the segments and record their heads
         self.heads = []
-        for index, (length, bottom, top) in enumerate(rows):
+        for index, (length, lower, upper) in enumerate(rows):
             x = index * RES_PITCH + (RES_PITCH - 1.0) / 2
             drawing.place(kit.cell("rppd", w=1.0, l=length), x, 0)
             centre = x + 0.5
             self.heads.append((centre, -0.28, length + 0.28))
-            drawing.box("Metal1", centre - 0.48, -0.43, centre + 0.48, -0.13, bottom)
-            drawing.box("Metal1", centre - 0.48, length + 0.13, centre + 0.48, length + 0.43, top)
-        self.links = [(a + 1, b + 1, side, net) for a, b, side, net in links]
-        self.pins = [(net, place + 1, side) for net, place, side in pins]
+            drawing.box("Metal1", centre - 0.48, -0.43, centre + 0.48, -0.13, lower)
+            drawing.box("Metal1", centre - 0.48, length + 0.13, centre + 0.48, length + 0.43, upper)
+        links = [(a + 1, b + 1, at, net) for a, b, at, net in links]
+        self.pins = [(net, place + 1, at) for net, place, at in pins]
 
-        # dummies: both ends joined on the outer side
+        # join both ends of each dummy on its outer side
         last = len(rows) - 1
         for place, outer in ((0, -1), (last, 1)):
             x, y0, y1 = self.heads[place]
@@ -364,20 +377,19 @@ class SegmentArray:
             drawing.box("Metal1", strap - 0.15, y0 - 0.15, strap + 0.15, y1 + 0.15, dummy_net)
             for y in (y0, y1):
                 drawing.box("Metal1", min(x, strap), y - 0.15, max(x, strap), y + 0.15, dummy_net)
-        self.pins.append((dummy_net, 0, side))
-        self.pins.append((dummy_net, last, side))
+            self.pins.append((dummy_net, place, side))
 
-        self.bottom = self.tracks([l for l in self.links if l[2] == "bottom"], -0.28, -1)
-        self.top = self.tracks([l for l in self.links if l[2] == "top"], self.body + 0.28, +1)
+        self.bottom = self.tracks([link for link in links if link[2] == "bottom"], -0.28, -1)
+        self.top = self.tracks([link for link in links if link[2] == "top"], self.body + 0.28, +1)
 
     def head_y(self, place, side):
-        x, y0, y1 = self.heads[place]
+        _, y0, y1 = self.heads[place]
         return y0 if side == "bottom" else y1
 
     def tracks(self, links, edge, direction):
-        """Left-edge packing of the links on Metal2; returns the far side of the tracks."""
+        """Pack the links left-edge first on Metal2 tracks; returns the far side of the tracks."""
         ends, assigned = [], []
-        for a, b, side, net in sorted((min(a, b), max(a, b), side, net) for a, b, side, net in links):
+        for a, b, _, net in sorted((min(a, b), max(a, b), at, net) for a, b, at, net in links):
             for k, end in enumerate(ends):
                 if a > end:
                     ends[k] = b
@@ -399,7 +411,7 @@ class SegmentArray:
         return first + direction * (max(len(ends), 1) - 1) * TRACK_PITCH + direction * 0.5
 
     def pin_points(self, side):
-        """(net, x, y) of each pin as a Metal3 pad; pins on the other side come round between segments."""
+        """Bring each pin to a Metal3 pad; a pin on the far side comes round between two segments."""
         points = []
         for net, place, at in self.pins:
             x = self.heads[place][0]
@@ -415,7 +427,7 @@ class SegmentArray:
         return points
 
 
-# channels of Metal4 tracks with Metal3 drops
+# channels
 
 class Channel:
     """Horizontal Metal4 tracks, one net each, fed by Metal3 drops from pins above and below."""
@@ -427,7 +439,7 @@ class Channel:
         self.reaches = []
 
     def pin(self, net, x, y, side):
-        """A Metal3 pad at (x, y) on the given side of the channel, 'above' or 'below'."""
+        """A Metal3 pad at (x, y), 'above' or 'below' the channel."""
         self.pins.append((net, snap(x), snap(y)))
         self.sides.append(side)
 
@@ -435,17 +447,21 @@ class Channel:
         self.reaches.append((net, snap(x)))
 
     def assign(self):
-        """Left-edge packing from the top track down; a net whose drop comes from above at the
-        same place as another's from below must lie on the higher track."""
+        """Pack the nets left-edge first from the top track down.
+
+        A net dropping from above where another rises from below must take the
+        higher track, or the two drops would cross.
+        """
         spans = {}
         for net, x, _ in self.pins:
             spans.setdefault(net, []).append(x)
         for net, x in self.reaches:
             spans.setdefault(net, []).append(x)
         above = {}
+        near = (PAD + STUB) / 2 + 0.23
         for (net_a, xa, _), side_a in zip(self.pins, self.sides):
             for (net_b, xb, _), side_b in zip(self.pins, self.sides):
-                if net_a != net_b and abs(xa - xb) < (PAD + STUB) / 2 + 0.23 and side_a == "above" and side_b == "below":
+                if net_a != net_b and abs(xa - xb) < near and side_a == "above" and side_b == "below":
                     above.setdefault(net_b, set()).add(net_a)
         waiting = sorted((min(xs) - 0.3, max(xs) + 0.3, net) for net, xs in spans.items())
         placed, self.track_of, track = set(), {}, 0
@@ -463,8 +479,7 @@ class Channel:
             placed.update(net for _, _, net in taken)
             waiting = [item for item in waiting if item not in taken]
             track += 1
-        self.count = track
-        self.height = 1.0 + self.count * TRACK_PITCH
+        self.height = 1.0 + track * TRACK_PITCH
         return self.height
 
     def draw(self, drawing, y_top):
@@ -481,26 +496,23 @@ class Channel:
             drawing.landing(3, x, self.y_of[net], net, 0)
 
 
-# schematic roles
+# roles in the schematic
 
 def chains(sch, resistors):
-    """rppd series chains through nets that touch nothing but two of their ends."""
+    """rppd series chains, through nets that touch nothing but two resistor ends."""
     uses = {}
     for name, (nodes, model, _) in sch.devices.items():
-        terminals = nodes[:2] if model == "rppd" else nodes
-        for net in terminals:
+        for net in nodes[:2] if model == "rppd" else nodes:
             uses.setdefault(net, []).append(name)
     inner = {net for net, names in uses.items()
              if len(names) == 2 and all(n in resistors for n in names) and net not in sch.ports}
     left = set(resistors)
     found = []
     while left:
-        start = next(n for n in sorted(left) if not all(net in inner for net in sch.nodes(n)[:2]))
-        a, b = sch.nodes(start)[:2]
-        if a in inner:
-            a, b = b, a
-        chain, net = [], a
-        current = start
+        current = next(n for n in sorted(left) if not all(net in inner for net in sch.nodes(n)[:2]))
+        a, b = sch.nodes(current)[:2]
+        net = b if a in inner else a
+        chain = []
         while True:
             x, y = sch.nodes(current)[:2]
             far = y if x == net else x
@@ -515,11 +527,10 @@ def chains(sch, resistors):
 
 
 def switch_order(sch):
-    """Trim switches from the top of the chain down, each with its dummy on either side."""
-    switches = {n: sch.nodes(n) for n in sch.devices
-                if sch.devices[n][1] == "sg13_hv_nmos" and sch.nodes(n)[1].startswith("short")}
-    dummies = {n: sch.nodes(n) for n in sch.devices
-               if sch.devices[n][1] == "sg13_hv_nmos" and sch.nodes(n)[1].startswith("keep")}
+    """Trim switches from the top of the chain down, each as (dummy, switch, dummy)."""
+    nmos = sch.of_model("sg13_hv_nmos")
+    switches = {n: sch.nodes(n) for n in nmos if sch.nodes(n)[1].startswith("short")}
+    dummies = {n: sch.nodes(n) for n in nmos if sch.nodes(n)[1].startswith("keep")}
     starts = {nodes[0] for nodes in switches.values()} - {nodes[2] for nodes in switches.values()}
     if len(starts) != 1:
         raise SystemExit(f"the trim switches do not form one chain: {sorted(starts)}")
@@ -528,31 +539,45 @@ def switch_order(sch):
         found = [n for n, nodes in switches.items() if nodes[0] == net]
         if not found:
             break
-        name = found[0]
-        drain, gate, source = switches[name][:3]
+        drain, gate, source = switches[found[0]][:3]
         keep = gate.replace("short", "keep", 1)
         pair = {nodes[0]: n for n, nodes in dummies.items() if nodes[1] == keep}
         if set(pair) != {drain, source}:
-            raise SystemExit(f"{name}: dummies on {keep} sit on {sorted(pair)}, not on {drain} and {source}")
-        order.append((pair[drain], name, pair[source]))
+            raise SystemExit(f"{found[0]}: the dummies on {keep} sit on {sorted(pair)}, not on {drain} and {source}")
+        order.append((pair[drain], found[0], pair[source]))
         net = source
     if len(order) != len(switches):
         raise SystemExit("some trim switches are off the chain")
     return order
 
 
-def switch_nets(sch):
-    nets = set()
-    for names in switch_order(sch):
-        for name in names:
-            nodes = sch.nodes(name)
-            nets.update((nodes[0], nodes[2]))
-    return nets
-
-
 def even_at_least(value):
     count = max(2, int(-(-value // 1)))
     return count + count % 2
+
+
+def strings_of(sch):
+    """The divider and the trim chain as strings of rppd segments: [(group, [(length, a, b), ...])]."""
+    trim_nets = {sch.nodes(n)[k] for names in switch_order(sch) for n in names for k in (0, 2)}
+    divider, trim = [], []
+    for chain in chains(sch, set(sch.of_model("rppd"))):
+        for name, _, _ in chain:
+            if abs(sch.size(name, "w") - 1.0) > 1e-9:
+                raise SystemExit(f"{name}: the arrays are drawn for w = 1 um")
+        ends = {chain[0][1], chain[-1][2]}
+        if ends <= trim_nets:
+            group = "-".join(sorted(ends))
+            trim.append((group, [(sch.size(n, "l"), a, b) for n, a, b in chain], [n for n, _, _ in chain]))
+            continue
+
+        # split each long resistor into an even count of equal segments
+        for name, a, b in chain:
+            length = sch.size(name, "l")
+            count = even_at_least(length / DIVIDER_MAX_SEGMENT)
+            piece = snap(length / count)
+            nets = [a] + [f"{name}_{k}" for k in range(1, count)] + [b]
+            divider.append((name, [(piece, nets[k], nets[k + 1]) for k in range(count)], [name]))
+    return divider, trim
 
 
 # bands
@@ -567,11 +592,11 @@ class Band:
 
 def ntap_ring(band, kit, x0, y0, x1, y1, net):
     """ntap1 strips on four sides, with Metal1 over the joints."""
-    width = snap(x1 - x0)
-    height = snap(y1 - y0)
+    width, height = snap(x1 - x0), snap(y1 - y0)
     band.d.place(kit.cell("ntap1", w=width, l=1.0), x0, y0)
     band.d.place(kit.cell("ntap1", w=width, l=1.0), x0, y1 - 1.0)
-    # the sides stop short of the corners, so their contacts keep their spacing
+
+    # stop the sides short of the corners, so their contacts keep their spacing
     side = snap(height - 2.4)
     band.d.place(kit.cell("ntap1", w=1.0, l=side), x0, y0 + 1.2)
     band.d.place(kit.cell("ntap1", w=1.0, l=side), x1 - 1.0, y0 + 1.2)
@@ -582,59 +607,62 @@ def ntap_ring(band, kit, x0, y0, x1, y1, net):
         band.d.box("Metal1", bx0 + 0.08, by0 + 0.08, bx1 - 0.08, by1 - 0.08, net)
 
 
-def pmos_band(kit, sch):
-    """Mirror row above its cascode row, in common-centroid order, inside an ntap ring."""
-    band = Band()
-    d = band.d
-    vdda = sch.nodes(sch.matching(r"XMP.*")[0])[3]
-
-    # roles from the schematic
-    pmos = [n for n in sch.devices if sch.devices[n][1] == "sg13_hv_pmos"]
-    master_gate = None
+def mirror_roles(sch, vdda):
+    """Mirror devices on the master's gate, each with its cascode: master first, then the other units."""
+    pmos = sch.of_model("sg13_hv_pmos")
     cascode_of = {}
     for name in pmos:
-        drain, gate, source = sch.nodes(name)[:3]
         for other in pmos:
-            if other != name and sch.nodes(other)[2] == drain and sch.nodes(other)[3] == vdda:
+            if other != name and sch.nodes(other)[2] == sch.nodes(name)[0]:
                 cascode_of[name] = other
-    mirror = [n for n in pmos if n in cascode_of and sch.nodes(n)[2] == vdda
-              and sch.nodes(cascode_of[n])[2] not in (vdda,)]
+    mirror = [n for n in pmos if n in cascode_of and sch.nodes(n)[2] == vdda]
     master = [n for n in mirror if sch.nodes(cascode_of[n])[0] == sch.nodes(n)[1]]
     if len(master) != 1:
         raise SystemExit(f"expected one mirror master, found {master}")
-    master_gate = sch.nodes(master[0])[1]
-    mirror = [n for n in mirror if sch.nodes(n)[1] == master_gate]
-    unit_w = sch.size(master[0], "w")
-    units = [n for n in mirror if abs(sch.size(n, "w") - unit_w) < 1e-6]
+    gate = sch.nodes(master[0])[1]
+    mirror = [n for n in mirror if sch.nodes(n)[1] == gate]
+    unit = sch.size(master[0], "w")
+    units = master + [n for n in mirror if n not in master and abs(sch.size(n, "w") - unit) < 1e-9]
     fractions = [n for n in mirror if n not in units]
-    units = master + [n for n in units if n not in master]
-    cascodes_used = {cascode_of[n] for n in mirror}
-    small = [n for n in pmos if n not in mirror and n not in cascodes_used]
-    columns = ["dummy"] + units + fractions + units[::-1] + ["dummy"]
+    cascodes = {n: cascode_of[n] for n in mirror}
+    small = [n for n in pmos if n not in mirror and n not in cascodes.values()]
+    return gate, units, fractions, cascodes, small
 
-    unit_finger = unit_w / 4
-    cascode_l = sch.size(cascode_of[master[0]], "l")
-    mirror_l = sch.size(master[0], "l")
+
+def pmos_band(kit, sch, vdda):
+    """Mirror row above its cascode row in common-centroid order, the small PMOS beside, in an ntap ring."""
+    band = Band()
+    d = band.d
+    gate_net, units, fractions, cascode_of, small = mirror_roles(sch, vdda)
+    columns = ["dummy"] + units + fractions + units[::-1] + ["dummy"]
+    print(f"layout: mirror columns {' '.join(columns)}", flush=True)
+
+    # Each unit is two halves of two fingers, one on either side of the centre.
+    # The comparator and bias copies keep the unit's length with one finger of
+    # their own width, and the dummies are single unit fingers.
+    unit_w = sch.size(units[0], "w")
+    lengths = {False: sch.size(units[0], "l"), True: sch.size(cascode_of[units[0]], "l")}
 
     def sizes(name, cascode):
         if name == "dummy":
-            return unit_finger, cascode_l if cascode else mirror_l, 1
-        device = cascode_of[name] if cascode else name
-        w, l, _ = sch.mos(device)
+            return unit_w / 4, lengths[cascode], 1
+        w, l, _ = sch.mos(cascode_of[name] if cascode else name)
         return (w / 2, l, 2) if name in units else (w, l, 1)
 
-    cascode_wf = max(sizes(n, True)[0] / sizes(n, True)[2] for n in columns)
-    mirror_wf = max(sizes(n, False)[0] / sizes(n, False)[2] for n in columns)
+    cascode_wf = max(w / ng for w, _, ng in (sizes(n, True) for n in columns))
+    mirror_wf = max(w / ng for w, _, ng in (sizes(n, False) for n in columns))
     y_c = 2.6
     y_m = snap(y_c + cascode_wf + 1.4)
     y_rail = snap(y_m + mirror_wf + 1.0)
 
-    # mirror and cascode columns
+    # place each column's cascode under its mirror device, a source strip under the mirror's drain
     x = 2.6
-    mirrors, cascodes = [], []
+    mirrors, cascodes, seen = [], [], set()
     for name in columns:
         w, l, ng = sizes(name, False)
-        m = Mos(d, kit, "p", w, l, ng, x, y_m)
+        half = name in seen
+        seen.add(name)
+        m = Mos(d, kit, "p", "dummy" if half else name, w, l, ng, x, y_m)
         cw, cl, cng = sizes(name, True)
         probe = kit.cell("pmosHV", w=cw, l=cl, ng=str(cng))
         strips = [(b[0] + b[2]) / 2 for b in boxes(probe, "Metal1")]
@@ -642,14 +670,14 @@ def pmos_band(kit, sch):
             cx = m.sx(1) - strips[0]
         else:
             cx = (m.x0 + m.x1) / 2 - (strips[0] + strips[-1]) / 2
-        c = Mos(d, kit, "p", cw, cl, cng, cx, y_c)
+        cascode = "dummy" if half else cascode_of.get(name, "dummy")
+        c = Mos(d, kit, "p", cascode, cw, cl, cng, cx, y_c)
         mirrors.append(m)
         cascodes.append(c)
         x = m.x1 + MOS_GAP
     rows_end = x - MOS_GAP
 
-    pg_y = None
-    for index, (name, m, c) in enumerate(zip(columns, mirrors, cascodes)):
+    for name, m, c in zip(columns, mirrors, cascodes):
         if name == "dummy":
             m.strip_nets([vdda] * len(m.strips))
             c.strip_nets([vdda] * len(c.strips))
@@ -661,37 +689,30 @@ def pmos_band(kit, sch):
             for k in range(len(c.strips)):
                 c.extend_strip(k, 0.5, vdda)
             continue
-        device, cascode = name, cascode_of[name]
-        drain = sch.nodes(device)[0]
-        out, cgate = sch.nodes(cascode)[0], sch.nodes(cascode)[1]
+        drain = sch.nodes(name)[0]
+        out, cascode_gate = sch.nodes(cascode_of[name])[:2]
 
-        # mirror: sources to the rail, drain down to the cascode source
-        nets = [vdda if k % 2 == 0 else drain for k in range(len(m.strips))]
-        m.strip_nets(nets)
+        # run the mirror's sources up to the rail and its drain down to the cascode's source
+        m.strip_nets([vdda if k % 2 == 0 else drain for k in range(len(m.strips))])
         for k in range(0, len(m.strips), 2):
             m.extend_strip(k, y_rail + 0.5, vdda)
-        pg_y = m.gate_bar("bottom", master_gate)
+        m.gate_bar("bottom", gate_net)
         m.strip_via(1, y_m + 0.6, drain, top=2)
-        top_of_source = c.top - 0.5
-        d.box("Metal2", m.sx(1) - STUB / 2, top_of_source, m.sx(1) + STUB / 2, y_m + 0.6, drain)
+        source_y = c.top - 0.5
+        d.box("Metal2", m.sx(1) - STUB / 2, source_y, m.sx(1) + STUB / 2, y_m + 0.6, drain)
 
-        # cascode: source from above, drain and gate down to the channel
+        # bring the cascode's drain and gate down to the channel
         if len(c.strips) == 3:
             c.strip_nets([drain, out, drain])
-            c.strip_bar([0, 2], top_of_source, drain)
-            c.strip_via(1, y_c + 0.5, out)
-            band.down.append((out, c.sx(1), y_c + 0.5))
+            c.strip_bar([0, 2], source_y, drain)
         else:
             c.strip_nets([drain, out])
-            c.strip_via(0, top_of_source, drain, top=2)
-            c.strip_via(1, y_c + 0.5, out)
-            band.down.append((out, c.sx(1), y_c + 0.5))
-        gx = c.x0 - 0.45
-        c.gate_bar("bottom", cgate, left_to=gx - PAD / 2)
-        d.stack(1, 3, gx, c.bar_y, cgate)
-        band.down.append((cgate, gx, c.bar_y))
+            c.strip_via(0, source_y, drain, top=2)
+        c.strip_via(1, y_c + 0.5, out)
+        band.down.append((out, c.sx(1), y_c + 0.5))
+        band.down.append((cascode_gate, *c.gate_pin("bottom", cascode_gate)))
 
-    # the two halves of a unit share their inner node on Metal4 over the mirror row
+    # join the inner nodes of each unit's two halves on Metal4 over the mirror row
     for k, name in enumerate(units):
         y = y_m + 1.2 + k * 0.7
         net = sch.nodes(name)[0]
@@ -701,26 +722,22 @@ def pmos_band(kit, sch):
             d.stack(2, 4, x, y, net)
         d.box("Metal4", xs[0], y - TRACK / 2, xs[-1], y + TRACK / 2, net)
 
-    # mirror gate bars joined along the row, one drop between the first two units
+    # join the mirror gates along the row, with one drop between the first two units
     live = [m for name, m in zip(columns, mirrors) if name != "dummy"]
-    d.box("Metal1", live[0].bar_x[0], pg_y - 0.13, live[-1].bar_x[1], pg_y + 0.13, master_gate)
+    bar_y = live[0].bar_y
+    d.box("Metal1", live[0].bar_x[0], bar_y - 0.13, live[-1].bar_x[1], bar_y + 0.13, gate_net)
     px = (live[0].x1 + live[1].x0) / 2
-    d.stack(1, 3, px, pg_y, master_gate)
-    band.down.append((master_gate, px, pg_y))
+    d.stack(1, 3, px, bar_y, gate_net)
+    band.down.append((gate_net, px, bar_y))
 
-    # switches and the cascode bias, beside the rows
+    # place the switches and the cascode bias beside the rows
     x = rows_end + 2.0
     for name in small:
         w, l, ng = sch.mos(name)
         drain, gate, source = sch.nodes(name)[:3]
-        m = Mos(d, kit, "p", w, l, ng, x, y_c)
+        m = Mos(d, kit, "p", name, w, l, ng, x, y_c)
         m.strip_nets([source, drain])
-        gx = m.x0 - 0.45
-        m.gate_bar("bottom", gate, left_to=gx - PAD / 2, right_to=m.sx(1) + 0.08 if gate == drain else None)
-        if gate == drain:
-            m.extend_strip(1, m.bar_y, drain)
-        d.stack(1, 3, gx, m.bar_y, gate)
-        band.down.append((gate, gx, m.bar_y))
+        band.down.append((gate, *m.gate_pin("bottom", gate, joined_to_drain=gate == drain)))
         for index, net in ((0, source), (1, drain)):
             if net == vdda:
                 m.extend_strip(index, y_rail + 0.5, vdda)
@@ -731,17 +748,15 @@ def pmos_band(kit, sch):
         x = m.x1 + MOS_GAP + 1.0
     right_edge = x - MOS_GAP + 1.2
 
-    # wells, implant and thick oxide
-    devices_x0 = mirrors[0].x0
-    devices_x1 = x - MOS_GAP - 1.0
+    # draw the well, implant and thick oxide over the band
+    x1 = x - MOS_GAP - 1.0
     ntap_ring(band, kit, 0.0, 0.0, right_edge, y_rail + 1.0, vdda)
     d.box("NWell", -0.4, -0.4, right_edge + 0.4, y_rail + 1.4)
-    d.box("pSD", devices_x0 - 0.4, y_c - 0.75, devices_x1 + 0.4, y_m + mirror_wf + 0.4)
-    d.box("ThickGateOx", devices_x0 - 0.7, y_c - 0.75, devices_x1 + 0.7, y_m + mirror_wf + 0.65)
+    d.box("pSD", mirrors[0].x0 - 0.4, y_c - 0.75, x1 + 0.4, y_m + mirror_wf + 0.4)
+    d.box("ThickGateOx", mirrors[0].x0 - 0.7, y_c - 0.75, x1 + 0.7, y_m + mirror_wf + 0.65)
     d.label(vdda, "Metal1", right_edge / 2, y_rail + 0.5)
     band.width = right_edge
     band.height = y_rail + 1.0
-    band.vdda = vdda
     return band
 
 
@@ -751,17 +766,13 @@ def nmos_row(kit, sch, names, vss):
     d = band.d
     y_n = 2.0
     x = 1.6
+    top = 0.0
     for name in names:
         w, l, ng = sch.mos(name)
         drain, gate, source = sch.nodes(name)[:3]
-        m = Mos(d, kit, "n", w, l, ng, x, y_n)
+        m = Mos(d, kit, "n", name, w, l, ng, x, y_n)
         m.strip_nets([source, drain])
-        gx = m.x0 - 0.45
-        m.gate_bar("top", gate, left_to=gx - PAD / 2, right_to=m.sx(1) + 0.08 if gate == drain else None)
-        if gate == drain:
-            m.extend_strip(1, m.bar_y, drain)
-        d.stack(1, 3, gx, m.bar_y, gate)
-        band.up.append((gate, gx, m.bar_y))
+        band.up.append((gate, *m.gate_pin("top", gate, joined_to_drain=gate == drain)))
         for index, net in ((0, source), (1, drain)):
             if net == vss:
                 m.extend_strip(index, 0.5, vss)
@@ -769,34 +780,35 @@ def nmos_row(kit, sch, names, vss):
                 y = m.y + m.wf / 2
                 m.strip_via(index, y, net)
                 band.up.append((net, m.sx(index), y))
-        band.top = max(getattr(band, "top", 0.0), m.bar_y + 0.5)
+        top = max(top, m.bar_y + 0.5)
         x = m.x1 + MOS_GAP
     end = x - MOS_GAP + 1.6
-    band.d.place(kit.cell("ptap1", w=snap(end), l=1.0), 0, 0)
+    d.place(kit.cell("ptap1", w=snap(end), l=1.0), 0, 0)
     d.box("Metal1", 0.1, 0.2, end - 0.1, 0.8, vss)
-    d.box("ThickGateOx", 0.6, y_n - 0.55, end - 0.6, band.top + 0.2)
+    d.box("ThickGateOx", 0.6, y_n - 0.55, end - 0.6, top + 0.2)
     band.width = end
-    band.height = band.top
+    band.height = top
     return band
 
 
 def mim(kit, sch, name):
-    """The speed-up capacitor with its two plates brought to Metal3 pads on its upper edge."""
+    """The speed-up capacitor, both plates brought to Metal3 pads near its upper right corner."""
     band = Band()
     d = band.d
     w, l = sch.size(name, "w"), sch.size(name, "l")
     top_net, bottom_net = sch.nodes(name)[:2]
     d.place(kit.cell("cmim", w=w, l=l), 0.6, 0.6)
-    x0, y0, x1, y1 = 0.6, 0.6, 0.6 + w, 0.6 + l
+    d.drawn.append(name)
+    x1, y1 = 0.6 + w, 0.6 + l
 
-    # bottom plate on Metal5, a tab up to Metal4
+    # take the bottom plate out on a Metal5 tab
     bx = x1 - 1.0
     d.box("Metal5", bx - 0.4, y1 + 0.5, bx + 0.4, y1 + 2.4)
     d.via(4, bx, y1 + 2.0, bottom_net)
     d.via(3, bx, y1 + 2.0, bottom_net)
     band.up.append((bottom_net, bx, y1 + 2.0))
 
-    # top plate: TopMetal1 may not leave the MIM, so it comes out on TopMetal2
+    # take the top plate out on TopMetal2, because TopMetal1 may not leave the MIM (MIM.e)
     tx = x1 - 6.0
     d.place(kit.cell("via_stack", b_layer="TopMetal1", t_layer="TopMetal2", vn_columns=2, vn_rows=2), tx, y1 - 2.0)
     d.place(kit.cell("via_stack", b_layer="Metal4", t_layer="TopMetal2", vn_columns=2, vn_rows=2,
@@ -810,23 +822,22 @@ def mim(kit, sch, name):
 
 
 def resistor_band(kit, strings, side, dummy_net):
-    """An rppd array from strings [(group, [(length, net_a, net_b), ...])]; each string starts on side."""
+    """An rppd array of strings [(group, [(length, a, b), ...], names)], each starting on side."""
     band = Band()
     counts = {}
-    for group, segments in strings:
+    for group, segments, _ in strings:
         counts[group] = counts.get(group, 0) + len(segments)
     order = interleave(counts)
     places = {}
     for index, group in enumerate(order):
         places.setdefault(group, []).append(index)
 
-    # each string takes its group's places in turn, its ends alternating sides
+    # give each string its group's places in turn, its ends alternating sides
     slots = [None] * len(order)
     links, pins = [], []
     other = {"top": "bottom", "bottom": "top"}
-    for group, segments in strings:
-        at = side
-        previous = None
+    for group, segments, names in strings:
+        at, previous = side, None
         for k, (length, net_a, net_b) in enumerate(segments):
             place = places[group].pop(0)
             slots[place] = (length, net_a, net_b) if at == "bottom" else (length, net_b, net_a)
@@ -834,20 +845,19 @@ def resistor_band(kit, strings, side, dummy_net):
                 pins.append((net_a, place, at))
             else:
                 links.append((previous, place, at, net_a))
-            at = other[at]
-            previous = place
+            at, previous = other[at], place
         pins.append((segments[-1][2], previous, at))
+        band.d.drawn += names
     dummy_length = max(length for length, _, _ in slots)
-    band.array = SegmentArray(band.d, kit, slots, links, pins, dummy_length, dummy_net, side)
-    band.pins = band.array.pin_points(side)
-    band.width = band.array.width
-    band.y0 = band.array.bottom
-    band.y1 = band.array.top
+    array = SegmentArray(band.d, kit, slots, links, pins, dummy_length, dummy_net, side)
+    band.pins = array.pin_points(side)
+    band.width = array.width
+    band.y0, band.y1 = array.bottom, array.top
     return band
 
 
 def switch_band(kit, sch):
-    """Trim switches in chain order, each between its two dummies; gates down to the lower edge."""
+    """Trim switches in chain order, each between its two dummies, gates down to the lower edge."""
     band = Band()
     d = band.d
     y_s = 1.9
@@ -855,17 +865,16 @@ def switch_band(kit, sch):
     x = 1.0
     tops = []
     for dummy_a, switch, dummy_b in switch_order(sch):
-        gate_x = {}
+        gates = {}
         for name in (dummy_a, switch, dummy_b):
             w, l, ng = sch.mos(name)
             drain, gate, source = sch.nodes(name)[:3]
-            m = Mos(d, kit, "n", w, l, ng, x, y_s)
+            m = Mos(d, kit, "n", name, w, l, ng, x, y_s)
             count = len(m.strips)
             m.strip_nets([drain if k % 2 == 0 else source for k in range(count)])
-            gx = m.x0 - 0.45
-            m.gate_bar("bottom", gate, left_to=gx - PAD / 2)
-            d.stack(1, 3, gx, m.bar_y, gate)
-            gate_x[name] = (gx, gate)
+            gates[name] = m.gate_pin("bottom", gate)[0], gate
+
+            # join drains and sources on Metal2 bars near the top, each with one pad
             upper = m.top - 0.45
             if drain == source:
                 m.strip_bar(range(count), upper, drain)
@@ -882,8 +891,8 @@ def switch_band(kit, sch):
             tops.append(m.top)
             x = m.x1 + MOS_GAP
 
-        # gates: the switch straight down, the dummies joined on Metal4 first
-        (xa, keep), (xs, short), (xb, _) = gate_x[dummy_a], gate_x[switch], gate_x[dummy_b]
+        # take the switch gate straight down, and join the dummy gates on Metal4 first
+        (xa, keep), (xs, short), (xb, _) = gates[dummy_a], gates[switch], gates[dummy_b]
         bar = y_s - 0.36
         d.box("Metal3", xs - STUB / 2, -1.0, xs + STUB / 2, bar, short)
         d.label(short, "Metal3", xs, -0.8)
@@ -900,35 +909,10 @@ def switch_band(kit, sch):
     return band
 
 
-def strings_of(sch):
-    """The divider and the trim chain as strings of rppd segments."""
-    resistors = {n for n in sch.devices if sch.devices[n][1] == "rppd"}
-    trim_nets = switch_nets(sch)
-    divider, trim = [], []
-    for chain in chains(sch, resistors):
-        ends = {chain[0][1], chain[-1][2]}
-        if ends <= trim_nets:
-            group = "-".join(sorted(ends))
-            trim.append((group, [(sch.size(n, "l"), a, b) for n, a, b in chain]))
-        else:
-            for name, a, b in chain:
-                length = sch.size(name, "l")
-                if abs(sch.size(name, "w") - 1.0) > 1e-9:
-                    raise SystemExit(f"{name}: the arrays are drawn for w = 1 um")
-                count = even_at_least(length / DIVIDER_MAX_SEGMENT)
-                piece = snap(length / count)
-                nets = [a] + [f"{name}_{k}" for k in range(1, count)] + [b]
-                divider.append((name, [(piece, nets[k], nets[k + 1]) for k in range(count)]))
-    return divider, trim
-
-
 # floorplan
 
-RING = 1.0
-CORRIDOR = 3.5
-
-
 def ring(drawing, kit, width, height, net):
+    """ptap1 strips on four sides of the block, with Metal1 over the joints."""
     drawing.place(kit.cell("ptap1", w=width, l=RING), 0, 0)
     drawing.place(kit.cell("ptap1", w=width, l=RING), 0, height - RING)
     side = snap(height - 2 * RING - 0.4)
@@ -948,38 +932,40 @@ def build(schematic_path, workdir):
     sch = Schematic(schematic_path)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     kit = Kit(library, workdir)
-    vss = sch.nodes(sch.matching(r"XMN.*")[0])[3]
+    vss = sch.nodes(sch.of_model("sg13_hv_nmos")[0])[3]
+    vdda = sch.nodes(sch.of_model("sg13_hv_pmos")[0])[3]
 
-    # bands
+    # draw the bands
+    print("layout: drawing the bands", flush=True)
     divider, trim = strings_of(sch)
     switches = switch_band(kit, sch)
     trim_band = resistor_band(kit, trim, "bottom", vss)
     divider_band = resistor_band(kit, divider, "top", vss)
-    caps = [n for n in sch.devices if sch.devices[n][1] == "cap_cmim"]
+    caps = sch.of_model("cap_cmim")
+    if len(caps) != 1:
+        raise SystemExit(f"the floorplan holds one MIM capacitor, not {caps}")
     cap_band = mim(kit, sch, caps[0])
-    placed_nmos = {n for names in switch_order(sch) for n in names}
+    switch_names = {n for names in switch_order(sch) for n in names}
     preferred = ["XMNB1", "XMNB2", "XMNCD", "XMCAS", "XMLO", "XMHI", "XMFB"]
-    nmos = [n for n in sch.devices if sch.devices[n][1] == "sg13_hv_nmos" and n not in placed_nmos]
+    nmos = [n for n in sch.of_model("sg13_hv_nmos") if n not in switch_names]
     nmos = [n for n in preferred if n in nmos] + [n for n in nmos if n not in preferred]
     nmos_band = nmos_row(kit, sch, nmos, vss)
-    pmos = pmos_band(kit, sch)
+    pmos = pmos_band(kit, sch, vdda)
 
-    # x: corridor for the spines on the left, then the bands
+    # set the bands' x, with a corridor on the left for the spines
     x_switch = CORRIDOR
     x_trim = snap(CORRIDOR + max(0.0, (switches.width - trim_band.width) / 2))
     x_divider = CORRIDOR
     x_right = snap(CORRIDOR + divider_band.width + 3.0)
+    right_width = max(cap_band.width, nmos_band.width + 8.0)
+    x_cap = snap(x_right + right_width - cap_band.width)
     x_pmos = CORRIDOR
     width = snap(max(x_switch + switches.width, x_trim + trim_band.width,
-                     x_right + max(cap_band.width, nmos_band.width), x_pmos + pmos.width) + 1.5 + RING)
-    spine = {"t6": 1.8, "fb": 2.5}
-    t_top = switch_nets(sch)
-    top_net = [n for n in t_top if n not in {sch.nodes(s)[2] for group in switch_order(sch) for s in group}]
-    chain_top = sch.nodes(switch_order(sch)[0][1])[0]
-    chain_bottom = sch.nodes(switch_order(sch)[-1][1])[2]
-    spine = {chain_top: 1.8, chain_bottom: 2.5}
+                     x_right + right_width, x_pmos + pmos.width) + 1.5 + RING)
+    order = switch_order(sch)
+    spine = {sch.nodes(order[0][1])[0]: 1.8, sch.nodes(order[-1][1])[2]: 2.5}
 
-    # the lower channel: trim array above, switches below
+    # pack the lower channel: trim array above, switches below
     lower = Channel("lower")
     for net, x, y in switches.up:
         lower.pin(net, x + x_switch, y, "below")
@@ -990,7 +976,7 @@ def build(schematic_path, workdir):
     lower.reach(vss, RING / 2)
     lower.assign()
 
-    # the upper channel: PMOS band above; divider, NMOS row and capacitor below
+    # pack the upper channel: PMOS band above; divider, NMOS row and capacitor below
     upper = Channel("upper")
     for net, x, y in pmos.down:
         upper.pin(net, x + x_pmos, y, "above")
@@ -999,21 +985,22 @@ def build(schematic_path, workdir):
     for net, x, y in nmos_band.up:
         upper.pin(net, x + x_right, y, "below")
     for net, x, y in cap_band.up:
-        upper.pin(net, x + x_right, y, "below")
+        upper.pin(net, x + x_cap, y, "below")
     for net, x in spine.items():
         upper.reach(net, x)
     upper.reach(vss, RING / 2)
     upper.assign()
+    print(f"layout: {len(lower.track_of)} nets below the trim array, {len(upper.track_of)} below the mirror", flush=True)
 
-    # y: from the lower ring up
+    # stack the bands from the lower ring up
     y_switch = RING
     y_lower_top = snap(y_switch + switches.height + 0.6 + lower.height)
     y_trim = snap(y_lower_top + 0.6 - trim_band.y0)
     y_right = snap(y_trim + trim_band.y1 + 2.0)
     y_divider = snap(y_right - divider_band.y0)
     y_nmos = snap(y_right + cap_band.height + 1.5)
-    y_b2_top = max(y_divider + divider_band.y1, y_nmos + nmos_band.height)
-    y_upper_top = snap(y_b2_top + 0.6 + upper.height)
+    y_middle_top = max(y_divider + divider_band.y1, y_nmos + nmos_band.height)
+    y_upper_top = snap(y_middle_top + 0.6 + upper.height)
     y_pmos = snap(y_upper_top + 0.6)
     height = snap(y_pmos + pmos.height + 1.5 + RING)
 
@@ -1021,45 +1008,50 @@ def build(schematic_path, workdir):
     top.merge(switches.d, x_switch, y_switch)
     top.merge(trim_band.d, x_trim, y_trim)
     top.merge(divider_band.d, x_divider, y_divider)
-    top.merge(cap_band.d, x_right, y_right)
+    top.merge(cap_band.d, x_cap, y_right)
     top.merge(nmos_band.d, x_right, y_nmos)
     top.merge(pmos.d, x_pmos, y_pmos)
     ring(top, kit, width, height, vss)
 
-    # the NMOS row's tie rail joins the ring on the right in metal
+    # join the NMOS row's tie rail to the ring in metal
     top.box("Metal1", x_right + nmos_band.width - 0.5, y_nmos + 0.2, width - 0.1, y_nmos + 0.8, vss)
 
-    # pins into channels, in place
-    lower.pins = [(net, x, y + (y_switch if i < len(switches.up) else y_trim)) for i, (net, x, y) in enumerate(lower.pins)]
+    # move the channel pins into place and draw the channels
+    lower.pins = [(net, x, y + (y_switch if i < len(switches.up) else y_trim))
+                  for i, (net, x, y) in enumerate(lower.pins)]
     offsets = ([y_pmos] * len(pmos.down) + [y_divider] * len(divider_band.pins)
                + [y_nmos] * len(nmos_band.up) + [y_right] * len(cap_band.up))
     upper.pins = [(net, x, y + dy) for (net, x, y), dy in zip(upper.pins, offsets)]
     lower.draw(top, y_lower_top)
     upper.draw(top, y_upper_top)
 
-    # spines and ties to the ring
+    # run the spines and tie both channels' vss tracks to the ring
     for net, x in spine.items():
-        y0, y1 = lower.y_of[net], upper.y_of[net]
-        top.box("Metal3", x - STUB / 2, y0, x + STUB / 2, y1, net)
+        top.box("Metal3", x - STUB / 2, lower.y_of[net], x + STUB / 2, upper.y_of[net], net)
     for channel in (lower, upper):
         top.stack(1, 4, RING / 2, channel.y_of[vss], vss)
 
-    # port labels on the upper tracks
+    # label the remaining ports on their upper tracks
     labelled = {text for text, _, _, _ in top.labels}
     for net in sch.ports:
-        if net in labelled:
-            continue
-        if net in upper.y_of:
-            _, a, _ = upper.track_of[net]
-            top.label(net, "Metal4", a + 0.3, upper.y_of[net])
+        if net not in labelled and net in upper.y_of:
+            top.label(net, "Metal4", upper.track_of[net][1] + 0.3, upper.y_of[net])
             labelled.add(net)
     missing = [net for net in sch.ports if net not in labelled]
     if missing:
         raise SystemExit(f"ports without a label: {missing}")
 
+    # check that every device is drawn once
+    drawn = [name for name in top.drawn if name != "dummy"]
+    if sorted(drawn) != sorted(sch.devices):
+        absent = sorted(set(sch.devices) - set(drawn))
+        twice = sorted({name for name in drawn if drawn.count(name) > 1})
+        raise SystemExit(f"devices not drawn: {absent}; drawn twice: {twice}")
+
+    print("layout: checking the wiring", flush=True)
     errors = spacing_errors(top.shapes)
-    cell = top.write(library, CELL)
-    return library, cell, errors, (width, height)
+    top.write(library, CELL)
+    return library, errors, (width, height)
 
 
 def main():
@@ -1071,8 +1063,7 @@ def main():
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory() as workdir:
-        print("layout: placing devices", flush=True)
-        library, cell, errors, (width, height) = build(arguments.schematic, workdir)
+        library, errors, (width, height) = build(arguments.schematic, workdir)
         for error in errors:
             print(f"layout: {error}", file=sys.stderr)
         if errors:
