@@ -560,7 +560,15 @@ def strings_of(sch):
     """The divider and the trim chain as strings of rppd segments: [(group, [(length, a, b), ...])]."""
     trim_nets = {sch.nodes(n)[k] for names in switch_order(sch) for n in names for k in (0, 2)}
     divider, trim = [], []
-    for chain in chains(sch, set(sch.of_model("rppd"))):
+    found = chains(sch, set(sch.of_model("rppd")))
+
+    # Every segment adds a pair of end contacts that the schematic's single
+    # device does not have, so the shortest resistor that fits in one segment
+    # stays whole, where a pair would raise it most. It takes the array's centre.
+    short = sorted((sch.size(n, "l"), n) for chain in found for n, _, _ in chain
+                   if not {chain[0][1], chain[-1][2]} <= trim_nets and sch.size(n, "l") <= DIVIDER_MAX_SEGMENT)
+    whole = short[0][1] if short else None
+    for chain in found:
         for name, _, _ in chain:
             if abs(sch.size(name, "w") - 1.0) > 1e-9:
                 raise SystemExit(f"{name}: the arrays are drawn for w = 1 um")
@@ -573,7 +581,7 @@ def strings_of(sch):
         # split each long resistor into an even count of equal segments
         for name, a, b in chain:
             length = sch.size(name, "l")
-            count = even_at_least(length / DIVIDER_MAX_SEGMENT)
+            count = 1 if name == whole else even_at_least(length / DIVIDER_MAX_SEGMENT)
             piece = snap(length / count)
             nets = [a] + [f"{name}_{k}" for k in range(1, count)] + [b]
             divider.append((name, [(piece, nets[k], nets[k + 1]) for k in range(count)], [name]))
