@@ -34,7 +34,7 @@ TRACK_PITCH = 0.5
 
 # rppd arrays
 RES_PITCH = 1.9     # keeps each segment's own salicide block 0.42 um from the next (Sal.b)
-DIVIDER_MAX_SEGMENT = 60.0
+DIVIDER_SEGMENT = 50.0
 
 # MOS rows
 MOS_GAP = 1.6
@@ -551,11 +551,6 @@ def switch_order(sch):
     return order
 
 
-def even_at_least(value):
-    count = max(2, int(-(-value // 1)))
-    return count + count % 2
-
-
 def strings_of(sch):
     """The divider and the trim chain as strings of rppd segments: [(group, [(length, a, b), ...])]."""
     trim_nets = {sch.nodes(n)[k] for names in switch_order(sch) for n in names for k in (0, 2)}
@@ -563,10 +558,11 @@ def strings_of(sch):
     found = chains(sch, set(sch.of_model("rppd")))
 
     # Every segment adds a pair of end contacts that the schematic's single
-    # device does not have, so the shortest resistor that fits in one segment
-    # stays whole, where a pair would raise it most. It takes the array's centre.
+    # device does not have. Segments of one length keep that share equal in
+    # every resistor, so the tap ratios hold. The shortest resistor, under half
+    # a segment, stays whole where a pair would raise it most, at the centre.
     short = sorted((sch.size(n, "l"), n) for chain in found for n, _, _ in chain
-                   if not {chain[0][1], chain[-1][2]} <= trim_nets and sch.size(n, "l") <= DIVIDER_MAX_SEGMENT)
+                   if not {chain[0][1], chain[-1][2]} <= trim_nets and sch.size(n, "l") < DIVIDER_SEGMENT / 2)
     whole = short[0][1] if short else None
     for chain in found:
         for name, _, _ in chain:
@@ -578,10 +574,10 @@ def strings_of(sch):
             trim.append((group, [(sch.size(n, "l"), a, b) for n, a, b in chain], [n for n, _, _ in chain]))
             continue
 
-        # split each long resistor into an even count of equal segments
+        # split each resistor into an even count of segments near the common length
         for name, a, b in chain:
             length = sch.size(name, "l")
-            count = 1 if name == whole else even_at_least(length / DIVIDER_MAX_SEGMENT)
+            count = 1 if name == whole else max(2, 2 * round(length / (2 * DIVIDER_SEGMENT)))
             piece = snap(length / count)
             nets = [a] + [f"{name}_{k}" for k in range(1, count)] + [b]
             divider.append((name, [(piece, nets[k], nets[k + 1]) for k in range(count)], [name]))
@@ -769,38 +765,39 @@ def pmos_band(kit, sch, vdda):
 
 
 def nmos_row(kit, sch, names, vss):
-    """The pair, its cascode, the feedback device and the NMOS bias, on a ptap rail."""
+    """The pair, its cascode, the feedback device and the NMOS bias, tops in line under a ptap rail."""
     band = Band()
     d = band.d
-    y_n = 2.0
+    tallest = max(sch.mos(name)[0] / sch.mos(name)[2] for name in names)
+    y_top = snap(1.0 + tallest)
     x = 1.6
-    top = 0.0
     for name in names:
         w, l, ng = sch.mos(name)
         drain, gate, source = sch.nodes(name)[:3]
-        m = Mos(d, kit, "n", name, w, l, ng, x, y_n)
+        m = Mos(d, kit, "n", name, w, l, ng, x, y_top - w / ng)
         m.strip_nets([source, drain])
-        band.up.append((gate, *m.gate_pin("top", gate, joined_to_drain=gate == drain)))
+        band.down.append((gate, *m.gate_pin("bottom", gate, joined_to_drain=gate == drain)))
         for index, net in ((0, source), (1, drain)):
             if net == vss:
-                m.extend_strip(index, 0.5, vss)
+                m.extend_strip(index, y_top + 1.4, vss)
             elif not (index == 1 and gate == drain):
                 y = m.y + m.wf / 2
                 m.strip_via(index, y, net)
-                band.up.append((net, m.sx(index), y))
-        top = max(top, m.bar_y + 0.5)
+                band.down.append((net, m.sx(index), y))
         x = m.x1 + MOS_GAP
     end = x - MOS_GAP + 1.6
-    d.place(kit.cell("ptap1", w=snap(end), l=1.0), 0, 0)
-    d.box("Metal1", 0.1, 0.2, end - 0.1, 0.8, vss)
-    d.box("ThickGateOx", 0.6, y_n - 0.55, end - 0.6, top + 0.2)
+
+    # keep the rail's implant 0.4 um from the gates (pSD.j1) and its active clear of the thick oxide
+    d.place(kit.cell("ptap1", w=snap(end), l=1.0), 0, y_top + 0.9)
+    d.box("Metal1", 0.1, y_top + 1.1, end - 0.1, y_top + 1.7, vss)
+    d.box("ThickGateOx", 0.6, 0.0, end - 0.6, y_top + 0.52)
     band.width = end
-    band.height = top
+    band.height = y_top + 1.9
     return band
 
 
 def mim(kit, sch, name):
-    """The speed-up capacitor, both plates brought to Metal3 pads near its upper right corner."""
+    """The speed-up capacitor, both plates brought to Metal3 pads on its upper edge."""
     band = Band()
     d = band.d
     w, l = sch.size(name, "w"), sch.size(name, "l")
@@ -836,6 +833,7 @@ def resistor_band(kit, strings, side, dummy_net):
     for group, segments, _ in strings:
         counts[group] = counts.get(group, 0) + len(segments)
     order = interleave(counts)
+    print(f"layout: {len(order)} segments and 2 dummies, " + ", ".join(f"{g} {n}" for g, n in counts.items()), flush=True)
     places = {}
     for index, group in enumerate(order):
         places.setdefault(group, []).append(index)
@@ -964,12 +962,11 @@ def build(schematic_path, workdir):
     x_switch = CORRIDOR
     x_trim = snap(CORRIDOR + max(0.0, (switches.width - trim_band.width) / 2))
     x_divider = CORRIDOR
-    x_right = snap(CORRIDOR + divider_band.width + 3.0)
-    right_width = max(cap_band.width, nmos_band.width + 8.0)
-    x_cap = snap(x_right + right_width - cap_band.width)
+    x_cap = snap(CORRIDOR + divider_band.width + 3.0)
     x_pmos = CORRIDOR
+    x_nmos = snap(x_pmos + pmos.width + 3.0)
     width = snap(max(x_switch + switches.width, x_trim + trim_band.width,
-                     x_right + right_width, x_pmos + pmos.width) + 1.5 + RING)
+                     x_cap + cap_band.width, x_nmos + nmos_band.width) + 1.5 + RING)
     order = switch_order(sch)
     spine = {sch.nodes(order[0][1])[0]: 1.8, sch.nodes(order[-1][1])[2]: 2.5}
 
@@ -984,14 +981,14 @@ def build(schematic_path, workdir):
     lower.reach(vss, RING / 2)
     lower.assign()
 
-    # pack the upper channel: PMOS band above; divider, NMOS row and capacitor below
+    # pack the upper channel: PMOS band and NMOS row above, divider and capacitor below
     upper = Channel("upper")
     for net, x, y in pmos.down:
         upper.pin(net, x + x_pmos, y, "above")
+    for net, x, y in nmos_band.down:
+        upper.pin(net, x + x_nmos, y, "above")
     for net, x, y in divider_band.pins:
         upper.pin(net, x + x_divider, y, "below")
-    for net, x, y in nmos_band.up:
-        upper.pin(net, x + x_right, y, "below")
     for net, x, y in cap_band.up:
         upper.pin(net, x + x_cap, y, "below")
     for net, x in spine.items():
@@ -1006,29 +1003,30 @@ def build(schematic_path, workdir):
     y_trim = snap(y_lower_top + 0.6 - trim_band.y0)
     y_right = snap(y_trim + trim_band.y1 + 2.0)
     y_divider = snap(y_right - divider_band.y0)
-    y_nmos = snap(y_right + cap_band.height + 1.5)
-    y_middle_top = max(y_divider + divider_band.y1, y_nmos + nmos_band.height)
+    y_middle_top = max(y_divider + divider_band.y1, y_right + cap_band.height)
     y_upper_top = snap(y_middle_top + 0.6 + upper.height)
     y_pmos = snap(y_upper_top + 0.6)
-    height = snap(y_pmos + pmos.height + 1.5 + RING)
+    y_top = y_pmos + max(pmos.height, nmos_band.height)
+    y_nmos = snap(y_top - nmos_band.height)
+    height = snap(y_top + 1.5 + RING)
 
     top = Drawing()
     top.merge(switches.d, x_switch, y_switch)
     top.merge(trim_band.d, x_trim, y_trim)
     top.merge(divider_band.d, x_divider, y_divider)
     top.merge(cap_band.d, x_cap, y_right)
-    top.merge(nmos_band.d, x_right, y_nmos)
+    top.merge(nmos_band.d, x_nmos, y_nmos)
     top.merge(pmos.d, x_pmos, y_pmos)
     ring(top, kit, width, height, vss)
 
-    # join the NMOS row's tie rail to the ring in metal
-    top.box("Metal1", x_right + nmos_band.width - 0.5, y_nmos + 0.2, width - 0.1, y_nmos + 0.8, vss)
+    # join the NMOS row's tie rail to the ring above in metal
+    top.box("Metal1", x_nmos + 0.1, y_top - 0.5, x_nmos + nmos_band.width - 0.1, height - 0.1, vss)
 
     # move the channel pins into place and draw the channels
     lower.pins = [(net, x, y + (y_switch if i < len(switches.up) else y_trim))
                   for i, (net, x, y) in enumerate(lower.pins)]
-    offsets = ([y_pmos] * len(pmos.down) + [y_divider] * len(divider_band.pins)
-               + [y_nmos] * len(nmos_band.up) + [y_right] * len(cap_band.up))
+    offsets = ([y_pmos] * len(pmos.down) + [y_nmos] * len(nmos_band.down)
+               + [y_divider] * len(divider_band.pins) + [y_right] * len(cap_band.up))
     upper.pins = [(net, x, y + dy) for (net, x, y), dy in zip(upper.pins, offsets)]
     lower.draw(top, y_lower_top)
     upper.draw(top, y_upper_top)
