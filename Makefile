@@ -41,7 +41,7 @@ tt: cosim
 
 # own LU.b and wide-metal spacing on the drawn core
 rules: venv
-	$(PYTHON) scripts/rules.py $(BUILD)/gds/ztc_core.gds ztc_core
+	$(PYTHON) scripts/rules.py $(BUILD)/gds/ztc_core.gds ztc_core --netlist spice/ztc_core.spice
 
 # Each block's shortest bench once at the corner crossings, outside CI.
 crossings: cosim
