@@ -5,8 +5,9 @@ The plan was reviewed before design work began, by reviewers who had only
 the specification, the locked rows and the plan. The table keeps each
 finding with its failing case, its severity, the fix and the run that
 covers it. A second reading of the plan (findings 12 to 15) added four
-cases, each checked here by the shortest simulation that shows it. Where a
-run does not exist yet, the table says so.
+cases, each checked here by the shortest simulation that shows it. The
+first cut as built was then reviewed again with simulations (findings 16
+to 21). Where a run does not exist yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -134,3 +135,75 @@ run does not exist yet, the table says so.
        initial values, and core_ok falling returns it to reset at any time.
      - mode_slow_ramp row. The reset test of the logic bench is not built
        into the sign-off yet.
+
+First cut as built
+------------------
+
+These findings come from the landed netlists and benches, simulated on the
+schematic. The fixes were then judged with ztc_core extracted from its
+layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - Trim switch knock. The edge of the 384 um LSB switch took V_TOP from
+       1.31 to 0.28 V at fast_hot, below the lower crossing and the
+       start-up threshold for about 15 ns, and to 0.86 V at tt. One
+       calibrate sample of another draw stopped with 'timestep too small'.
+     - serious
+     - Both phases of each shifter come from one latch node and drive the
+       switch and its dummies through equal 100 kOhm rppd resistors. The
+       trim units are 1.45 times longer and the switches 1.45 times
+       narrower. The undershoot is still above 5% after five attempts
+       (design failures), so the rows stay open.
+     - Rows trim_knock (main, three corners) and trim_knock_samples
+       (calibrate, 10 samples). Calibrate with two more seeds, recorded in
+       the design failures.
+   * - 17
+     - Loop damping. At fast_hot the return ratio peaked at 0.84 near
+       400 kHz, 0.20 from +1, so every knock rang with a period of about
+       4 us and the pad moved 2.95 mV in the last 0.5 us before a decision.
+     - serious
+     - The narrower switches load the FB tap less, which lowers the peak.
+       The pad now settles within 0.5 mV at every corner. The distance from
+       +1 is bounded by 1 - T at DC (0.32 to 0.37), and three attempts to
+       lower T failed (design failures), so that row stays open.
+     - Rows loop_damping (loop, three corners) and pad_settling (main,
+       three corners).
+   * - 18
+     - SENSE_CASE
+     - serious
+     - SENSE_FIX
+     - SENSE_RUN
+   * - 19
+     - QUALIFY_CASE
+     - serious
+     - QUALIFY_FIX
+     - QUALIFY_RUN
+   * - 20
+     - The startup, loop and trim benches drove the switch gates from ideal
+       sources in place of the level shifters, and the startup row depends
+       on what the shifters do while vdda ramps.
+     - serious
+     - These benches feed the switch gates through level_up cells whose
+       logic side is driven from vddd through 2 kOhm (a bench subcircuit
+       of the nine shifters of the analog top).
+     - startup, loop and trim benches.
+   * - 21
+     - The calibrate bench's operating point converged only by ngspice's
+       transient fallback, and the loop bench rejected half of its
+       mismatch samples because its open and closed copies draw mismatch
+       apart.
+     - minor
+     - calibrate starts from a 10 us supply ramp and fails a run whose log
+       shows the fallback. The loop bench judges the closed copy on its
+       own point (current, kick, a return ratio below one at DC) and the
+       open copy on its own sweep.
+     - calibrate bench, loop bench with mismatch samples.
