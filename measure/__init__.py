@@ -11,8 +11,10 @@ from .loop import loop_margins
 from .waveform import (
     calibration_cycles,
     code_from_bits,
+    highest_while_low,
     rising_crossings,
     settle_time,
+    time_true,
     window_mean,
 )
 from .wrdata import read_wrdata
@@ -24,11 +26,13 @@ __all__ = [
     "calibration_cycles",
     "code_from_bits",
     "deviation_pct",
+    "highest_while_low",
     "line_sensitivity_pct_per_v",
     "loop_margins",
     "read_wrdata",
     "rising_crossings",
     "settle_time",
+    "time_true",
     "trim_steps",
     "window_mean",
 ]

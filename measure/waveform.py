@@ -135,3 +135,57 @@ def code_from_bits(bit_levels, threshold):
     for level in levels:
         code = 2 * code + int(level > threshold)
     return code
+
+
+def _from_time(t, values, t_from):
+    # record from t_from on, with a point interpolated at t_from
+    later = t > t_from
+    return [np.concatenate(([np.interp(t_from, t, y)], y[later])) for y in (t, *values)]
+
+
+def highest_while_low(t, level, flag, threshold, t_from=None):
+    """Highest value of level at which flag reads below threshold.
+
+    Only the record from t_from on is judged (the whole record when t_from
+    is None). Where flag crosses the threshold between two samples, the
+    crossing time and the level there are interpolated linearly, so each low
+    stretch counts up to its edge and not only to its nearest sample. A flag
+    that never reads low in the judged record raises MeasureError.
+    """
+    t = time_axis("t", t)
+    level = real_vector("level", level)
+    flag = real_vector("flag", flag)
+    same_length(t=t, level=level, flag=flag)
+    threshold = real_scalar("threshold", threshold)
+    if t_from is not None:
+        t_from = real_scalar("t_from", t_from)
+        if t_from < t[0] or t_from >= t[-1]:
+            raise MeasureError(f"t_from {t_from:g} lies outside the record {t[0]:g} to {t[-1]:g}")
+        t, level, flag = _from_time(t, (level, flag), t_from)
+
+    low = flag < threshold
+    if not np.any(low):
+        raise MeasureError(f"flag never reads below {threshold:g} in the judged record")
+
+    # low samples and the interpolated edges of each low stretch
+    values = list(level[low])
+    for index in np.nonzero(low[:-1] != low[1:])[0]:
+        fraction = (threshold - flag[index]) / (flag[index + 1] - flag[index])
+        values.append(level[index] + fraction * (level[index + 1] - level[index]))
+    return float(max(values))
+
+
+def time_true(t, condition):
+    """Total time over which a sampled condition holds.
+
+    Each interval between samples counts in full where the condition holds
+    at both ends and by half where it holds at one end, so a record sampled
+    finely enough converges on the true duration.
+    """
+    t = time_axis("t", t)
+    condition = np.asarray(condition)
+    if condition.ndim != 1 or condition.dtype != bool:
+        raise MeasureError("condition must be a one-dimensional array of booleans")
+    same_length(t=t, condition=condition)
+    weight = 0.5 * (condition[:-1].astype(float) + condition[1:].astype(float))
+    return float(np.sum(weight * np.diff(t)))

@@ -32,13 +32,29 @@ XMKN kick kick_n vss vss sg13_hv_nmos w=0.5u l=2u
 XMKK pg kick vss vss sg13_hv_nmos w=0.5u l=2u         $ limits the kick to tens of uA
 XMKC pcas kick vss vss sg13_hv_nmos w=0.5u l=2u
 
-* vdda sense against a core copy
-* The PMOS sees vdda less V_TOP, so vok rises once vdda exceeds V_TOP by
-* its VSG at 0.35 uA. That puts the threshold at 2.47 V at tt, 2.59 V at
-* ss and -20 C and 2.33 V at ff and 85 C, which keeps 110 mV below the
-* lowest supply at the slow corner.
-XMVP vok top vdda vdda sg13_hv_pmos w=1u l=7u         $ long, so its VSG at 0.35 uA sets the threshold
-XMVN vok vn vss vss sg13_hv_nmos w=1.4u l=4u          $ 0.35 of the 1 uA bias master
+* vdda sense, ground-referred
+* XMOT pulls vlow down once the mirror gate, one mirror VSG below vdda,
+* passes its own gate drop at the 0.2 uA copy. Both drops follow the core
+* current and no divider tap, so the trim code moves the trip point only
+* through the current, by about 0.15 V from code 0 to 63. The trip lies at
+* 2.37 to 2.52 V at ss and -20 C, 2.24 to 2.40 V at tt and 2.10 to 2.26 V
+* at ff and 85 C, where the core is still within 1% of its current at
+* 2.7 V.
+XMOT vlow pg vlow_s vss sg13_hv_nmos w=0.3u l=34u     $ VGS about 1.45 V at 0.2 uA, the rest of the trip point
+XMOK vlow_s vn vss vss sg13_hv_nmos w=4u l=4u         $ 1 uA when the core runs, five times the load, so its drop stays small
+XMUP vlow pg vdda vdda sg13_hv_pmos w=0.8u l=4u       $ 0.2 uA copy of the mirror, 0.02 of a unit
+
+* hold vlow high while the core is off
+* Without core current XMOK is off and vlow would float. The leakage of
+* this wide off device then outweighs that of XMOK and XMUP.
+XMUD vlow vdda vdda vdda sg13_hv_pmos w=4u l=0.45u     $ wide and short for leakage, its gate on vdda keeps it off
+
+* vok = not vlow
+* vlow goes low only with core current and with vdda above about 2.2 V,
+* where the kick inverters work. Below that the kick can read off while
+* V_TOP is still near 0 V, and vok keeps core_ok_a low all the same.
+XMVP vok vlow vdda vdda sg13_hv_pmos w=0.5u l=2u      $ long, vlow passes its threshold slowly
+XMVN vok vlow vss vss sg13_hv_nmos w=0.5u l=2u
 
 * core_ok_a = vok and not kick
 * Long devices keep the crowbar current small while vok passes its threshold.

@@ -9,8 +9,10 @@ from measure import (
     NotSettled,
     calibration_cycles,
     code_from_bits,
+    highest_while_low,
     rising_crossings,
     settle_time,
+    time_true,
     window_mean,
 )
 
@@ -201,6 +203,90 @@ class CodeFromBits(unittest.TestCase):
     def test_garbled_level(self):
         with self.assertRaisesRegex(MeasureError, "not numeric"):
             code_from_bits([1.2, "high", 0.0], 0.6)
+
+
+class HighestWhileLow(unittest.TestCase):
+    # supply from 3.0 V down to 2.0 V and back over 2 ms, 0.5 us samples
+    t = np.linspace(0, 2e-3, 4001)
+    supply = 3.0 - np.minimum(t, 2e-3 - t) * 1e3
+
+    def flag(self, trip_down, trip_up):
+        # a flag that falls below trip_down on the way down and rises above trip_up on the way up
+        falling = self.t <= 1e-3
+        high = np.where(falling, self.supply > trip_down, self.supply > trip_up)
+        return VDDD * high
+
+    def test_trip_points(self):
+        self.assertAlmostEqual(highest_while_low(self.t, self.supply, self.flag(2.5, 2.5), VDDD / 2), 2.5, places=3)
+        self.assertAlmostEqual(highest_while_low(self.t, self.supply, self.flag(2.2, 2.2), VDDD / 2), 2.2, places=3)
+
+    def test_worse_direction_in_both_orders(self):
+        for down, up in ((2.40, 2.45), (2.45, 2.40)):
+            with self.subTest(down=down, up=up):
+                self.assertAlmostEqual(highest_while_low(self.t, self.supply, self.flag(down, up), VDDD / 2),
+                                       2.45, places=3)
+
+    def test_edge_between_samples(self):
+        # the flag crosses 0.6 four tenths of the way from the second to the third sample
+        value = highest_while_low([0.0, 1.0, 2.0, 3.0], [3.0, 2.9, 2.6, 2.5], [1.2, 1.0, 0.0, 0.0], 0.6)
+        self.assertAlmostEqual(value, 2.78, places=12)
+
+    def test_only_from_start_time(self):
+        # the flag starts low at power-up, which t_from leaves out
+        flag = self.flag(2.5, 2.5)
+        flag[self.t < 50e-6] = 0.0
+        self.assertAlmostEqual(highest_while_low(self.t, self.supply, flag, VDDD / 2), 3.0, places=3)
+        self.assertAlmostEqual(highest_while_low(self.t, self.supply, flag, VDDD / 2, t_from=100e-6), 2.5, places=3)
+
+    def test_low_at_the_start_is_judged(self):
+        flag = self.flag(2.5, 2.5)
+        flag[self.t < 200e-6] = 0.0
+        self.assertAlmostEqual(highest_while_low(self.t, self.supply, flag, VDDD / 2, t_from=100e-6), 2.9, places=3)
+
+    def test_bad_inputs(self):
+        flag = self.flag(2.5, 2.5)
+        cases = {
+            "never reads below": (self.supply, np.full(self.t.shape, VDDD), None),
+            "lengths differ": (self.supply[:-1], flag, None),
+            "NaN": (np.where(self.t > 1e-3, np.nan, self.supply), flag, None),
+            "outside the record": (self.supply, flag, 3e-3),
+            "not numeric": (self.supply, ["high"] * self.t.size, None),
+        }
+        for pattern, (level, flag_wave, start) in cases.items():
+            with self.subTest(pattern=pattern):
+                with self.assertRaisesRegex(MeasureError, pattern):
+                    highest_while_low(self.t, level, flag_wave, VDDD / 2, t_from=start)
+
+
+class TimeTrue(unittest.TestCase):
+    def test_known_duration(self):
+        t = np.linspace(0, 10e-6, 10001)
+        condition = (t > 2e-6) & (t < 5e-6)
+        self.assertAlmostEqual(time_true(t, condition) * 1e6, 3.0, places=2)
+
+    def test_two_stretches_add(self):
+        t = np.linspace(0, 10e-6, 10001)
+        condition = ((t > 1e-6) & (t < 2e-6)) | ((t > 6e-6) & (t < 9e-6))
+        self.assertAlmostEqual(time_true(t, condition) * 1e6, 4.0, places=2)
+
+    def test_uneven_samples(self):
+        self.assertAlmostEqual(time_true([0.0, 1.0, 3.0, 4.0], np.array([False, True, True, False])), 3.0)
+
+    def test_never_true(self):
+        t = np.linspace(0, 1.0, 11)
+        self.assertEqual(time_true(t, np.zeros(t.shape, dtype=bool)), 0.0)
+
+    def test_bad_inputs(self):
+        t = np.linspace(0, 1.0, 11)
+        cases = {
+            "booleans": (t, t * 1.0),
+            "lengths differ": (t, np.ones(10, dtype=bool)),
+            "runs backwards": (t[::-1], np.ones(11, dtype=bool)),
+        }
+        for pattern, (times, condition) in cases.items():
+            with self.subTest(pattern=pattern):
+                with self.assertRaisesRegex(MeasureError, pattern):
+                    time_true(times, condition)
 
 
 if __name__ == "__main__":
