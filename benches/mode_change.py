@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, code_from_bits, read_wrdata, window_mean  # noqa: E402
+from measure import MeasureError, calibration_cycles, code_from_bits, read_wrdata, window_mean  # noqa: E402
 from measure.cli import figure, run, run_folder  # noqa: E402
 
 WINDOW_LENGTH = 15e-6
@@ -17,9 +17,12 @@ VECTORS = ["v(done)", *TRIM, "v(vdda)", "v(vddd)", "i(viout)"]
 
 
 def main(arguments):
+    # --cycles also counts the clock edges from release to done
+    cycles = "--cycles" in arguments
+    arguments = [argument for argument in arguments if argument != "--cycles"]
     path = run_folder(arguments) / "mode.txt"
     print(f"mode_change: reading {path}", flush=True)
-    data = read_wrdata(path, VECTORS)
+    data = read_wrdata(path, VECTORS + (["v(clk)", "v(rst_n)"] if cycles else []))
     time = data["time"]
     threshold = 0.5 * data["v(vddd)"][-1]
 
@@ -41,6 +44,8 @@ def main(arguments):
     figure("iout_ua", iout * 1e6)
     figure("done", int(done))
     figure("code", code_from_bits(levels, threshold))
+    if cycles:
+        figure("cal_cycles", calibration_cycles(time, data["v(clk)"], data["v(rst_n)"], data["v(done)"], threshold))
 
 
 if __name__ == "__main__":

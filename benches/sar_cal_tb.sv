@@ -5,8 +5,9 @@
 module sar_cal_tb;
 
     localparam realtime PERIOD = 5000.0;
+    localparam int QUALIFY_EDGES = 2;
     localparam int DONE_EDGES = 7;
-    localparam int LATE_EDGES = 17;
+    localparam int LATE_EDGES = QUALIFY_EDGES + 6;
     localparam logic [9:0] RESET_STATE = {6'b100000, 1'b0, 1'b1, 1'b1, 1'b0};
 
     logic       clk;
@@ -32,8 +33,19 @@ module sar_cal_tb;
     logic [5:0] hot_target;
     logic       hot_finished;
 
+    logic       wake_rst_n [2];
+    logic       wake_cmp_hi [2];
+    logic [5:0] wake_trim [2];
+    logic       wake_half_step [2];
+    logic       wake_pad_en [2];
+    logic       wake_cmp_en [2];
+    logic       wake_done [2];
+    logic [5:0] wake_target [2];
+    logic [1:0] wake_finished;
+
     logic [9:0] outputs;
     logic [9:0] hot_outputs;
+    logic [9:0] wake_outputs [2];
 
     int failures;
     int unknown_outputs;
@@ -46,6 +58,27 @@ module sar_cal_tb;
 
     assign outputs     = {trim, half_step, pad_en, cmp_en, done};
     assign hot_outputs = {hot_trim, hot_half_step, hot_pad_en, hot_cmp_en, hot_done};
+
+    // These instances see core_ok high from the first edge, so their core_ok
+    // samples stay unknown until shifted out. The first is released ahead of
+    // the first edge, the second one edge later.
+    for (genvar index = 0; index < 2; index++) begin : wake
+        assign wake_cmp_hi[index]  = wake_trim[index] > wake_target[index];
+        assign wake_outputs[index] = {wake_trim[index], wake_half_step[index], wake_pad_en[index],
+                                      wake_cmp_en[index], wake_done[index]};
+
+        sar_cal dut (
+            .clk       (clk),
+            .rst_n     (wake_rst_n[index]),
+            .core_ok   (1'b1),
+            .cmp_hi    (wake_cmp_hi[index]),
+            .trim      (wake_trim[index]),
+            .half_step (wake_half_step[index]),
+            .pad_en    (wake_pad_en[index]),
+            .cmp_en    (wake_cmp_en[index]),
+            .done      (wake_done[index])
+        );
+    end
 
     sar_cal dut (
         .clk       (clk),
@@ -154,9 +187,13 @@ module sar_cal_tb;
         cmp_flip = 1'b0;
     endtask
 
-    // Count edges from a core_ok rise until done, with reset held until the count is met
+    // Count edges from a core_ok rise until done, with reset held until release_edge
     task automatic qualify_and_search(string where, logic [5:0] code, int release_edge);
         int edges;
+        int expected;
+
+        // The later of the full sample register and the release sets the first decision
+        expected = (release_edge + DONE_EDGES > LATE_EDGES) ? release_edge + DONE_EDGES : LATE_EDGES;
 
         at_phase(0.3);
         core_ok = 1'b1;
@@ -168,11 +205,11 @@ module sar_cal_tb;
             end
             next_edge();
             edges++;
-            if (edges < LATE_EDGES - DONE_EDGES + 2)
+            if (edges < expected - 5)
                 expect_outputs($sformatf("%s, waiting at edge %0d", where, edges), outputs, RESET_STATE);
         end
-        if (edges != LATE_EDGES)
-            fail($sformatf("%s: done %0d edges after core_ok, expected %0d", where, edges, LATE_EDGES));
+        if (edges != expected)
+            fail($sformatf("%s: done %0d edges after core_ok, expected %0d", where, edges, expected));
         expect_outputs($sformatf("%s, done", where), outputs, done_state(code));
     endtask
 
@@ -206,6 +243,11 @@ module sar_cal_tb;
             unknown_outputs += unknown_bits(hot_outputs);
             $display("UNKNOWN at %0.0f ns: second instance %b", $realtime, hot_outputs);
         end
+        foreach (wake_outputs[index])
+            if ($isunknown(wake_outputs[index])) begin
+                unknown_outputs += unknown_bits(wake_outputs[index]);
+                $display("UNKNOWN at %0.0f ns: wake instance %0d %b", $realtime, index, wake_outputs[index]);
+            end
     end
 
     always #(PERIOD / 2) clk = !clk;
@@ -235,6 +277,39 @@ module sar_cal_tb;
         hot_finished = 1'b1;
     end
 
+    // Wake with core_ok high and the sample register unknown
+    for (genvar index = 0; index < 2; index++) begin : wake_run
+        initial begin
+            int edges;
+
+            wake_rst_n[index]    = 1'b0;
+            wake_target[index]   = index ? 6'd58 : 6'd27;
+            wake_finished[index] = 1'b0;
+            #1;
+            expect_outputs($sformatf("wake instance %0d, reset at power-up", index), wake_outputs[index], RESET_STATE);
+
+            // release before the first edge, or just after it
+            repeat (index) next_edge();
+            #(0.4 * PERIOD);
+            wake_rst_n[index] = 1'b1;
+
+            edges = 0;
+            while (wake_done[index] !== 1'b1 && edges < 30) begin
+                next_edge();
+                edges++;
+                if (edges < (index ? DONE_EDGES : LATE_EDGES) - 5)
+                    expect_outputs($sformatf("wake instance %0d, waiting at edge %0d", index, edges),
+                                   wake_outputs[index], RESET_STATE);
+            end
+            if (edges != (index ? DONE_EDGES : LATE_EDGES))
+                fail($sformatf("wake instance %0d: done %0d edges after release, expected %0d", index, edges,
+                               index ? DONE_EDGES : LATE_EDGES));
+            expect_outputs($sformatf("wake instance %0d, done", index), wake_outputs[index],
+                           done_state(wake_target[index]));
+            wake_finished[index] = 1'b1;
+        end
+    end
+
     initial begin
         clk      = 1'b0;
         rst_n    = 1'b0;
@@ -245,6 +320,7 @@ module sar_cal_tb;
         unknown_outputs = 0;
 
         $display("checking the reset state at power-up");
+        $display("checking a wake with core_ok high and unknown samples, release before and after the first edge");
         #1;
         check_unknown = 1'b1;
         expect_outputs("power-up with rst_n low", outputs, RESET_STATE);
@@ -290,6 +366,14 @@ module sar_cal_tb;
         repeat (3) next_edge();
         qualify_and_search("core_ok before release", 6'd52, 4);
 
+        $display("checking core_ok rising one edge before release");
+        at_phase(0.25);
+        rst_n   = 1'b0;
+        core_ok = 1'b0;
+        target  = 6'd33;
+        repeat (3) next_edge();
+        qualify_and_search("core_ok one edge before release", 6'd33, 1);
+
         $display("checking core_ok rising nine edges before release");
         at_phase(0.25);
         rst_n   = 1'b0;
@@ -312,7 +396,7 @@ module sar_cal_tb;
         brown_out("core_ok fell after done", 12);
         qualify_and_search("recalibration after brown-out", 6'd13, -1);
 
-        wait (hot_finished);
+        wait (hot_finished && &wake_finished);
         repeat (2) next_edge();
 
         $display("failures = %0d", failures);

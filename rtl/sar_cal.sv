@@ -14,13 +14,15 @@ module sar_cal (
     output logic       done
 );
 
-    localparam logic [3:0] QUALIFY_EDGES = 4'd10;
+    // Two 5 us edges cover the settling of the core and pad to 0.1% after
+    // core_ok rises, which takes up to 6.4 us at ss and -20 C.
+    localparam int QUALIFY_EDGES = 2;
 
-    logic       rst_sync;
-    logic       core_sync;
-    logic [3:0] qualify_count;
-    logic       qualified;
-    logic [5:0] trial;
+    logic                     rst_sync;
+    logic [QUALIFY_EDGES-1:0] core_samples;
+    logic                     core_sync;
+    logic                     qualified;
+    logic [5:0]               trial;
 
     // One synchronising stage each. A 5 us period leaves ample time to
     // resolve, so a second stage would only cost a cycle of calibration.
@@ -28,17 +30,15 @@ module sar_cal (
         if (!rst_n) rst_sync <= 1'b0;
         else        rst_sync <= 1'b1;
 
+    // Keep the last synchronised core_ok samples
+    // The register has no reset on purpose. It runs while rst_n is low, and
+    // whatever it wakes with, unknowns included, is shifted out in
+    // QUALIFY_EDGES edges.
     always_ff @(posedge clk)
-        core_sync <= core_ok;
+        core_samples <= {core_samples[QUALIFY_EDGES-2:0], core_ok};
 
-    // Qualify core_ok
-    // The count has no reset on purpose. It runs while rst_n is low, and it
-    // is cleared (and leaves the unknown state) at any edge with core_ok low.
-    assign qualified = qualify_count == QUALIFY_EDGES;
-
-    always_ff @(posedge clk)
-        if (!core_sync)      qualify_count <= '0;
-        else if (!qualified) qualify_count <= qualify_count + 4'd1;
+    assign core_sync = core_samples[0];
+    assign qualified = &core_samples;
 
     // Search trim from the top bit down
     always_ff @(posedge clk or negedge rst_sync)
