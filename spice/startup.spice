@@ -40,7 +40,7 @@ XMKC pcas kick vss vss sg13_hv_nmos w=0.5u l=2u
 * 2.37 to 2.52 V at ss and -20 C, 2.24 to 2.40 V at tt and 2.10 to 2.26 V
 * at ff and 85 C, where the core is still within 1% of its current at
 * 2.7 V.
-XMOT vlow pg vlow_s vss sg13_hv_nmos w=0.3u l=34u     $ VGS about 1.45 V at 0.2 uA, the rest of the trip point
+XMOT vlow pg vlow_s vss sg13_hv_nmos w=0.3u l=34u     $ VGS 1.35 to 1.45 V at 0.2 uA at tt, the rest of the trip point
 XMOK vlow_s vn vss vss sg13_hv_nmos w=4u l=4u         $ 1 uA when the core runs, five times the load, so its drop stays small
 XMUP vlow pg vdda vdda sg13_hv_pmos w=0.8u l=4u       $ 0.2 uA copy of the mirror, 0.02 of a unit
 
@@ -50,7 +50,7 @@ XMUP vlow pg vdda vdda sg13_hv_pmos w=0.8u l=4u       $ 0.2 uA copy of the mirro
 XMUD vlow vdda vdda vdda sg13_hv_pmos w=4u l=0.45u     $ wide and short for leakage, its gate on vdda keeps it off
 
 * vok = not vlow
-* vlow goes low only with core current and with vdda above about 2.2 V,
+* vlow goes low only with core current and with vdda above about 2.1 V,
 * where the kick inverters work. Below that the kick can read off while
 * V_TOP is still near 0 V, and vok keeps core_ok_a low all the same.
 XMVP vok vlow vdda vdda sg13_hv_pmos w=0.5u l=2u      $ long, vlow passes its threshold slowly
