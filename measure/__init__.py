@@ -11,10 +11,12 @@ from .loop import loop_margins
 from .waveform import (
     calibration_cycles,
     code_from_bits,
+    highest_while_low,
     rising_crossings,
     settle_time,
     swing_before,
     undershoot_pct,
+    time_true,
     window_mean,
 )
 from .wrdata import read_wrdata
@@ -26,12 +28,14 @@ __all__ = [
     "calibration_cycles",
     "code_from_bits",
     "deviation_pct",
+    "highest_while_low",
     "line_sensitivity_pct_per_v",
     "loop_margins",
     "read_wrdata",
     "rising_crossings",
     "settle_time",
     "swing_before",
+    "time_true",
     "trim_steps",
     "undershoot_pct",
     "window_mean",
