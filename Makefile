@@ -44,7 +44,7 @@ rules: venv
 	$(PYTHON) scripts/rules.py $(BUILD)/gds/ztc_core.gds ztc_core --netlist spice/ztc_core.spice
 
 # Each block's shortest bench once at the corner crossings, outside CI.
-crossings: cosim
+crossings: cosim layout
 	python3 scripts/crossings.py
 
 clean:

@@ -111,9 +111,10 @@ to 21). Where a run does not exist yet, the table says so.
      - Calibration can start before the core has settled when rst_n is
        released early at slow_cold, and a wrong code is held.
      - serious
-     - Decisions wait for ten clock edges of synchronised core_ok high. The
-       count runs while rst_n is low, so a normal release still takes seven
-       cycles.
+     - Decisions wait until synchronised core_ok has been high for a
+       while, counted while rst_n is low, so a normal release still takes
+       seven cycles. The ten-edge count of the first cut became a
+       two-sample shift register (finding 19).
      - mode_early_reset row at tt and slow_cold.
    * - 14
      - A sample that never starts, or rests at the start-up threshold, can
@@ -178,15 +179,26 @@ layout.
      - Rows loop_damping (loop, three corners) and pad_settling (main,
        three corners).
    * - 18
-     - SENSE_CASE
+     - The vdda sense followed V_TOP and the code. At slow_cold core_ok fell
+       at 2.672 V at code 63, and on a slow supply ramp core_ok read high
+       for 12 us near 1.3 V of vdda while V_TOP was below 0.1 V.
      - serious
-     - SENSE_FIX
-     - SENSE_RUN
+     - The trip point is the mirror's VSG plus the gate drop of a long
+       NMOS at a 0.2 uA copy, and the sense node is pulled down only with
+       core current.
+     - Row sense_margin (sense bench, codes 0 and 63, three corners) and
+       row mode_slow_start (10 ms ramp, tt).
    * - 19
-     - QUALIFY_CASE
+     - The qualification count cost cycles and had an open wake state.
+       With a 100 us supply ramp calibration took 11 cycles at tt and 15 at
+       slow_cold, and a count that woke at 11 to 15 waited 15 edges.
      - serious
-     - QUALIFY_FIX
-     - QUALIFY_RUN
+     - A shift register of the last two synchronised core_ok samples, with
+       no reset. The README gives the least time from the end of the supply
+       ramp to the release of rst_n.
+     - Rows mode_fast_ramp, mode_fast_ramp_done and mode_fast_ramp_cycles
+       (100 us ramp, tt and slow_cold). The logic bench wakes two instances
+       with core_ok high from the first edge and unknown registers.
    * - 20
      - The startup, loop and trim benches drove the switch gates from ideal
        sources in place of the level shifters, and the startup row depends

@@ -185,15 +185,17 @@ Qualification count unknown at wake
 -----------------------------------
 
 With core_ok already high at the first clock edge, the ten-edge count of
-sar_cal starts unknown in Icarus and is never cleared, so no decision is
-taken. The count may not have a power-on value, and a reset by rst_n would
-stop it from running while rst_n is low.
+sar_cal started unknown in Icarus and was never cleared, so no decision
+was taken. The count could not have a power-on value, and a reset by rst_n
+would have stopped it from running while rst_n was low.
 
-No fix in the logic. Every supply sequence of the mode-change decks gives a
-clock edge with core_ok low first, because core_ok reads low until vdda is
-good. The calibrate bench, which starts from the operating point, holds
-vddd off for its first 5.5 us for the same reason. The README states the
-case where vdda is good before vddd.
+Fix: the count is replaced by a shift register of the last two
+synchronised core_ok samples, with no reset. Any wake state, unknown
+included, is shifted out in two edges. Two 5 us edges cover the worst
+settling of core and pad to 0.1% after core_ok rises, 6.44 us, taken from
+the startup bench's ten slow_cold samples rerun with the pad and core_ok
+saved. The logic bench wakes two instances with core_ok high from the
+first edge and checks done at edges 8 and 7 with the right code.
 
 Loop gain peaked after the dummies
 ----------------------------------
@@ -341,3 +343,58 @@ which converged only through ngspice's transient fallback.
 
 Fix: the bench ramps vdda in 10 us and lets the start-up act, as the main
 bench does, and its post fails a run whose log shows the fallback.
+
+core_ok high on a slow supply ramp
+----------------------------------
+
+On a 2 ms supply ramp at tt, core_ok went high four times between 0.86 and
+1.0 V of vdda, for up to 12 us each, while V_TOP was below 0.3 V. The
+mode_slow_start deck (10 ms ramp) gave 181.9 us of core_ok high before
+start-up. The vdda sense pulled its node up through a PMOS gated from
+V_TOP and down through a core copy, so with the core off nothing pulled it
+down and it followed vdda. Near 0.9 V the weak pull-up of the kick sense
+also lost to the leakage of the 60 um sense device.
+
+Fix: the sense node is pulled down only through an NMOS on vn in series
+with a long NMOS on the mirror gate, and held high by a 0.2 uA mirror copy
+and by a wide off PMOS whose leakage wins while the core is off. core_ok
+therefore needs core current and vdda above about 2.1 V. mode_slow_start
+gives 0 us at tt.
+
+vdda sense followed V_TOP and the code
+--------------------------------------
+
+The first sense compared vdda less V_TOP with a PMOS VSG. At slow_cold
+core_ok fell at 2.571 V at code 32 and at 2.672 V at code 63.
+
+Fix: the trip point is the mirror's VSG plus the gate drop of a 0.3/34 um
+NMOS at a 0.2 uA copy, with no divider tap. The sense bench (codes 0 and
+63 held, vdda at 1 mV/us down and up) gives trip points of 2.37 to 2.52 V
+at slow_cold, 2.24 to 2.40 V at tt and 2.10 to 2.26 V at fast_hot
+(schematic). The code still moves the trip point by about 0.15 V through
+the core current. A PMOS diode in place of the mirror gate gave the same
+trip points, but its new node sent the startup bench's wanted point to the
+transient fallback in 2 of 10 slow_cold samples. A sense biased from a
+current of its own had no code dependence but spread 0.7 V between
+corners.
+
+Timestep failure on slow supply ramps
+-------------------------------------
+
+On a 10 ms ramp at tt, ngspice stopped with 'timestep too small' at 2.5 ms
+(vdda 0.82 V), with the old start-up block and the new one, and with the
+core and start-up block alone. gmin, abstol, vntol, maxord=2, itl4=100
+and trapezoidal integration did not help.
+
+Fix: the slow-ramp decks limit the step, to 0.5 us in mode_slow_start and
+1 us in sense.
+
+Calibration during a supply ramp
+--------------------------------
+
+With a 100 us ramp at tt and rst_n released 2 us after vdda passed 2.7 V,
+the code came out 40 instead of 31 and the current 10.43 uA. While vdda
+rises at 33 mV/us the current at code 32 is about 4% low.
+
+Fix: rst_n must be released after the ramp ends (see the README's Ports
+section). mode_fast_ramp releases it 2 us after the ramp ends.

@@ -44,14 +44,14 @@ JOBS = [
 
 # figures shown in the table, the rest go to figures.csv
 SHOWN = {
-    "loop": ["t_dc", "v_lower", "v_wanted", "v_kick"],
+    "loop": ["t_dc", "min_return_distance", "v_lower", "v_wanted", "v_kick"],
     "trim": ["iout_code0_ua", "iout_code63_ua", "range_low_pct", "range_high_pct"],
     "startup": ["settle_us", "final_error_pct", "kick_end_v"],
     "comparator": ["offset_mv", "hysteresis_mv", "delay_rise_1mv_us", "delay_fall_1mv_us", "enable_us",
                    "idd_on_ua", "out_high_v", "out_low_v", "dout_high_v", "dout_low_v"],
     "level_up": ["delay_ns", "out_high_v", "out_low_v", "outn_high_v", "outn_low_v", "idda_na", "iddd_na"],
     "level_down": ["delay_ns", "out_high_v", "out_low_v", "iddd_na", "out_absent_v", "lv_gate_max_v"],
-    "main": ["code", "cal_cycles", "idd_ua"],
+    "main": ["code", "cal_cycles", "idd_ua", "top_undershoot_pct", "pad_settle_mv"],
 }
 
 # The locked startup row is judged on mismatch samples only, which this
