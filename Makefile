@@ -9,7 +9,7 @@ CONFIG := signoff/mektrimbias.toml
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cosim venv gmid test tt corners crossings rules clean layout
+.PHONY: all cosim venv gmid test tt corners crossings rules clean layout extraction
 
 all: cosim venv
 
@@ -80,3 +80,10 @@ doc/ztc_core.png: $(GDS) scripts/layout_png.py
 	KLAYOUT_PATH=$$scratch KLAYOUT_HOME=$$scratch PYTHONDONTWRITEBYTECODE=1 \
 	$(PYTHON) scripts/layout_png.py $(GDS) $@ --layers $$scratch/sg13g2.lyp; \
 	status=$$?; rm -rf $$scratch; exit $$status
+
+# Magic's extraction of the drawn core, with its smallest couplings grounded
+extraction: $(BUILD)/extracted/ztc_core.reduced.spice
+
+$(BUILD)/extracted/ztc_core.reduced.spice: $(GDS) scripts/reduce_extraction.py
+	signoff extract signoff/ztc_core.toml ztc_core
+	python3 scripts/reduce_extraction.py $(BUILD)/extracted/ztc_core.spice $@

@@ -59,7 +59,7 @@ XR4E t4d t4e vss rppd w=1u l=5.02u
 XR4F t4e t4f vss rppd w=1u l=5.02u
 XR4G t4f t4g vss rppd w=1u l=5.02u
 XR4H t4g t4 vss rppd w=1u l=5.02u
-XMS4 t5 short4 t4 vss sg13_hv_nmos w=16.6u l=0.45u ng=2
+XMS4 t5 short4 t4 vss sg13_hv_nmos w=16.6u l=0.45u ng=1
 XMD4A t5 keep4 t5 vss sg13_hv_nmos w=8.28u l=0.45u ng=1
 XMD4B t4 keep4 t4 vss sg13_hv_nmos w=8.28u l=0.45u ng=1
 
@@ -67,35 +67,35 @@ XR3A t4 t3a vss rppd w=1u l=5.02u
 XR3B t3a t3b vss rppd w=1u l=5.02u
 XR3C t3b t3c vss rppd w=1u l=5.02u
 XR3D t3c t3 vss rppd w=1u l=5.02u
-XMS3 t4 short3 t3 vss sg13_hv_nmos w=33.1u l=0.45u ng=4
-XMD3A t4 keep3 t4 vss sg13_hv_nmos w=16.6u l=0.45u ng=2
-XMD3B t3 keep3 t3 vss sg13_hv_nmos w=16.6u l=0.45u ng=2
+XMS3 t4 short3 t3 vss sg13_hv_nmos w=33.1u l=0.45u ng=2
+XMD3A t4 keep3 t4 vss sg13_hv_nmos w=16.6u l=0.45u ng=1
+XMD3B t3 keep3 t3 vss sg13_hv_nmos w=16.6u l=0.45u ng=1
 
 XR2A t3 t2a vss rppd w=1u l=5.02u
 XR2B t2a t2 vss rppd w=1u l=5.02u
-XMS2 t3 short2 t2 vss sg13_hv_nmos w=66.2u l=0.45u ng=8
-XMD2A t3 keep2 t3 vss sg13_hv_nmos w=33.1u l=0.45u ng=4
-XMD2B t2 keep2 t2 vss sg13_hv_nmos w=33.1u l=0.45u ng=4
+XMS2 t3 short2 t2 vss sg13_hv_nmos w=66.2u l=0.45u ng=4
+XMD2A t3 keep2 t3 vss sg13_hv_nmos w=33.1u l=0.45u ng=2
+XMD2B t2 keep2 t2 vss sg13_hv_nmos w=33.1u l=0.45u ng=2
 
 XR1A t2 t1 vss rppd w=1u l=5.02u
-XMS1 t2 short1 t1 vss sg13_hv_nmos w=132u l=0.45u ng=16
-XMD1A t2 keep1 t2 vss sg13_hv_nmos w=66.2u l=0.45u ng=8
-XMD1B t1 keep1 t1 vss sg13_hv_nmos w=66.2u l=0.45u ng=8
+XMS1 t2 short1 t1 vss sg13_hv_nmos w=132u l=0.45u ng=8
+XMD1A t2 keep1 t2 vss sg13_hv_nmos w=66.2u l=0.45u ng=4
+XMD1B t1 keep1 t1 vss sg13_hv_nmos w=66.2u l=0.45u ng=4
 
 XR0A t1 t0 vss rppd w=1u l=5.02u
 XR0B t1 t0 vss rppd w=1u l=5.02u
-XMS0 t1 short0 t0 vss sg13_hv_nmos w=265u l=0.45u ng=32
-XMD0A t1 keep0 t1 vss sg13_hv_nmos w=132u l=0.45u ng=16
-XMD0B t0 keep0 t0 vss sg13_hv_nmos w=132u l=0.45u ng=16
+XMS0 t1 short0 t0 vss sg13_hv_nmos w=265u l=0.45u ng=16
+XMD0A t1 keep0 t1 vss sg13_hv_nmos w=132u l=0.45u ng=8
+XMD0B t0 keep0 t0 vss sg13_hv_nmos w=132u l=0.45u ng=8
 
 * half step, shorted during calibration
 XRHA t0 fb vss rppd w=1u l=5.02u
 XRHB t0 fb vss rppd w=1u l=5.02u
 XRHC t0 fb vss rppd w=1u l=5.02u
 XRHD t0 fb vss rppd w=1u l=5.02u
-XMSH t0 short_half fb vss sg13_hv_nmos w=66.2u l=0.45u ng=8   $ only closed while the comparator runs
-XMDHA t0 keep_half t0 vss sg13_hv_nmos w=33.1u l=0.45u ng=4
-XMDHB fb keep_half fb vss sg13_hv_nmos w=33.1u l=0.45u ng=4
+XMSH t0 short_half fb vss sg13_hv_nmos w=66.2u l=0.45u ng=4   $ only closed while the comparator runs
+XMDHA t0 keep_half t0 vss sg13_hv_nmos w=33.1u l=0.45u ng=2
+XMDHB fb keep_half fb vss sg13_hv_nmos w=33.1u l=0.45u ng=2
 
 * feedback device
 * It takes most of the feed, so the divider current grows faster than the
