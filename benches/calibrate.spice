@@ -49,7 +49,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(pad) v(vref) v(vddd) i(VIOUT) v(xdut.top)
-tran 20n 110u
+tran 20n 70u
 wrdata calibrate.txt v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(pad) v(vref) v(vddd) i(VIOUT) v(xdut.top)
 .endc
 

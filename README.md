@@ -106,20 +106,25 @@ tests and then `signoff run` on every configuration in signoff/.
 | trim_code[5:0] | output | vddd | Held code |
 
 rst_n must be held low until vddd is valid. sar_cal has no other power-on
-reset, so a release before vddd is good can leave it in any state.
-Calibration starts at the first clock edge after both the synchronised
-rst_n and core_ok are high, and core_ok must have been high for ten clock
-edges first. Six decisions take clock edges 2 to 7 after release. If
-core_ok falls at any time, sar_cal returns to its reset state and
-calibrates again once core_ok is back.
+reset, so a release before vddd is good can leave it in any state. Release
+rst_n at least 2 us after vdda has stopped rising at 2.7 V or more, after a
+supply ramp of 10 us or slower. Calibration then ends within 8 cycles of
+clk. Decisions taken while vdda still rises are wrong: on a ramp of 33
+mV/us the core delivers about 4% less current and the code comes out 9
+steps high, so rst_n must not be released before the ramp ends.
 
-The ten-edge count has no reset of its own, so it is cleared only by a
-clock edge that sees core_ok low. In any power-up with vddd valid before
-vdda is good, that edge comes first. If vdda is already good when vddd
-comes up, the count wakes in an arbitrary state, and the first decision can
-come up to 15 edges later. In Icarus such a count stays unknown and the
-search never starts, so the calibrate bench keeps vddd off for its first
-5.5 us.
+Calibration starts at the first clock edge after the synchronised rst_n is
+high and core_ok has been high at the last two clock edges. Six decisions
+take clock edges 2 to 7 after release when core_ok was already high before
+release, and edges 3 to 8 when core_ok rises just before it. If core_ok
+falls at any time, sar_cal returns to its reset state and calibrates again
+once core_ok is back. The two core_ok samples have no reset, so whatever
+state they wake in, unknown included, is shifted out in two clock edges,
+and core_ok may be high from the first clock edge.
+
+core_ok reads high once the core runs and vdda is above 2.10 to 2.52 V,
+depending on the corner and the code, which leaves at least 100 mV below
+the lowest supply.
 
 ## Layout of the repository
 
@@ -129,7 +134,7 @@ search never starts, so the calibrate bench keeps vddd off for its first
 | rtl/ | sar_cal and its d_cosim wrapper |
 | benches/ | ngspice decks and their post-processing scripts |
 | measure/ | Measurement package used by every bench |
-| scripts/ | gm/ID tables of the hv devices (`make gmid`) |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review table and design failures |
-| tests/ | Tests of the measurement package |
+| scripts/ | Layout of ztc_core (`make layout`), its picture, the extraction reduction (`make extraction`), the rule script (`make rules`), the crossings run (`make crossings`) and the gm/ID tables (`make gmid`) |
+| signoff/ | Sign-off configurations, the locked limits and the pending list |
+| doc/ | Design review, design failures, corner crossings and the layout picture |
+| tests/ | Tests of the measurement package and the scripts, and the planted faults (tests/faults/) |
