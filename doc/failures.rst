@@ -262,7 +262,10 @@ what is left. Further attempts, each from a main run at one corner:
 #. Trim units 1.45 times longer with switches 1.45 times narrower (the
    present design): 6.9, 7.5 and 12.8%.
 
-The rows trim_knock and trim_knock_samples stay in signoff/pending.
+With ztc_core extracted from its layout, the main bench gives 10.0% at tt,
+4.3% at slow_cold and 8.7% at fast_hot, and the calibrate samples 4.2 to
+10.9% (one signoff run). The rows trim_knock and trim_knock_samples stay in
+signoff/pending.
 
 Loop damping out of reach at this loop gain
 -------------------------------------------
@@ -398,3 +401,32 @@ rises at 33 mV/us the current at code 32 is about 4% low.
 
 Fix: rst_n must be released after the ramp ends (see the README's Ports
 section). mode_fast_ramp releases it 2 us after the ramp ends.
+
+Extracted core ten times slower
+-------------------------------
+
+With ztc_core extracted by Magic, the main bench took 5 minutes at tt
+instead of about 20 s, and the loop bench almost 6 minutes instead of 20
+s. The operating point alone took 31 s instead of 3 s. Removing the 1,146
+couplings below 0.1 fF, 31 fF of the 830 fF of coupling, brought it back to
+3 s, so the solver spent its time on those tiny capacitors and not on the
+devices.
+
+Fix: the whole-circuit configuration simulates Magic's netlist with those
+couplings moved to ground at both ends (scripts/reduce_extraction.py,
+`make extraction`), so every net keeps its total capacitance. The loop
+bench then takes 34 s at tt and the main bench about 90 s. The drawn
+core's own configuration still simulates Magic's netlist as it is. The
+trim switches were also redrawn with fingers of at most 16.6 um, which
+halves the number of extracted transistors (36 switch and 38 dummy fingers
+instead of 71 each). Fingers of up to 33 um did not route in the layout
+script's channel, and fingers of up to 50 um broke V3.a and LU.b.
+
+Calibration with more mismatch draws
+------------------------------------
+
+The review saw one calibrate sample of another mismatch draw stop with
+'timestep too small' at a trim edge. The calibrate bench was run at the
+three corners with two more draws (`signoff sim
+signoff/mektrimbias.toml calibrate --seed 2`, and `--seed 3`), 60 runs on
+the extracted core. SEED_RECORD

@@ -36,54 +36,100 @@ sits at the reference. The comparator then powers down and the code holds.
 
 ## Results
 
-Every figure below comes from the schematic. No block is drawn yet, so no
-figure is from an extracted layout. Each names the bench of
-`signoff/mektrimbias.toml` that made it.
+ztc_core is drawn (below), and every figure in the table comes from a run
+with ztc_core extracted from that layout and the other blocks as
+schematics, unless its row says schematic. The extraction is Magic's, with
+the couplings below 0.1 fF moved to ground at both ends (31 fF of 1.8 pF,
+`make extraction`), because the full set made each ngspice run ten times
+slower. The figures come from one `signoff run signoff/mektrimbias.toml`
+(spec/values.csv of that run), and the core's own rows from `signoff run
+signoff/ztc_core.toml`, which simulates Magic's netlist as it is.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Delivered current, whole circuit from power-up | 9.7 to 10.3 uA | 9.98 | 9.98 | 9.99 | main |
-| Calibrated current, 10 mismatch samples a corner | 9.7 to 10.3 uA | 9.96 to 10.06 | 9.95 to 10.05 | 9.94 to 9.99 | calibrate |
-| Drift, calibrated at 27 C, -20 to 85 C, box method | 350 ppm/C | 48.7 | 69.2 | 93.9 | drift |
-| Line sensitivity, 2.7 to 3.6 V | 1 %/V | 0.074 | 0.044 | 0.124 | line |
-| Start-up settling, 10 mismatch samples | 50 us | 13.9 to 14.1 | 13.5 to 13.9 | 15.1 to 15.5 | startup |
+| Delivered current, whole circuit from power-up | 9.7 to 10.3 uA | 9.98 | 10.00 | 9.98 | main |
+| Calibrated current, 10 mismatch samples a corner | 9.7 to 10.3 uA | 9.93 to 10.10 | 9.87 to 10.10 | 9.92 to 10.05 | calibrate |
+| Drift, calibrated at 27 C, -20 to 85 C, box method | 350 ppm/C | 47.7 | 64.6 | 95.2 | drift |
+| Line sensitivity, 2.7 to 3.6 V | 1 %/V | 0.114 | 0.101 | 0.097 | line |
+| Start-up settling, 10 mismatch samples | 50 us | | 12.5 to 12.6 | | startup |
 | Calibration cycles | 8 | 7 | 7 | 7 | main |
-| Supply current after calibration | 60 uA | 32.6 | | | main |
-| Largest trim step | 1 % | 0.574 | 0.567 | 0.559 | trim |
-| Smallest trim step | above 0 % | 0.440 | 0.436 | 0.396 | trim |
-| Trim range, codes 0 and 63 against code 32 | | -15.6, +15.5 % | -15.5, +15.3 % | -15.0, +14.2 % | trim |
-| Largest loop gain at the wanted point | 0 dB | -1.94 | -2.57 | -1.47 | loop |
+| Supply current after calibration | 60 uA | 32.5 | | | main |
+| Largest trim step | 1 % | 0.866 | 0.859 | 0.847 | trim |
+| Smallest trim step | above 0 % | 0.592 | 0.590 | 0.520 | trim |
+| Largest loop gain at the wanted point | 0 dB | -2.33 | -2.92 | -1.91 | loop |
 | Phase margin (no unity crossing) | 45 deg | 180 | 180 | 180 | loop |
-| Loop gain at DC, T | | 0.66 | 0.63 | 0.68 | loop |
-| Start-up threshold against the lower and wanted crossings | 50 mV each | 310, 306 mV | 437, 145 mV | 129, 541 mV | loop |
+| Largest loop gain of the core alone, Magic's full extraction | 0 dB | CORE_TT | CORE_SC | CORE_FH | core_loop |
+| Smallest distance of the return ratio from +1 (open) | 0.5 | 0.266 | 0.307 | 0.237 | loop |
+| Start-up threshold against the lower and wanted crossings | 50 mV each | 311, 304 mV | 438, 143 mV | 130, 539 mV | loop |
+| Undershoot of V_TOP after a trim edge (open) | 5 % | 10.0 | 4.3 | 8.7 | main |
+| Undershoot of V_TOP, 10 mismatch samples (open) | 5 % | 6.1 to 10.2 | 4.2 to 6.4 | 6.5 to 10.9 | calibrate |
+| Pad change in the last 0.5 us before a decision (open) | 0.5 mV | 0.39 | 0.25 | 0.51 | main |
+| vdda sense margin below 2.7 V, codes 0 and 63 | 100 mV | 279 | 160 | 414 | sense |
+| core_ok high before start-up on a 10 ms ramp | 0 us | 0 | | | mode_slow_start |
+| 100 us ramp, rst_n 2 us after the ramp: current, cycles | 9.7 to 10.3 uA, 8 | 9.98, 7 | 10.00, 7 | | mode_fast_ramp |
 | Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | logic |
+| Own rule script: LU.b and wide-metal spacing violations | 0 | 0, 0 | | | rules |
+| Drawn core area | 0.04 mm2 | 26,858 um2 | | | ztc_core |
 | Model against transistors | 1 % | not built | | | model |
 
-The figures come from one `signoff run signoff/mektrimbias.toml`, except
-the start-up settling at tt and fast_hot, which comes from `signoff sim`
-runs of the startup bench made while working. The specification judges
-start-up at slow_cold only. The stretch row (drift of 120 ppm/C or less at
-typical) is met at 48.7 ppm/C. The comparator's offset is included in the
-calibrated current. A Monte-Carlo copy of the comparator block bench
-(benches/blocks/comparator_tb.spice) gave a 3-sigma offset of 5.4 mV over
-200 samples at tt.
+Rows marked open miss their limit and stand in signoff/pending with the
+attempts made (doc/failures.rst). The stretch row (drift of 120 ppm/C or
+less at typical) is met at 47.7 ppm/C. The comparator's offset is included
+in the calibrated current. Two more mismatch draws of the calibrate bench
+(`signoff sim signoff/mektrimbias.toml calibrate --seed 2`, and `--seed 3`)
+ran without a simulator stop and gave SEED_RANGE uA.
 
-The whole list of what is not met yet, with the reason for each, is in
-signoff/pending.
+Extraction against schematic, from the same benches run with `--schematic`:
+
+| Figure | View | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Calibrated current, uA | extracted | 9.93 to 10.10 | 9.87 to 10.10 | 9.92 to 10.05 |
+| | schematic | SCH_CAL_TT | SCH_CAL_SC | SCH_CAL_FH |
+| Drift, ppm/C | extracted | 47.7 | 64.6 | 95.2 |
+| | schematic | SCH_DRIFT |
+| Line sensitivity, %/V | extracted | 0.114 | 0.101 | 0.097 |
+| | schematic | SCH_LINE |
+| Largest loop gain, dB | extracted | -2.33 | -2.92 | -1.91 |
+| | schematic | SCH_LOOP |
+
+The corner crossings that the specification's ranges allow are run outside
+CI by `make crossings`, and their table is in doc/crossings.rst.
+
+## Layout of ztc_core
+
+![ztc_core layout](doc/ztc_core.png)
+
+scripts/layout_ztc_core.py draws the core from the kit's PCells with gdstk
+(`make layout`, into build/gds/ztc_core.gds), taking every size from
+spice/ztc_core.spice. The picture is generated from that GDS by
+scripts/layout_png.py. The PMOS mirror and its cascodes sit at the top left
+in common-centroid order with a dummy at each end, and the other NMOS
+devices (the pair, MN_CAS, MN_FB and the bias stack) beside them at the top
+right. The divider segments fill the middle, interleaved about one
+centroid with dummy segments at both ends, beside the 4 pF MIM capacitor.
+The trim segments sit above their switches and dummies at the bottom left.
+A substrate tie ring surrounds the block. `signoff run signoff/ztc_core.toml` runs the kit's DRC,
+LVS against the schematic, the extraction, the core's own loop bench and
+the project's rule script for LU.b and the wide-metal spacing rules.
 
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its Icarus
-bridge (ivlng), Icarus Verilog, Python 3 with NumPy, and the sign-off
-command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed
-off.
+bridge (ivlng), Icarus Verilog, Python 3 with NumPy, KLayout's Python
+module in `$PYTHON_EXE` (gdstk is installed into a venv under build/ by
+`make`), and the sign-off command `signoff`. Only a run whose last line
+reads SIGNOFF PASS is signed off.
+
+Build the logic and the venv, draw and extract the core:
+
+    make all layout extraction
 
 Run the whole circuit at the typical corner, which prints the delivered
 current (iout_ua):
 
     make tt
 
-Run the measurement tests:
+Run the tests of the measurement package and the scripts:
 
     make test
 
