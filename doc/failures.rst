@@ -239,7 +239,7 @@ bench V_TOP fell from 1.40 to 0.86 V (38.5%) at the done edge at tt, and
 the review saw 0.28 V at fast_hot, below the lower crossing.
 
 Fix: both phases are taken from one latch node, one small inverter apart,
-and each gate is driven through its own 100 kOhm rppd resistor, so the
+and each gate is driven through its own 68 kOhm rppd resistor, so the
 switch and its dummies see equal RC edges at every corner. The undershoot
 of V_TOP (main bench, schematic) is 6.9% at tt, 7.5% at slow_cold and
 12.8% at fast_hot, against the bound of 5%. The remainder comes from the
