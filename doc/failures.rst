@@ -429,4 +429,14 @@ The review saw one calibrate sample of another mismatch draw stop with
 'timestep too small' at a trim edge. The calibrate bench was run at the
 three corners with two more draws (`signoff sim
 signoff/mektrimbias.toml calibrate --seed 2`, and `--seed 3`), 60 runs on
-the extracted core. SEED_RECORD
+the extracted core. With the third draw one tt sample stopped
+with 'time reversal in Icarus Shim VPI' at the done edge: ngspice retried
+an analog step 0.83 ns behind an event that Icarus had passed, and the
+shim reports a retry longer than one tick of the logic's 1 ps precision.
+
+Fix: sar_cal and its wrapper use a 1 ns precision, so a retry shorter
+than 1 ns is within one tick. The first cut had tried this and lost the
+fast_hot main run to 'timestep too small' at 1.8 ns; with the charge
+tolerance of 1e-16 C that run completes. The ten tt samples of the third
+draw then all completed (9.95 to 10.11 uA), and the whole-circuit runs of
+the final sign-off give the figures of the README.

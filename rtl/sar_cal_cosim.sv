@@ -1,6 +1,10 @@
 // sar_cal d_cosim wrapper
 
-`timescale 1ns / 1ps
+// ngspice can retry an analog step a fraction of a ns behind an event that
+// Icarus has already passed, and the d_cosim shim reports any retry longer
+// than one tick as an error. A 1 ns precision here and in sar_cal keeps
+// the tick longer than such retries.
+`timescale 1ns / 1ns
 
 // Keep one input and one output vector, because d_cosim maps its node lists
 // onto the ports in declaration order with the first node as the MSB.
