@@ -160,10 +160,12 @@ layout.
        calibrate sample of another draw stopped with 'timestep too small'.
      - serious
      - Both phases of each shifter come from one latch node and drive the
-       switch and its dummies through equal 100 kOhm rppd resistors. The
+       switch and its dummies through equal 68 kOhm rppd resistors. The
        trim units are 1.45 times longer and the switches 1.45 times
        narrower. The undershoot is still above 5% after five attempts
-       (design failures), so the rows stay open.
+       (design failures), so the rows stay open. The co-simulation stop
+       seen in one sample of a further draw ('time reversal') is removed
+       by a 1 ns logic precision.
      - Rows trim_knock (main, three corners) and trim_knock_samples
        (calibrate, 10 samples). Calibrate with two more seeds, recorded in
        the design failures.

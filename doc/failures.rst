@@ -264,8 +264,9 @@ what is left. Further attempts, each from a main run at one corner:
 
 With ztc_core extracted from its layout, the main bench gives 10.0% at tt,
 4.3% at slow_cold and 8.7% at fast_hot, and the calibrate samples 4.2 to
-10.9% (one signoff run). The rows trim_knock and trim_knock_samples stay in
-signoff/pending.
+10.9% (one signoff run). The gate resistors were later lowered to 68 kOhm
+for the pad's settling (see below), which deepens the knock by about one
+point. The rows trim_knock and trim_knock_samples stay in signoff/pending.
 
 Loop damping out of reach at this loop gain
 -------------------------------------------
@@ -440,3 +441,17 @@ fast_hot main run to 'timestep too small' at 1.8 ns; with the charge
 tolerance of 1e-16 C that run completes. The ten tt samples of the third
 draw then all completed (9.95 to 10.11 uA), and the whole-circuit runs of
 the final sign-off give the figures of the README.
+
+Pad settling at fast_hot on the extracted core
+----------------------------------------------
+
+With the shifters' 100 kOhm gate resistors, the pad moved 0.507 mV at
+fast_hot in the last 0.5 us before a decision, against 0.5 mV, once
+ztc_core was extracted (0.39 mV at tt, 0.25 mV at slow_cold). The pad
+follows the closed loop, which settles 1/(1 - T) times slower than the
+open loop, and a slower gate edge leaves more of the knock's ring.
+
+Tried: 150 kOhm gave 0.58 mV at fast_hot (undershoot 7.8%). Fix: 68 kOhm
+gives 0.37, 0.15 and 0.46 mV at tt, slow_cold and fast_hot (main bench,
+extracted core), at the cost of a deeper knock (11.1, 5.0 and 9.7%), which
+misses its bound either way.

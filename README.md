@@ -58,7 +58,7 @@ signoff/ztc_core.toml`, which simulates Magic's netlist as it is.
 | Smallest trim step | above 0 % | 0.592 | 0.590 | 0.520 | trim |
 | Largest loop gain at the wanted point | 0 dB | -2.33 | -2.92 | -1.91 | loop |
 | Phase margin (no unity crossing) | 45 deg | 180 | 180 | 180 | loop |
-| Largest loop gain of the core alone, Magic's full extraction | 0 dB | CORE_TT | CORE_SC | CORE_FH | core_loop |
+| Largest loop gain of the core alone, Magic's full extraction | 0 dB | -2.27 | -2.88 | -1.81 | core_loop |
 | Smallest distance of the return ratio from +1 (open) | 0.5 | 0.266 | 0.307 | 0.237 | loop |
 | Start-up threshold against the lower and wanted crossings | 50 mV each | 311, 304 mV | 438, 143 mV | 130, 539 mV | loop |
 | Undershoot of V_TOP after a trim edge (open) | 5 % | 10.0 | 4.3 | 8.7 | main |
