@@ -29,8 +29,10 @@ XRFB fb vss vss rppd w=1u l=2360.6u                 $ 614 kOhm, FB tap at 0.75 w
 * sized to 2% of its segment at ss, 2.7 V and -20 C (7.7 kOhm per square
 * of W/L), so the closed switches move the current by less than 0.3%/V.
 * Each switch has two half-size dummies, shorted and driven from the
-* complement, one on each side. Without them the LSB switch edge throws
-* about 1.7 pC onto the FB tap and the current falls to a third for 1 us.
+* complement, one on each side. Without them the LSB switch edge threw
+* about 1.7 pC onto the FB tap and the current fell to a third for 1 us.
+* Fingers stay at 16.6 um or less, which halves the transistors that the
+* extraction gives against 8.3 um fingers.
 XR5A t6 t5a vss rppd w=1u l=5.02u
 XR5B t5a t5b vss rppd w=1u l=5.02u
 XR5C t5b t5c vss rppd w=1u l=5.02u
@@ -106,7 +108,7 @@ XMFB top fb vss vss sg13_hv_nmos w=1.67u l=2u       $ ZTC at L 2 um is 1.09 V an
 * The trim switches and their dummies load the FB tap behind 110 kOhm. The
 * tap then lags V_TOP, MN_FB stops taking its share above 1 MHz, and the
 * loop gain there reaches 15. This capacitor holds the tap ratio at high
-* frequency. The return ratio still peaks up to 1.8 dB above its DC value
+* frequency. The return ratio still peaks about 1.4 dB above its DC value
 * at ff and 85 C.
 XCFF top fb cap_cmim w=52u l=52u                    $ 4 pF
 
