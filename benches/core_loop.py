@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, loop_margins, read_wrdata  # noqa: E402
+from measure import MeasureError, loop_margins, read_named_row, read_wrdata  # noqa: E402
 from measure.cli import figure, run, run_folder  # noqa: E402
 
 # the core must carry its own current, not a trickle or the kick's
@@ -15,17 +15,6 @@ KICK_OFF_V = 0.1
 
 # the operating point must be the one the kick starts the core into
 MATCH = 0.02
-
-
-def read_operating_point(path):
-    """V_TOP, output current and kick voltage of the operating point."""
-    rows = [row.split() for row in Path(path).read_text().split("\n") if row.strip()]
-    if len(rows) != 2 or rows[0] != ["top", "iout", "kick"] or len(rows[1]) != 3:
-        raise MeasureError(f"{path}: expected a header and one row of three numbers")
-    try:
-        return [float(value) for value in rows[1]]
-    except ValueError:
-        raise MeasureError(f"{path}: not a number in {rows[1]}") from None
 
 
 def check_newton(log, start, end):
@@ -65,7 +54,7 @@ def main(arguments):
 
     # the return ratio means nothing unless the core runs at its wanted point
     check_newton(log, "core_loop: wanted point", "core_loop: done")
-    top, iout, kick = read_operating_point(folder / "core_loop_op.txt")
+    top, iout, kick = read_named_row(folder / "core_loop_op.txt", ["top", "iout", "kick"])
     check_running(iout, kick, started)
     print(f"core_loop: operating point at V_TOP {top:.4f} V and {iout * 1e6:.4f} uA", flush=True)
 

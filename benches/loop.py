@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, loop_margins, read_wrdata  # noqa: E402
+from measure import MeasureError, loop_margins, read_named_row, read_wrdata  # noqa: E402
 from measure.cli import figure, run, run_folder  # noqa: E402
 
 # the sweep of V_TOP starts after the open copy has been started and held
@@ -28,16 +28,6 @@ def crossings(volts, difference, rising):
             fraction = difference[i] / (difference[i] - difference[i + 1])
             found.append(volts[i] + fraction * (volts[i + 1] - volts[i]))
     return found
-
-
-def read_operating_point(path):
-    rows = [row.split() for row in path.read_text().split("\n") if row.strip()]
-    if len(rows) != 2 or rows[0] != ["top", "iout", "kick"] or len(rows[1]) != 3:
-        raise MeasureError(f"{path}: expected a header and one row of three numbers")
-    try:
-        return [float(value) for value in rows[1]]
-    except ValueError:
-        raise MeasureError(f"{path}: not a number in {rows[1]}") from None
 
 
 def main(arguments):
@@ -74,7 +64,7 @@ def main(arguments):
     # The copies draw mismatch apart, so each is judged on its own. The
     # closed copy's point is a crossing by construction, and a return ratio
     # below one at DC makes it the stable one, not the lower crossing.
-    top, iout, kick = read_operating_point(folder / "loop_op.txt")
+    top, iout, kick = read_named_row(folder / "loop_op.txt", ["top", "iout", "kick"])
     log = (folder / "run.log").read_text(errors="replace")
     marker = log.find("loop: wanted point")
     if marker < 0:

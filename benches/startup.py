@@ -6,24 +6,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, read_wrdata, settle_time  # noqa: E402
+from measure import MeasureError, read_named_row, read_wrdata, settle_time  # noqa: E402
 from measure.cli import figure, run, run_folder  # noqa: E402
-
-
-def read_wanted(path):
-    rows = [row.split() for row in path.read_text().split("\n") if row.strip()]
-    if len(rows) != 2 or rows[0] != ["wanted_iout", "wanted_top"] or len(rows[1]) != 2:
-        raise MeasureError(f"{path}: expected a header and one row of two numbers")
-    try:
-        return float(rows[1][0]), float(rows[1][1])
-    except ValueError:
-        raise MeasureError(f"{path}: not a number in {rows[1]}") from None
 
 
 def main(arguments):
     folder = run_folder(arguments)
     data = read_wrdata(folder / "startup_tran.txt", ["v(top)", "i(viout)", "v(xstart.kick)", "v(vdda)"])
-    wanted, wanted_top = read_wanted(folder / "startup_op.txt")
+    wanted, wanted_top = read_named_row(folder / "startup_op.txt", ["wanted_iout", "wanted_top"])
 
     # the wanted point must come from Newton, not from a transient
     log = (folder / "run.log").read_text(errors="replace")

@@ -19,7 +19,7 @@ from .waveform import (
     time_true,
     window_mean,
 )
-from .wrdata import read_wrdata
+from .wrdata import read_named_row, read_wrdata
 
 __all__ = [
     "MeasureError",
@@ -31,6 +31,7 @@ __all__ = [
     "highest_while_low",
     "line_sensitivity_pct_per_v",
     "loop_margins",
+    "read_named_row",
     "read_wrdata",
     "rising_crossings",
     "settle_time",

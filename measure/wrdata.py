@@ -111,3 +111,20 @@ def _group_columns(path, header):
     if columns[0][2]:
         raise MeasureError(f"{path}: scale '{header[0]}' cannot be complex")
     return columns
+
+
+def read_named_row(path, names):
+    """The single row of numbers under a header line of names, as floats.
+
+    The file holds exactly the header (the given names, in order) and one
+    row of as many numbers, as a bench writes with echo.
+    """
+    path = Path(path)
+    rows = [row.split() for row in path.read_text().split("\n") if row.strip()]
+    names = list(names)
+    if len(rows) != 2 or rows[0] != names or len(rows[1]) != len(names):
+        raise MeasureError(f"{path}: expected the header {' '.join(names)} and one row of {len(names)} numbers")
+    try:
+        return [float(value) for value in rows[1]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in {rows[1]}") from None

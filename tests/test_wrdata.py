@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, read_wrdata
+from measure import MeasureError, read_named_row, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
 RESISTANCE = 10e3
@@ -150,3 +150,32 @@ class BadFiles(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class NamedRow(unittest.TestCase):
+    def write(self, folder, text):
+        path = Path(folder) / "op.txt"
+        path.write_text(text)
+        return path
+
+    def test_values_in_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = self.write(folder, "top iout kick\n1.397 1.0e-05 2e-11\n")
+            self.assertEqual(read_named_row(path, ["top", "iout", "kick"]), [1.397, 1e-05, 2e-11])
+
+    def test_garbled_files_fail(self):
+        cases = {
+            "swapped names": "iout top kick\n1 2 3\n",
+            "short row": "top iout kick\n1 2\n",
+            "second row": "top iout kick\n1 2 3\n4 5 6\n",
+            "header only": "top iout kick\n",
+            "not a number": "top iout kick\n1 nan? 3\n",
+        }
+        for case, text in cases.items():
+            with self.subTest(case=case), tempfile.TemporaryDirectory() as folder:
+                with self.assertRaises(MeasureError):
+                    read_named_row(self.write(folder, text), ["top", "iout", "kick"])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(OSError):
+            read_named_row("/nonexistent/op.txt", ["top"])
