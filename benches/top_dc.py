@@ -231,7 +231,8 @@ class TopBench:
         vddd = self.settings["vddd"]
         levels = [(code >> bit) & 1 for bit in reversed(range(TRIM_BITS))]
         trim_sources = "\n".join(
-            f"VTRIM{bit} trim{bit} 0 {vddd * level:g}" for bit, level in zip(reversed(range(TRIM_BITS)), levels)
+            f"VTRIM{bit} trim{bit}_source 0 {vddd * level:g}\nRTRIM{bit} trim{bit}_source trim{bit} 2k"
+            for bit, level in zip(reversed(range(TRIM_BITS)), levels)
         )
         enable = vddd if calibrating else 0.0
         half_step = 0.0 if calibrating else vddd
@@ -254,11 +255,14 @@ class TopBench:
 {supply}
 VDDD vddd 0 {{vddd}}
 
-* sar_cal outputs held at vddd levels
+* sar_cal outputs held at vddd levels, through its output resistance
 {trim_sources}
-VHALF half_step 0 {half_step:g}
-VPADEN pad_en 0 {enable:g}
-VCMPEN cmp_en 0 {enable:g}
+VHALF half_step_source 0 {half_step:g}
+RHALF half_step_source half_step 2k
+VPADEN pad_en_source 0 {enable:g}
+RPADEN pad_en_source pad_en 2k
+VCMPEN cmp_en_source 0 {enable:g}
+RCMPEN cmp_en_source cmp_en 2k
 
 * pad, precision resistor and pad capacitance off chip
 RPAD pad 0 100k

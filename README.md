@@ -77,7 +77,8 @@ attempts made (doc/failures.rst). The stretch row (drift of 120 ppm/C or
 less at typical) is met at 47.7 ppm/C. The comparator's offset is included
 in the calibrated current. Two more mismatch draws of the calibrate bench
 (`signoff sim signoff/mektrimbias.toml calibrate --seed 2`, and `--seed 3`)
-ran without a simulator stop and gave SEED_RANGE uA.
+ran without a simulator stop and gave 9.88 to 10.06 uA and 9.94 to
+10.11 uA over their 30 samples each.
 
 Extraction against schematic, from the same benches run with `--schematic`:
 
