@@ -456,3 +456,14 @@ Tried: 150 kOhm gave 0.58 mV at fast_hot (undershoot 7.8%). Fix: 68 kOhm
 gives 0.37, 0.15 and 0.46 mV at tt, slow_cold and fast_hot (main bench,
 extracted core), at the cost of a deeper knock (11.1, 5.0 and 9.7%), which
 misses its bound either way.
+
+Trim window off centre at the passives crossings
+------------------------------------------------
+
+With the 1.45 times longer units the crossings run still ended at code 63
+with 9.96 uA at ff MOS with wcs passives, 85 C and 3.6 V, while ss MOS with
+bcs passives at -20 C and 2.7 V ended at code 9.
+
+Fix: the fixed part of the string is 2 kOhm longer (129 kOhm), which moves
+the window up by about 2.5%. The same two crossings then end at code 61
+with 10.02 uA and at code 6 with 9.97 uA (main bench, extracted core).

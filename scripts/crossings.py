@@ -244,7 +244,7 @@ def write_table(results, started):
     lines = [
         "# Corner crossings",
         "",
-        f"Run of `make crossings` started {started:%Y-%m-%d %H:%M}, schematic netlists, nominal sample (seed 1).",
+        f"Run of `make crossings` started {started:%Y-%m-%d %H:%M}, netlists as the configuration gives them (ztc_core extracted), nominal sample (seed 1).",
         "Each line is one `signoff sim build/crossings/crossings.toml BENCH --corner CORNER --samples 0`.",
         "",
         "| Corner | Process and conditions |",

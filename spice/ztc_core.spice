@@ -20,7 +20,7 @@ XMCAS pg vncas drain vss sg13_hv_nmos w=10u l=1u    $ 1 uA per square, gm/ID 10,
 * divider
 XRTOP top hi vss rppd w=1u l=197.23u                $ 51.3 kOhm, HI tap at 0.937 of V_TOP
 XRHL hi lo vss rppd w=1u l=18.79u                   $ 4.9 kOhm, LO tap at 0.931
-XRLF lo t6 vss rppd w=1u l=486.63u                  $ 127 kOhm, trim chain below it
+XRLF lo t6 vss rppd w=1u l=494.33u                  $ 129 kOhm, trim chain below it, window centred on the passives crossings
 XRFB fb vss vss rppd w=1u l=2360.6u                 $ 614 kOhm, FB tap at 0.75 with the chain at mid code
 
 * trim chain

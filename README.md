@@ -80,18 +80,20 @@ in the calibrated current. Two more mismatch draws of the calibrate bench
 ran without a simulator stop and gave 9.88 to 10.06 uA and 9.94 to
 10.11 uA over their 30 samples each.
 
-Extraction against schematic, from the same benches run with `--schematic`:
+Extraction against schematic, the latter from the same benches run with
+`signoff sim signoff/mektrimbias.toml calibrate drift line loop
+--schematic` (no wire loads in the core's schematic):
 
 | Figure | View | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Calibrated current, uA | extracted | 9.93 to 10.10 | 9.87 to 10.10 | 9.92 to 10.05 |
-| | schematic | SCH_CAL_TT | SCH_CAL_SC | SCH_CAL_FH |
+| | schematic | 9.92 to 10.10 | 9.92 to 10.10 | 9.94 to 10.05 |
 | Drift, ppm/C | extracted | 47.7 | 64.6 | 95.2 |
-| | schematic | SCH_DRIFT |
+| | schematic | 47.4 | 65.6 | 94.6 |
 | Line sensitivity, %/V | extracted | 0.114 | 0.101 | 0.097 |
-| | schematic | SCH_LINE |
+| | schematic | 0.136 | 0.109 | 0.092 |
 | Largest loop gain, dB | extracted | -2.33 | -2.92 | -1.91 |
-| | schematic | SCH_LOOP |
+| | schematic | -2.67 | -3.28 | -2.22 |
 
 The corner crossings that the specification's ranges allow are run outside
 CI by `make crossings`, and their table is in doc/crossings.rst.
