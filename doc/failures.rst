@@ -452,10 +452,16 @@ ztc_core was extracted (0.39 mV at tt, 0.25 mV at slow_cold). The pad
 follows the closed loop, which settles 1/(1 - T) times slower than the
 open loop, and a slower gate edge leaves more of the knock's ring.
 
-Tried: 150 kOhm gave 0.58 mV at fast_hot (undershoot 7.8%). Fix: 68 kOhm
-gives 0.37, 0.15 and 0.46 mV at tt, slow_cold and fast_hot (main bench,
-extracted core), at the cost of a deeper knock (11.1, 5.0 and 9.7%), which
-misses its bound either way.
+Attempts, main bench on the extracted core:
+
+#. 150 kOhm: 0.58 mV at fast_hot (undershoot 7.8%).
+#. 68 kOhm: 0.37, 0.15 and 0.46 mV at tt, slow_cold and fast_hot, at the
+   cost of a deeper knock (11.1, 5.0 and 9.7%), which misses its bound
+   either way. The design keeps 68 kOhm.
+#. With the trim window moved up for the passives crossings (below), the
+   search visits other codes and the same bench gives 0.52, 0.15 and
+   0.43 mV, so the figure sits at the bound and moves with the code
+   sequence. The row pad_settling stays in signoff/pending.
 
 Trim window off centre at the passives crossings
 ------------------------------------------------
