@@ -160,7 +160,7 @@ layout.
        calibrate sample of another draw stopped with 'timestep too small'.
      - serious
      - Both phases of each shifter come from one latch node and drive the
-       switch and its dummies through equal 68 kOhm rppd resistors. The
+       switch and its dummies through equal 100 kOhm rppd resistors. The
        trim units are 1.45 times longer and the switches 1.45 times
        narrower. The undershoot is still above 5% after five attempts
        (design failures), so the rows stay open. The co-simulation stop
@@ -175,9 +175,10 @@ layout.
        4 us and the pad moved 2.95 mV in the last 0.5 us before a decision.
      - serious
      - The narrower switches load the FB tap less, which lowers the peak.
-       The pad now settles within 0.5 mV at every corner. The distance from
+       The pad now moves 0.15 to 0.5 mV before a decision, at the bound at
+       tt or fast_hot depending on the codes visited. The distance from
        +1 is bounded by 1 - T at DC (0.32 to 0.37), and three attempts to
-       lower T failed (design failures), so that row stays open.
+       lower T failed (design failures), so both rows stay open.
      - Rows loop_damping (loop, three corners) and pad_settling (main,
        three corners).
    * - 18

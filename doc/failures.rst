@@ -239,7 +239,7 @@ bench V_TOP fell from 1.40 to 0.86 V (38.5%) at the done edge at tt, and
 the review saw 0.28 V at fast_hot, below the lower crossing.
 
 Fix: both phases are taken from one latch node, one small inverter apart,
-and each gate is driven through its own 68 kOhm rppd resistor, so the
+and each gate is driven through its own 100 kOhm rppd resistor, so the
 switch and its dummies see equal RC edges at every corner. The undershoot
 of V_TOP (main bench, schematic) is 6.9% at tt, 7.5% at slow_cold and
 12.8% at fast_hot, against the bound of 5%. The remainder comes from the
@@ -264,9 +264,8 @@ what is left. Further attempts, each from a main run at one corner:
 
 With ztc_core extracted from its layout, the main bench gives 10.0% at tt,
 4.3% at slow_cold and 8.7% at fast_hot, and the calibrate samples 4.2 to
-10.9% (one signoff run). The gate resistors were later lowered to 68 kOhm
-for the pad's settling (see below), which deepens the knock by about one
-point. The rows trim_knock and trim_knock_samples stay in signoff/pending.
+10.9% (one signoff run). The rows trim_knock and trim_knock_samples stay in
+signoff/pending.
 
 Loop damping out of reach at this loop gain
 -------------------------------------------
@@ -456,12 +455,18 @@ Attempts, main bench on the extracted core:
 
 #. 150 kOhm: 0.58 mV at fast_hot (undershoot 7.8%).
 #. 68 kOhm: 0.37, 0.15 and 0.46 mV at tt, slow_cold and fast_hot, at the
-   cost of a deeper knock (11.1, 5.0 and 9.7%), which misses its bound
-   either way. The design keeps 68 kOhm.
-#. With the trim window moved up for the passives crossings (below), the
-   search visits other codes and the same bench gives 0.52, 0.15 and
-   0.43 mV, so the figure sits at the bound and moves with the code
-   sequence. The row pad_settling stays in signoff/pending.
+   cost of a deeper knock (11.1, 5.0 and 9.7%).
+#. 68 kOhm with the trim window moved up for the passives crossings
+   (below): the search visits other codes and the bench gives 0.52, 0.15
+   and 0.43 mV, so the figure sits at the bound and moves with the code
+   sequence. In the sign-off run of that design three of the 55 runs then
+   stopped: 'timestep too small' at the done edge on a shifter's input
+   inverter (calibrate, fast_hot), at 12 us of a DC bench's start-up
+   transient (drift, fast_hot), and a failed wanted point at slow_cold
+   (startup). The same three runs complete with 100 kOhm.
+
+The design keeps 100 kOhm, and the row pad_settling stays in
+signoff/pending.
 
 Trim window off centre at the passives crossings
 ------------------------------------------------
