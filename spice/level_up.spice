@@ -32,7 +32,7 @@ XMOP drive phase_a vdda vdda sg13_hv_pmos w=4u l=0.45u    $ 2 kOhm or less at 2.
 XMON drive phase_a vss vss sg13_hv_nmos w=2u l=0.45u
 XMOPN drive_n phase_b vdda vdda sg13_hv_pmos w=4u l=0.45u
 XMONN drive_n phase_b vss vss sg13_hv_nmos w=2u l=0.45u
-XRO drive out vss rppd w=0.5u l=192u                      $ 100 kOhm, 50 ns edge on the largest switch gate
+XRO drive out vss rppd w=0.5u l=192u                      $ 100 kOhm, about 35 ns on the largest switch gate
 XRON drive_n out_n vss rppd w=0.5u l=192u
 
 .ends level_up

@@ -47,26 +47,26 @@ signoff/ztc_core.toml`, which simulates Magic's netlist as it is.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Delivered current, whole circuit from power-up | 9.7 to 10.3 uA | 9.98 | 10.00 | 9.98 | main |
-| Calibrated current, 10 mismatch samples a corner | 9.7 to 10.3 uA | 9.93 to 10.10 | 9.87 to 10.10 | 9.92 to 10.05 | calibrate |
-| Drift, calibrated at 27 C, -20 to 85 C, box method | 350 ppm/C | 47.7 | 64.6 | 95.2 | drift |
-| Line sensitivity, 2.7 to 3.6 V | 1 %/V | 0.114 | 0.101 | 0.097 | line |
+| Delivered current, whole circuit from power-up | 9.7 to 10.3 uA | 9.98 | 9.99 | 9.98 | main |
+| Calibrated current, 10 mismatch samples a corner | 9.7 to 10.3 uA | 9.92 to 10.10 | 9.88 to 10.10 | 9.93 to 10.05 | calibrate |
+| Drift, calibrated at 27 C, -20 to 85 C, box method | 350 ppm/C | 46.6 | 63.1 | 96.8 | drift |
+| Line sensitivity, 2.7 to 3.6 V | 1 %/V | 0.144 | 0.121 | 0.091 | line |
 | Start-up settling, 10 mismatch samples | 50 us | | 12.5 to 12.6 | | startup |
 | Calibration cycles | 8 | 7 | 7 | 7 | main |
 | Supply current after calibration | 60 uA | 32.5 | | | main |
-| Largest trim step | 1 % | 0.866 | 0.859 | 0.847 | trim |
-| Smallest trim step | above 0 % | 0.592 | 0.590 | 0.520 | trim |
-| Largest loop gain at the wanted point | 0 dB | -2.33 | -2.92 | -1.91 | loop |
+| Largest trim step | 1 % | 0.846 | 0.839 | 0.826 | trim |
+| Smallest trim step | above 0 % | 0.584 | 0.582 | 0.508 | trim |
+| Largest loop gain at the wanted point | 0 dB | -2.37 | -2.97 | -1.95 | loop |
 | Phase margin (no unity crossing) | 45 deg | 180 | 180 | 180 | loop |
 | Largest loop gain of the core alone, Magic's full extraction | 0 dB | -2.27 | -2.88 | -1.81 | core_loop |
-| Smallest distance of the return ratio from +1 (open) | 0.5 | 0.266 | 0.307 | 0.237 | loop |
-| Start-up threshold against the lower and wanted crossings | 50 mV each | 311, 304 mV | 438, 143 mV | 130, 539 mV | loop |
-| Undershoot of V_TOP after a trim edge (open) | 5 % | 10.0 | 4.3 | 8.7 | main |
-| Undershoot of V_TOP, 10 mismatch samples (open) | 5 % | 6.1 to 10.2 | 4.2 to 6.4 | 6.5 to 10.9 | calibrate |
-| Pad change in the last 0.5 us before a decision (open) | 0.5 mV | 0.39 | 0.25 | 0.51 | main |
-| vdda sense margin below 2.7 V, codes 0 and 63 | 100 mV | 279 | 160 | 414 | sense |
+| Smallest distance of the return ratio from +1 (open) | 0.5 | 0.268 | 0.310 | 0.241 | loop |
+| Start-up threshold against the lower and wanted crossings | 50 mV each | 312, 315 mV | 439, 153 mV | 131, 550 mV | loop |
+| Undershoot of V_TOP after a trim edge (open) | 5 % | 10.2 | 4.2 | 6.9 | main |
+| Undershoot of V_TOP, 10 mismatch samples (open) | 5 % | 6.0 to 10.3 | 4.1 to 6.4 | 6.5 to 10.9 | calibrate |
+| Pad change in the last 0.5 us before a decision (open) | 0.5 mV | 0.55 | 0.25 | 0.47 | main |
+| vdda sense margin below 2.7 V, codes 0 and 63 | 100 mV | 269 | 152 | 405 | sense |
 | core_ok high before start-up on a 10 ms ramp | 0 us | 0 | | | mode_slow_start |
-| 100 us ramp, rst_n 2 us after the ramp: current, cycles | 9.7 to 10.3 uA, 8 | 9.98, 7 | 10.00, 7 | | mode_fast_ramp |
+| 100 us ramp, rst_n 2 us after the ramp: current, cycles | 9.7 to 10.3 uA, 8 | 9.98, 7 | 9.99, 7 | | mode_fast_ramp |
 | Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | logic |
 | Own rule script: LU.b and wide-metal spacing violations | 0 | 0, 0 | | | rules |
 | Drawn core area | 0.04 mm2 | 26,858 um2 | | | ztc_core |
@@ -74,7 +74,7 @@ signoff/ztc_core.toml`, which simulates Magic's netlist as it is.
 
 Rows marked open miss their limit and stand in signoff/pending with the
 attempts made (doc/failures.rst). The stretch row (drift of 120 ppm/C or
-less at typical) is met at 47.7 ppm/C. The comparator's offset is included
+less at typical) is met at 46.6 ppm/C. The comparator's offset is included
 in the calibrated current. Two more mismatch draws of the calibrate bench
 (`signoff sim signoff/mektrimbias.toml calibrate --seed 2`, and `--seed 3`)
 ran without a simulator stop and gave 9.88 to 10.06 uA and 9.94 to
@@ -86,13 +86,13 @@ Extraction against schematic, the latter from the same benches run with
 
 | Figure | View | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Calibrated current, uA | extracted | 9.93 to 10.10 | 9.87 to 10.10 | 9.92 to 10.05 |
+| Calibrated current, uA | extracted | 9.92 to 10.10 | 9.88 to 10.10 | 9.93 to 10.05 |
 | | schematic | 9.92 to 10.10 | 9.92 to 10.10 | 9.94 to 10.05 |
-| Drift, ppm/C | extracted | 47.7 | 64.6 | 95.2 |
+| Drift, ppm/C | extracted | 46.6 | 63.1 | 96.8 |
 | | schematic | 47.4 | 65.6 | 94.6 |
-| Line sensitivity, %/V | extracted | 0.114 | 0.101 | 0.097 |
+| Line sensitivity, %/V | extracted | 0.144 | 0.121 | 0.091 |
 | | schematic | 0.136 | 0.109 | 0.092 |
-| Largest loop gain, dB | extracted | -2.33 | -2.92 | -1.91 |
+| Largest loop gain, dB | extracted | -2.37 | -2.97 | -1.95 |
 | | schematic | -2.67 | -3.28 | -2.22 |
 
 The corner crossings that the specification's ranges allow are run outside
