@@ -87,13 +87,13 @@ Extraction against schematic, the latter from the same benches run with
 | Figure | View | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Calibrated current, uA | extracted | 9.92 to 10.10 | 9.88 to 10.10 | 9.93 to 10.05 |
-| | schematic | 9.92 to 10.10 | 9.92 to 10.10 | 9.94 to 10.05 |
+| | schematic | 9.91 to 10.09 | 9.91 to 10.09 | 9.93 to 10.05 |
 | Drift, ppm/C | extracted | 46.6 | 63.1 | 96.8 |
-| | schematic | 47.4 | 65.6 | 94.6 |
+| | schematic | 46.5 | 64.1 | 96.2 |
 | Line sensitivity, %/V | extracted | 0.144 | 0.121 | 0.091 |
-| | schematic | 0.136 | 0.109 | 0.092 |
+| | schematic | 0.151 | 0.129 | 0.085 |
 | Largest loop gain, dB | extracted | -2.37 | -2.97 | -1.95 |
-| | schematic | -2.67 | -3.28 | -2.22 |
+| | schematic | -2.72 | -3.33 | -2.28 |
 
 The corner crossings that the specification's ranges allow are run outside
 CI by `make crossings`, and their table is in doc/crossings.rst.
