@@ -437,10 +437,12 @@ shim reports a retry longer than one tick of the logic's 1 ps precision.
 Fix: sar_cal and its wrapper use a 1 ns precision, so a retry shorter
 than 1 ns is within one tick. The first cut had tried this and lost the
 fast_hot main run to 'timestep too small' at 1.8 ns; with the charge
-tolerance of 1e-16 C that run completes. With the final design both
-draws then ran all 30 samples without a stop, on the extracted core:
-9.88 to 10.06 uA with the second draw and 9.94 to 10.11 uA with the third,
-with undershoots of 4.9 to 12.1% and 4.7 to 12.0%.
+tolerance of 1e-16 C that run completes. With the design as committed
+both draws then ran all 30 samples without a stop, on the extracted core:
+9.88 to 10.06 uA with the second draw and 9.94 to 10.10 uA with the third,
+with undershoots of 4.1 to 10.8% and 4.2 to 10.8%. These were `signoff
+sim` runs of the calibrate bench alone, not whole `signoff run --seed`
+runs.
 
 Pad settling at fast_hot on the extracted core
 ----------------------------------------------

@@ -78,7 +78,7 @@ less at typical) is met at 46.6 ppm/C. The comparator's offset is included
 in the calibrated current. Two more mismatch draws of the calibrate bench
 (`signoff sim signoff/mektrimbias.toml calibrate --seed 2`, and `--seed 3`)
 ran without a simulator stop and gave 9.88 to 10.06 uA and 9.94 to
-10.11 uA over their 30 samples each.
+10.10 uA over their 30 samples each.
 
 Extraction against schematic, the latter from the same benches run with
 `signoff sim signoff/mektrimbias.toml calibrate drift line loop
