@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, loop_margins, read_named_row, read_wrdata  # noqa: E402
+from measure import MeasureError, read_named_row, read_wrdata, self_bias_margins  # noqa: E402
 from measure.cli import figure, run, run_folder  # noqa: E402
 
 # the core must carry its own current, not a trickle or the kick's
@@ -58,14 +58,11 @@ def main(arguments):
     check_running(iout, kick, started)
     print(f"core_loop: operating point at V_TOP {top:.4f} V and {iout * 1e6:.4f} uA", flush=True)
 
-    # The loop feeds back positively at DC, so its negative-feedback return
-    # ratio is the injected ratio with its sign turned.
-    ac = read_wrdata(folder / "core_loop_ac.txt", ["ratio"])
-    margins = loop_margins(ac["frequency"], -ac["ratio"])
+    margins = self_bias_margins(folder / "core_loop_ac.txt")
     print(f"core_loop: unity crossings at {margins['crossings_hz']} Hz", flush=True)
     figure("gain_db", margins["gain_db"])
     figure("pm_deg", margins["pm_deg"])
-    figure("t_dc", abs(ac["ratio"][0]))
+    figure("t_dc", margins["t_dc"])
 
 
 if __name__ == "__main__":

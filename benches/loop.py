@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, loop_margins, read_named_row, read_wrdata  # noqa: E402
+from measure import MeasureError, read_named_row, read_wrdata, self_bias_margins  # noqa: E402
 from measure.cli import figure, run, run_folder  # noqa: E402
 
 # the sweep of V_TOP starts after the open copy has been started and held
@@ -34,14 +34,11 @@ def main(arguments):
     folder = run_folder(arguments)
 
     # return ratio at the wanted point
-    # The loop feeds back positively at DC, so its negative-feedback return
-    # ratio is the injected ratio with its sign turned.
-    ac = read_wrdata(folder / "loop_ac.txt", ["ratio"])
-    margins = loop_margins(ac["frequency"], -ac["ratio"])
+    margins = self_bias_margins(folder / "loop_ac.txt")
     print(f"loop: unity crossings at {margins['crossings_hz']} Hz", flush=True)
     figure("gain_db", margins["gain_db"])
     figure("pm_deg", margins["pm_deg"])
-    figure("t_dc", abs(ac["ratio"][0]))
+    figure("t_dc", margins["t_dc"])
     figure("min_return_distance", margins["min_distance"])
 
     # crossings of feed and load, V_TOP falling in time
@@ -73,8 +70,8 @@ def main(arguments):
         raise MeasureError("the closed copy's operating point came from the transient fallback")
     if iout < MIN_CURRENT_A or kick > 0.1 * sweep["v(vdda_o)"][-1]:
         raise MeasureError(f"the closed copy runs at {iout * 1e6:.3g} uA with the kick at {kick:.3g} V")
-    if ac["ratio"][0].real >= 1.0:
-        raise MeasureError(f"the closed copy's return ratio at DC is {ac['ratio'][0].real:.3g}, so it sits on the lower crossing")
+    if margins["ratio_dc"].real >= 1.0:
+        raise MeasureError(f"the closed copy's return ratio at DC is {margins['ratio_dc'].real:.3g}, so it sits on the lower crossing")
     print(f"loop: closed copy at {top:.4f} V and {iout * 1e6:.4f} uA, open copy crosses at {wanted[0]:.4f} V", flush=True)
     figure("v_lower", lower[0])
     figure("v_wanted", wanted[0])

@@ -7,7 +7,7 @@ from .figures import (
     line_sensitivity_pct_per_v,
     trim_steps,
 )
-from .loop import loop_margins
+from .loop import loop_margins, self_bias_margins
 from .waveform import (
     calibration_cycles,
     code_from_bits,
@@ -33,6 +33,7 @@ __all__ = [
     "loop_margins",
     "read_named_row",
     "read_wrdata",
+    "self_bias_margins",
     "rising_crossings",
     "settle_time",
     "swing_before",

@@ -76,3 +76,21 @@ def loop_margins(freq, return_ratio):
     pm_deg = float(min(margins)) if margins else 180.0
     min_distance = float(np.abs(1.0 + ratio).min())
     return {"gain_db": gain_db, "pm_deg": pm_deg, "crossings_hz": tuple(crossings), "min_distance": min_distance}
+
+
+def self_bias_margins(path):
+    """Margins of a self-bias loop from the injected ratio that a bench wrote.
+
+    The file holds the complex vector ratio of a Tian injection. The loop
+    feeds back positively at DC, so its negative-feedback return ratio is
+    that ratio with its sign turned. The result is that of loop_margins,
+    with ratio_dc, the injected ratio at the lowest frequency, and t_dc,
+    its magnitude, added.
+    """
+    from .wrdata import read_wrdata
+
+    ac = read_wrdata(path, ["ratio"])
+    margins = loop_margins(ac["frequency"], -ac["ratio"])
+    margins["ratio_dc"] = complex(ac["ratio"][0])
+    margins["t_dc"] = float(abs(ac["ratio"][0]))
+    return margins

@@ -1,10 +1,12 @@
 # Loop gain and phase margin tests
 
+import tempfile
 import unittest
+from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, loop_margins
+from measure import MeasureError, loop_margins, self_bias_margins
 
 FREQ = np.logspace(0, 9, 1801)
 
@@ -165,3 +167,27 @@ class ReturnDistance(unittest.TestCase):
         flat = poles(0.4, 1e7)
         self.assertAlmostEqual(loop_margins(FREQ, flat)["min_distance"], 1.0, places=3)
         self.assertAlmostEqual(loop_margins(FREQ, -flat)["min_distance"], 0.6, places=3)
+
+
+class SelfBiasFile(unittest.TestCase):
+    def write(self, folder, ratio):
+        path = Path(folder) / "ac.txt"
+        lines = ["frequency ratio ratio"] + [f"{f:.9e} {r.real:.9e} {r.imag:.9e}" for f, r in zip(FREQ, ratio)]
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def test_sign_turned_for_a_positive_loop(self):
+        # a positive loop of 0.66: below unity, 0.34 from +1, no crossing
+        with tempfile.TemporaryDirectory() as folder:
+            result = self_bias_margins(self.write(folder, poles(0.66, 1e7)))
+        self.assertAlmostEqual(result["t_dc"], 0.66, places=6)
+        self.assertAlmostEqual(result["ratio_dc"].real, 0.66, places=6)
+        self.assertAlmostEqual(result["min_distance"], 0.34, places=3)
+        self.assertEqual(result["pm_deg"], 180.0)
+
+    def test_missing_ratio_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "ac.txt"
+            path.write_text("frequency gain gain\n1 0.5 0\n10 0.5 0\n")
+            with self.assertRaises(MeasureError):
+                self_bias_margins(path)
