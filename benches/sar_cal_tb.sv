@@ -337,6 +337,12 @@ module sar_cal_tb;
         for (int code = 0; code < 64; code++)
             search(code[5:0], 0.05 + 0.1 * (code % 10));
 
+        // Steps of a twentieth of the period, kept clear of the edge itself,
+        // where a release races the synchroniser in hardware
+        $display("sweeping the rst_n release over one period, one code");
+        for (int step = 0; step < 20; step++)
+            search(6'd37, 0.025 + 0.05 * step);
+
         $display("checking rst_n low mid-search");
         enter_reset(6'd37);
         at_phase(0.5);
