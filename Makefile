@@ -9,9 +9,9 @@ CONFIG := signoff/mektrimbias.toml
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cosim venv gmid test tt corners crossings rules clean layout extraction
+.PHONY: all cosim model venv gmid test tt corners crossings rules clean layout extraction
 
-all: cosim venv
+all: cosim model venv
 
 # python with gdstk and klayout
 venv: $(PYTHON)
@@ -19,6 +19,13 @@ venv: $(PYTHON)
 $(PYTHON):
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check gdstk==1.0.3
+
+# compile the output current model
+model: $(BUILD)/mektrimbias_iout.osdi
+
+$(BUILD)/mektrimbias_iout.osdi: va/mektrimbias_iout.va
+	mkdir -p $(BUILD)
+	openvaf $< -o $@
 
 # compile the calibration logic for d_cosim
 cosim: $(BUILD)/sar_cal.vvp
@@ -87,3 +94,18 @@ extraction: $(BUILD)/extracted/ztc_core.reduced.spice
 $(BUILD)/extracted/ztc_core.reduced.spice: $(GDS) scripts/reduce_extraction.py
 	signoff extract signoff/ztc_core.toml ztc_core
 	python3 scripts/reduce_extraction.py $(BUILD)/extracted/ztc_core.spice $@
+
+# Held current of all 64 codes over temperature at the three corners, from
+# the model fitted by the model bench at each corner. Too long for CI.
+RECORD := $(BUILD)/model_record
+.PHONY: model-record
+model-record: model cosim
+	for corner in tt slow_cold fast_hot; do \
+	    signoff sim $(CONFIG) model --corner $$corner --out $(RECORD)/runs/$$corner || exit 1; \
+	done
+	mkdir -p $(RECORD)/cards
+	for corner in tt slow_cold fast_hot; do \
+	    mkdir -p $(RECORD)/cards/$$corner && \
+	    cp $(RECORD)/runs/$$corner/spec/model/$$corner/model_card.spice $(RECORD)/cards/$$corner/ || exit 1; \
+	done
+	python3 scripts/model_record.py $(RECORD)/cards --out $(RECORD)

@@ -212,9 +212,10 @@ class TopBench:
     near its wanted 1.4 V. A sweep starts from the operating point before it.
     """
 
-    def __init__(self, bench, settings):
+    def __init__(self, bench, settings, code_source=False):
         self.bench = bench
         self.settings = settings
+        self.code_source = code_source
         self.folder = settings["dir"]
         self.runs = 0
         self.seed = None
@@ -229,11 +230,14 @@ class TopBench:
 
     def deck(self, title, code, calibrating, control, reltol=OP_RELTOL, ramp=False):
         vddd = self.settings["vddd"]
-        levels = [(code >> bit) & 1 for bit in reversed(range(TRIM_BITS))]
-        trim_sources = "\n".join(
-            f"VTRIM{bit} trim{bit}_source 0 {vddd * level:g}\nRTRIM{bit} trim{bit}_source trim{bit} 2k"
-            for bit, level in zip(reversed(range(TRIM_BITS)), levels)
-        )
+        if self.code_source:
+            trim_sources = self.code_bits(code)
+        else:
+            levels = [(code >> bit) & 1 for bit in reversed(range(TRIM_BITS))]
+            trim_sources = "\n".join(
+                f"VTRIM{bit} trim{bit}_source 0 {vddd * level:g}\nRTRIM{bit} trim{bit}_source trim{bit} 2k"
+                for bit, level in zip(reversed(range(TRIM_BITS)), levels)
+            )
         enable = vddd if calibrating else 0.0
         half_step = 0.0 if calibrating else vddd
         if ramp:
@@ -287,6 +291,20 @@ set num_threads=1
 .end
 """
 
+    def code_bits(self, code):
+        """Trim levels decoded from the voltage of VCODE, so a DC sweep of VCODE steps the code.
+
+        The small offset keeps each bit's floor() clear of its edge where the
+        sweep's own rounding leaves a code a hair below its integer.
+        """
+        vddd = self.settings["vddd"]
+        lines = [f"VCODE code_value 0 {code:g}"]
+        for bit in reversed(range(TRIM_BITS)):
+            weight = 1 << bit
+            level = f"(floor(v(code_value)/{weight}+1e-6)-2*floor(v(code_value)/{2 * weight}+1e-6))"
+            lines += [f"BTRIM{bit} trim{bit}_source 0 v={vddd:g}*{level}", f"RTRIM{bit} trim{bit}_source trim{bit} 2k"]
+        return "\n".join(lines)
+
     def simulate(self, name, deck):
         self.runs += 1
         deck_file = self.folder / f"{name}.spice"
@@ -311,7 +329,7 @@ set num_threads=1
         source = self.folder / f"{name}.ic"
         if not source.exists():
             raise BenchError(f"{name}: ngspice wrote no {source.name}")
-        driven = {"vdda", "vddd", "half_step", "pad_en", "cmp_en", "vref_source"}
+        driven = {"vdda", "vddd", "half_step", "pad_en", "cmp_en", "vref_source", "code_value"}
         driven |= {f"trim{bit}" for bit in range(TRIM_BITS)}
         lines = [f"* nodeset from {name}"]
         for line in source.read_text().splitlines():
@@ -431,7 +449,9 @@ set num_threads=1
         # run each half on its own, so both start from the held operating point
         for output, end, signed_step in halves:
             (self.folder / f"{output}.txt").unlink(missing_ok=True)
-            control = [
+            # hold the temperature of the operating point, unless it is swept
+            control = [] if temp is None or variable == "temp" else [f"option temp={temp:g}"]
+            control += [
                 "set wr_vecnames",
                 "set wr_singlescale",
                 f"save i(viout) v({self.top_node})",
