@@ -59,6 +59,11 @@ $(BUILD)/sar_cal_tb.vvp: rtl/sar_cal.sv benches/sar_cal_tb.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -o $@ rtl/sar_cal.sv benches/sar_cal_tb.sv
 
+# route sar_cal through the kit's stock flow and time it
+.PHONY: flow
+flow:
+	python3 flow/flow.py
+
 # draw the core and its picture
 # The kit's PCell library and layer colours are read in place, with
 # KLAYOUT_PATH and KLAYOUT_HOME on a scratch folder outside the project,
