@@ -8,6 +8,7 @@ from .figures import (
     trim_steps,
 )
 from .loop import loop_margins, self_bias_margins
+from .noise import device_contributions, integrated_rms, read_ascii_raw
 from .waveform import (
     calibration_cycles,
     code_from_bits,
@@ -28,9 +29,12 @@ __all__ = [
     "calibration_cycles",
     "code_from_bits",
     "deviation_pct",
+    "device_contributions",
     "highest_while_low",
+    "integrated_rms",
     "line_sensitivity_pct_per_v",
     "loop_margins",
+    "read_ascii_raw",
     "read_named_row",
     "read_wrdata",
     "self_bias_margins",
