@@ -9,7 +9,7 @@ CONFIG := signoff/mektrimbias.toml
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cosim venv gmid test tt corners crossings rules clean layout extraction
+.PHONY: all cosim venv gmid test tt corners crossings rules clean layout extraction plots
 
 all: cosim venv
 
@@ -42,6 +42,12 @@ tt: cosim
 # own LU.b and wide-metal spacing on the drawn core
 rules: venv
 	$(PYTHON) scripts/rules.py $(BUILD)/gds/ztc_core.gds ztc_core --netlist spice/ztc_core.spice
+
+# datasheet plots into doc/ from the spec folder of a signoff run
+SPEC ?= $(BUILD)/signoff/mektrimbias/spec
+
+plots: venv
+	$(PYTHON) scripts/datasheet_plots.py $(SPEC)
 
 # Each block's shortest bench once at the corner crossings, outside CI.
 crossings: cosim layout

@@ -1,0 +1,5 @@
+* The cells of bench drift
+* ztc_core, extracted by the project
+* ztc_core
+.subckt ztc_core vdda vss top
+.ends
