@@ -53,8 +53,13 @@ rules: venv
 # datasheet plots into doc/ from the spec folder of a signoff run
 SPEC ?= $(BUILD)/signoff/mektrimbias/spec
 
-plots: venv
+plots: $(VENV)/matplotlib.stamp
 	$(PYTHON) scripts/datasheet_plots.py $(SPEC)
+
+# matplotlib only for the plots, so CI does not fetch it
+$(VENV)/matplotlib.stamp: | $(PYTHON)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib==3.9.2
+	touch $@
 
 # Each block's shortest bench once at the corner crossings, outside CI.
 crossings: cosim layout

@@ -20,16 +20,16 @@ VA vdda 0 dc {vdd} ac 1
 VD vddd 0 {vddd}
 
 * held state after done through the logic's output resistance
-* Code 100000, the calibrated code at tt. The half-step segment is
+* Code 011101, the calibrated code at tt. The half-step segment is
 * inserted and the pad copy and comparator bias are off.
 VHIGH high 0 {vddd}
 VLOW low 0 0
-RT5 high trim5 2k
-RT4 low trim4 2k
-RT3 low trim3 2k
-RT2 low trim2 2k
+RT5 low trim5 2k
+RT4 high trim4 2k
+RT3 high trim3 2k
+RT2 high trim2 2k
 RT1 low trim1 2k
-RT0 low trim0 2k
+RT0 high trim0 2k
 RHS high half_step 2k
 RPE low pad_en 2k
 RCE low cmp_en 2k
