@@ -56,6 +56,13 @@ SPEC ?= $(BUILD)/signoff/mektrimbias/spec
 plots: $(VENV)/matplotlib.stamp
 	$(PYTHON) scripts/datasheet_plots.py $(SPEC)
 
+# key parameter table of the datasheet from both configurations' runs
+.PHONY: datasheet
+datasheet: plots
+	python3 scripts/datasheet_table.py \
+	    --run signoff/mektrimbias.toml $(SPEC) \
+	    --run signoff/ztc_core.toml $(BUILD)/signoff/ztc_core/spec
+
 # matplotlib only for the plots, so CI does not fetch it
 $(VENV)/matplotlib.stamp: | $(PYTHON)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib==3.9.2

@@ -19,6 +19,7 @@ from measure.model import (  # noqa: E402
     fit_code_term,
     fit_supply_term,
     fit_temperature_term,
+    model_current,
     model_parameters,
 )
 
@@ -114,21 +115,29 @@ def main(arguments):
         print(f"model: {name} = {value:.6g}", flush=True)
 
     # run the model over the same temperatures
-    model_temps, model_current = run_model(bench, parameters, code)
-    error = error_pct(temps, temp_current, model_temps, model_current)
-    worst = int(np.argmax(np.abs(model_current / temp_current - 1)))
+    model_temps, model_values = run_model(bench, parameters, code)
+    error = error_pct(temps, temp_current, model_temps, model_values)
+    worst = int(np.argmax(np.abs(model_values / temp_current - 1)))
     print(
         f"model: largest difference {error:.3f}% at {temps[worst]:g} C "
-        f"({model_current[worst] * 1e6:.4f} uA against {temp_current[worst] * 1e6:.4f} uA), "
+        f"({model_values[worst] * 1e6:.4f} uA against {temp_current[worst] * 1e6:.4f} uA), "
         f"{bench.runs} ngspice runs",
         flush=True,
     )
 
+    # check the model's equation over every code at the three temperatures
+    code_error = max(
+        error_pct(codes, current, codes, model_current(parameters, codes, temp, vdd), f"codes at {temp:g} C")
+        for temp, current in by_temp.items()
+    )
+    print(f"model: the equation follows every code at {', '.join(f'{t:g}' for t in by_temp)} C within {code_error:.3f}%")
+
     figure("error_pct", error)
+    figure("code_error_pct", code_error)
     figure("code", code)
     figure("step_pct", parameters["step"] * 100)
     figure("tc1_ppm", parameters["tc1"] * 1e6 + parameters["tc1_per_code"] * (code - parameters["code_mid"]) * 1e6)
-    figure("tc_ppm", box_tc_ppm(model_temps, model_current, t_nominal=TEMP_REF_C))
+    figure("tc_ppm", box_tc_ppm(model_temps, model_values, t_nominal=TEMP_REF_C))
     figure("line_pct_per_v", parameters["line"] * 100)
 
 

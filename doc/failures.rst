@@ -480,3 +480,16 @@ bcs passives at -20 C and 2.7 V ended at code 9.
 Fix: the fixed part of the string is 2 kOhm longer (129 kOhm), which moves
 the window up by about 2.5%. The same two crossings then end at code 61
 with 10.02 uA and at code 6 with 9.97 uA (main bench, extracted core).
+
+Logic fault left no figure to judge
+-----------------------------------
+
+The planted fault that bypasses the core_ok qualification in sar_cal made
+the logic bench report 9 failed checks, but the bench then stopped with
+$fatal, so make returned an error and sign-off had no value of
+logic.failures to compare (``signoff run signoff/mektrimbias.toml``, faults
+check). The fault counted as not caught.
+
+Fix: the testbench prints its failure and unknown-output counts and
+finishes normally, and the logic_bench and logic_reset rows judge the
+counts.

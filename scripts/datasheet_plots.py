@@ -142,7 +142,7 @@ def describe(folder, rows, values):
 
 
 def caption(descriptions):
-    """One line naming the runs: bench, places, core netlist, values.csv netlist and date."""
+    """One line naming the runs: bench, places, core netlist and date."""
     def field(key):
         values = [description[key] for description in descriptions]
         if len(set(values)) == 1:
@@ -151,8 +151,8 @@ def caption(descriptions):
 
     benches = sorted({description["bench"] for description in descriptions})
     places = ", ".join(description["place"] for description in descriptions)
-    return (f"{'/'.join(benches)} at {places}; {CORE} {field('core')} "
-            f"(values.csv netlist {field('netlist')}); run of {field('date')}")
+    return (f"signoff run, {'/'.join(benches)} at {places}; {CORE} {field('core')}, "
+            f"other blocks schematic; run of {field('date')}")
 
 
 # Series from the run files

@@ -193,15 +193,15 @@ class Descriptions(Folder):
         runs = [self.spec / "trim" / "tt"]
         self.assertEqual(
             plots.caption([plots.describe(folder, self.rows, self.values) for folder in runs]),
-            "trim at tt; ztc_core extracted (values.csv netlist schematic); run of 2026-12-25",
+            "signoff run, trim at tt; ztc_core extracted, other blocks schematic; run of 2026-12-25",
         )
 
     def test_caption_of_differing_runs(self):
         runs = plots.corner_runs(self.spec, "drift")
         self.assertEqual(
             plots.caption([plots.describe(folder, self.rows, self.values) for folder in runs]),
-            "drift at tt, slow_cold; ztc_core tt extracted, slow_cold schematic "
-            "(values.csv netlist configured); run of 2026-12-25",
+            "signoff run, drift at tt, slow_cold; ztc_core tt extracted, slow_cold schematic, "
+            "other blocks schematic; run of 2026-12-25",
         )
 
 
@@ -307,7 +307,7 @@ class CommandLine(Folder):
         output = self.run_main(self.spec, "--config", CONFIG, "--no-draw")
         for name in ("drift", "line", "trim", "loop", "startup", "calibration"):
             self.assertIn(f"datasheet_plots: {name}: ", output)
-        self.assertIn("datasheet_plots: startup: startup at slow_cold sample 2;", output)
+        self.assertIn("datasheet_plots: startup: signoff run, startup at slow_cold sample 2;", output)
 
     def test_missing_input_fails(self):
         self.complete()

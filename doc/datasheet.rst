@@ -1,0 +1,410 @@
+======================
+mektrimbias datasheet
+======================
+
+mektrimbias gives you a 10 uA master bias current for the pixel columns of
+an imaging sensor. It is built on IHP SG13G2 with sg13_hv MOS and rppd
+resistors, and it runs from a 2.7 to 3.6 V analog supply over -20 to 85 C.
+A self-biased zero-temperature-coefficient (ZTC) MOS core sets the current.
+At power-up a 6-bit successive-approximation search trims it once against
+an off-chip 100 kOhm resistor, after which the code is held and the
+calibration circuits power down.
+
+Two NMOS devices take their gates from taps of an rppd divider, one on each
+side of the ZTC gate voltage, so their opposite drifts cancel in the summed
+current. A cascoded PMOS mirror copies that current into the divider, which
+closes the self-bias loop, and into the output, the pad and the comparator.
+A start-up circuit kicks the core off its zero-current state and reports
+core_ok once the core runs and vdda is high enough.
+
+.. code-block:: text
+
+                vdda
+                 |
+       +---------+-----------------------------------------+
+       |  PMOS cascode mirror (pg, pcas)                    |
+       |   |        |         |         |          |       |
+       | master   feed      iout      pad copy   cmp bias   |
+       |   |        |         |       (pad_en)   (cmp_en)   |
+       | MN_CAS   V_TOP ------+---------|------------|----- startup (kick, core_ok)
+       |   |        |                   |            |       |
+       | MN_LO   divider: HI, LO taps   pad ----> comparator -> level_down -> cmp_hi
+       | MN_HI   trim chain 6 bits + half step  ^   vref            |
+       |          FB tap -> MN_FB               |                   v
+       +----------------------------------------|----------- sar_cal (vddd)
+                                                |                   |
+                                     level_up x9 <-- trim[5:0], half_step, pad_en, cmp_en
+
+Pins
+====
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vdda
+     - supply
+     - 2.7 to 3.6 V
+     - Analog supply
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - Logic supply of sar_cal and the low side of the level shifters
+   * - vss
+     - ground
+     -
+     - Common ground and substrate
+   * - iout
+     - output
+     - vdda
+     - 10 uA sourced into the column bias diode
+   * - pad
+     - analog
+     - vdda
+     - Calibration copy of the current, to the off-chip 100 kOhm resistor
+   * - vref
+     - analog input
+     - 1.0 V
+     - Comparator reference
+   * - clk
+     - input
+     - vddd
+     - 200 kHz calibration clock
+   * - rst_n
+     - input
+     - vddd
+     - Active-low reset, calibration starts after its release
+   * - done
+     - output
+     - vddd
+     - Calibration finished, code held
+   * - trim_code[5:0]
+     - output
+     - vddd
+     - Held code
+
+Operating conditions
+====================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - vdda
+     - 2.7
+     - 3.3
+     - 3.6
+     - V
+   * - vddd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - clk frequency
+     -
+     - 200
+     -
+     - kHz
+   * - vref, through at most 1 kOhm
+     -
+     - 1.0
+     -
+     - V
+   * - Pad resistor, off chip
+     -
+     - 100
+     -
+     - kOhm
+   * - Pad capacitance
+     -
+     -
+     - 5
+     - pF
+   * - iout load, column line
+     -
+     -
+     - 2
+     - pF
+   * - vdda ramp time at power-up
+     - 10
+     -
+     -
+     - us
+
+The benches load iout with an sg13_hv NMOS diode (w 2 um, l 2 um) and 2 pF,
+the pad with 100 kOhm and 5 pF, and feed vref through 1 kOhm.
+
+Power-up and calibration
+========================
+
+You must hold rst_n low until vddd is valid, because sar_cal has no other
+power-on reset. Then ramp vdda. The start-up circuit brings the core to its
+operating point and raises core_ok once vdda is above 2.10 to 2.52 V
+(depending on the corner and the code). Release rst_n once vdda has stopped
+rising. sar_cal takes one decision at each clock edge and sets done after
+the sixth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Event
+     - Time
+   * - 1
+     - vddd valid, rst_n low
+     - before vdda
+   * - 2
+     - vdda ramps to its final value (2.7 V or more)
+     - 10 us or slower
+   * - 3
+     - Core settled within 1% after the start of the ramp
+     - 12.6 us at most
+   * - 4
+     - Release of rst_n, counted from vdda at its final value
+     - 2 us at least
+   * - 5
+     - Six decisions, at clock edges 2 to 7 after the release
+     - 30 us at 200 kHz
+   * - 6
+     - done set, pad copy and comparator off, half-step segment inserted
+     - edge 7 (edge 8 if core_ok rises just before the release)
+
+The least time from vdda reaching its final value to the release of rst_n is
+2 us, which the mode_fast_ramp bench holds on a 100 us ramp. Decisions taken
+while vdda still rises are wrong. On a ramp of 33 mV/us the core delivers
+about 4% less current than when settled, and the code comes out 9 steps high.
+
+If core_ok falls at any time, also after done, sar_cal returns to its reset
+state and calibrates again once core_ok is back. The delivered current after
+done sits half a trim step above the calibrated one, so the quantisation
+error is plus or minus half a step.
+
+Key parameters
+==============
+
+Every row below comes from the sign-off runs named above the table. The
+analog rows simulate ztc_core extracted from its layout (Magic, with
+couplings below 0.1 fF moved to ground) and the other blocks as schematics,
+except the core's own loop row, which uses Magic's full extraction. Min and
+max are taken over the three corners and, where the row has them, the
+mismatch samples. Typ is the tt value, or the median of the tt samples.
+Rows that miss their limit are listed under Open items.
+
+.. include:: parameters.rst
+
+Corners: tt is typical MOS and passives at 3.3 V and 27 C. slow_cold is ss
+MOS with worst-case passives at 2.7 V and -20 C. fast_hot is ff MOS with
+best-case passives at 3.6 V and 85 C.
+
+Output noise
+============
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Unit
+   * - Current noise density at 1 kHz
+     - 34.1
+     - pA/sqrt(Hz)
+   * - Current noise density at 100 kHz
+     - 7.13
+     - pA/sqrt(Hz)
+   * - Integrated current noise, 1 Hz to 1 MHz
+     - 6.14
+     - nA rms
+
+These are estimates from ``.noise`` at the held operating point (code 29, tt,
+core extracted), from ``signoff sim signoff/mektrimbias.toml noise --corner
+tt``. ngspice has no periodic noise analysis, so the clocked parts are not
+included, which is fair after done, when the clock no longer moves the core.
+Flicker noise of MN_FB makes up 72% of the noise power at 1 kHz. At 100 kHz
+the rppd resistors give about a quarter of it.
+
+Behavioural model
+=================
+
+va/mektrimbias_iout.va is a Verilog-A model of the output current for your
+system simulations. ``make model`` compiles it with OpenVAF into
+build/mektrimbias_iout.osdi, which ngspice loads with ``pre_osdi``. It
+sources the current from vdda into iout:
+
+.. code-block:: text
+
+   x = code - code_mid,  dt = T - temp_ref
+   I = i_mid * (1 + step*x + step_curvature*x^2)
+             * (1 + (tc1 + tc1_per_code*x)*dt + (tc2 + tc2_per_code*x)*dt^2)
+             * (1 + line*(V(vdda) - vdd_ref))
+
+The model bench fits these parameters at each corner from runs of the
+extracted core, a sweep of every code at 27 C, -20 C and 85 C, a
+temperature sweep and a supply sweep at the code that calibration finds at
+27 C. It then runs the compiled model over -20 to 85 C at that code and
+compares it with the transistors (model_agreement).
+
+.. list-table:: Fitted parameters, core extracted, from the model bench of ``signoff run signoff/mektrimbias.toml``
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Calibrated code at 27 C
+     - 29
+     - 39
+     - 19
+     -
+   * - i_mid, current at code 32 and 27 C
+     - 10.19
+     - 9.549
+     - 10.98
+     - uA
+   * - step, relative step per code at code 32
+     - 0.684
+     - 0.675
+     - 0.686
+     - %
+   * - step_curvature
+     - 3.61
+     - 3.28
+     - 3.07
+     - ppm per code squared
+   * - tc1 at code 32
+     - 22.9
+     - -18.3
+     - 39.7
+     - ppm/C
+   * - tc2 at code 32
+     - -1.69
+     - -1.17
+     - -2.89
+     - ppm/C squared
+   * - tc1_per_code
+     - -2.47
+     - -1.45
+     - -4.60
+     - ppm/C per code
+   * - tc2_per_code
+     - -0.029
+     - -0.016
+     - -0.054
+     - ppm/C squared per code
+   * - vdd_ref
+     - 3.3
+     - 2.7
+     - 3.6
+     - V
+   * - line
+     - -0.129
+     - -0.112
+     - -0.115
+     - %/V
+   * - Model against transistors at the calibrated code, -20 to 85 C
+     - 0.092
+     - 0.070
+     - 0.126
+     - %
+   * - Equation against transistors over every code at -20, 27 and 85 C
+     - 0.36
+     - 0.23
+     - 0.46
+     - %
+
+The model sets temp_ref to 27 C and code_mid to 32. The last row compares
+the same equation, evaluated in the bench's Python, with the three code
+sweeps, and shows that the model can stand for any code, not only the
+calibrated one.
+
+``make model-record`` runs the model bench at the three corners and then the
+fitted model over every code from -20 to 85 C (build/model_record/record.csv).
+It is too long for CI. With the code held, drift grows towards code 63 at
+every corner:
+
+.. list-table:: Model record, ``make model-record`` (model fitted on the extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - vdda
+     - Held current, every code and temperature
+     - Drift at the calibrated code
+     - Least drift
+     - Worst drift
+   * - tt
+     - 3.3 V
+     - 7.95 to 12.39 uA
+     - 48.5 ppm/C (code 29)
+     - 45.8 ppm/C (code 33)
+     - 115.4 ppm/C (code 63)
+   * - slow_cold
+     - 2.7 V
+     - 7.50 to 11.58 uA
+     - 58.3 ppm/C (code 39)
+     - 22.9 ppm/C (code 13)
+     - 94.0 ppm/C (code 63)
+   * - fast_hot
+     - 3.6 V
+     - 8.51 to 13.36 uA
+     - 101.4 ppm/C (code 19)
+     - 78.6 ppm/C (code 33)
+     - 208.2 ppm/C (code 63)
+
+Drift is the box method from -20 to 85 C about the current at 27 C. The
+worst drift over all codes, 208 ppm/C at code 63 and fast_hot, stays within
+the specification's 350 ppm/C, so by the model the drift limit holds at
+every code and not only at the calibrated one. The model is fitted on the
+nominal sample, without mismatch.
+
+Plots
+=====
+
+Each plot is drawn by scripts/datasheet_plots.py (``make plots``) from the
+benches' own outputs in the run folders of ``signoff run
+signoff/mektrimbias.toml``, and its caption names the bench, the corners
+and the view.
+
+.. figure:: datasheet_drift.png
+
+   Held current against temperature, calibrated at 27 C (drift bench).
+
+.. figure:: datasheet_line.png
+
+   Held current against vdda (line bench).
+
+.. figure:: datasheet_trim.png
+
+   Current against trim code (trim bench).
+
+.. figure:: datasheet_startup.png
+
+   Start-up transient on a 10 us ramp of vdda (startup bench).
+
+.. figure:: datasheet_loop.png
+
+   Magnitude of the self-bias loop's return ratio (loop bench).
+
+.. figure:: datasheet_calibration.png
+
+   Calibration from power-up, with the trim code (main bench at tt).
+
+.. figure:: ztc_core.png
+
+   Layout of ztc_core (scripts/layout_ztc_core.py).
+
+Open items
+==========
+
+OPEN_ITEMS

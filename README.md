@@ -70,7 +70,9 @@ signoff/ztc_core.toml`, which simulates Magic's netlist as it is.
 | Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | logic |
 | Own rule script: LU.b and wide-metal spacing violations | 0 | 0, 0 | | | rules |
 | Drawn core area | 0.04 mm2 | 26,858 um2 | | | ztc_core |
-| Model against transistors | 1 % | not built | | | model |
+| Model against transistors, -20 to 85 C at the calibrated code | 1 % | MODEL_TT | MODEL_SC | MODEL_FH | model |
+| Worst setup and hold slack of sar_cal, slow and fast, 5% derate | 0 ns | SETUP, HOLD | | | flow |
+| Routing violations of sar_cal | 0 | ROUTE | | | flow |
 
 Rows marked open miss their limit and stand in signoff/pending with the
 attempts made (doc/failures.rst). The stretch row (drift of 120 ppm/C or
@@ -95,6 +97,10 @@ Extraction against schematic, the latter from the same benches run with
 | Largest loop gain, dB | extracted | -2.37 | -2.97 | -1.95 |
 | | schematic | -2.72 | -3.33 | -2.28 |
 
+The datasheet, doc/datasheet.rst, gives the pins, the operating
+conditions, the power-up sequence, every key parameter with its min, typ
+and max, the output noise, the Verilog-A model and the main curves.
+
 The corner crossings that the specification's ranges allow are run outside
 CI by `make crossings`, and their table is in doc/crossings.rst.
 
@@ -118,9 +124,11 @@ the project's rule script for LU.b and the wide-metal spacing rules.
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its Icarus
-bridge (ivlng), Icarus Verilog, Python 3 with NumPy, KLayout's Python
-module in `$PYTHON_EXE` (gdstk is installed into a venv under build/ by
-`make`), and the sign-off command `signoff`. Only a run whose last line
+bridge (ivlng), Icarus Verilog, OpenVAF-reloaded (`openvaf`), the
+OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD, Python 3
+with NumPy, KLayout's Python module in `$PYTHON_EXE` (gdstk is installed
+into a venv under build/ by `make`, and matplotlib by `make plots`), and the
+sign-off command `signoff`. Only a run whose last line
 reads SIGNOFF PASS is signed off.
 
 Build the logic and the venv, draw and extract the core:
@@ -181,9 +189,11 @@ the lowest supply.
 |---|---|
 | spice/ | One hand-written subcircuit per block, and the analog top |
 | rtl/ | sar_cal and its d_cosim wrapper |
+| va/ | Verilog-A model of the output current (`make model`) |
+| flow/ | Settings, constraints and script of the stock OpenROAD flow of sar_cal (`make flow`) |
 | benches/ | ngspice decks and their post-processing scripts |
 | measure/ | Measurement package used by every bench |
-| scripts/ | Layout of ztc_core (`make layout`), its picture, the extraction reduction (`make extraction`), the rule script (`make rules`), the crossings run (`make crossings`) and the gm/ID tables (`make gmid`) |
+| scripts/ | Layout of ztc_core (`make layout`), its picture, the extraction reduction (`make extraction`), the rule script (`make rules`), the crossings run (`make crossings`), the gm/ID tables (`make gmid`), the datasheet's plots and table (`make datasheet`) and the model record (`make model-record`) |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
-| doc/ | Design review, design failures, corner crossings and the layout picture |
+| doc/ | Datasheet with its plots and parameter table (`make datasheet`), design review, design failures, corner crossings and the layout picture |
 | tests/ | Tests of the measurement package and the scripts, and the planted faults (tests/faults/) |
