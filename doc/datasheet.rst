@@ -407,4 +407,36 @@ and the view.
 Open items
 ==========
 
-OPEN_ITEMS
+Four rows of the specification are not met and stand in signoff/pending.
+Each has three or more recorded attempts in doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figure, core extracted
+     - Why it is open
+   * - Undershoot of V_TOP after a trim edge (trim_knock)
+     - 5 %
+     - 10.2, 4.2, 6.9 % at tt, slow_cold, fast_hot
+     - The switch's channel charge leaves before its dummies take it, and the loop rings on the rest
+   * - The same over 30 mismatch samples (trim_knock_samples)
+     - 5 %
+     - 4.1 to 10.9 %
+     - As above
+   * - Distance of the return ratio from +1 (loop_damping)
+     - 0.5
+     - 0.268, 0.310, 0.241
+     - Needs a loop gain below 0.5 at DC, which 2.7 V of headroom does not allow
+   * - Pad change in the last 0.5 us before a decision (pad_settling)
+     - 0.5 mV
+     - 0.55, 0.25, 0.47 mV
+     - The closed loop settles 1/(1 - T) times slower than the open loop
+
+The knock does not reach the start-up threshold or the lower crossing, and
+every calibrated current still lies within 9.7 to 10.3 uA. The knocks
+happen only at the trim edges of the search and at done, so use iout once
+done is set.
+The corner crossings table (doc/crossings.rst) lists two further open items
+of the project's own, outside the specification's corners.

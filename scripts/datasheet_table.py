@@ -56,7 +56,7 @@ def read_values(path):
 def number(value):
     if abs(value) >= 100:
         return f"{value:.0f}"
-    return f"{value:.3g}"
+    return f"{value:.4g}"
 
 
 def limit(row):
