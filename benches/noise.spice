@@ -60,15 +60,15 @@ HSENSE sense 0 VIOUT 1meg
 + v(xcore.drain)={0.71+0.13*(3.3-vdd)} v(vn)={0.71+0.13*(3.3-vdd)} v(xcore.vncas)={1.62+0.3*(3.3-vdd)}
 + v(xcore.fb)={1.047+0.066*(3.3-vdd)} v(xstart.kick)=0 v(xstart.kick_n)={vdd}
 + v(xstart.low)={0.49+0.15*(3.3-vdd)} v(xstart.sense)={0.49+0.15*(3.3-vdd)} v(xstart.vok)={vdd} v(xstart.ok_n)=0 v(core_ok_a)={vdd}
-* the shifters at the held state
-+ v(keep5)={vdd} v(short5)=0 v(xin.xup5.held)={vdd} v(xin.xup5.held_n)=0 v(xin.xup5.phase_a)=0
-+ v(xin.xup5.phase_b)={vdd} v(keep4)=0 v(short4)={vdd} v(xin.xup4.held)=0 v(xin.xup4.held_n)={vdd}
-+ v(xin.xup4.phase_a)={vdd} v(xin.xup4.phase_b)=0 v(keep3)=0 v(short3)={vdd} v(xin.xup3.held)=0
-+ v(xin.xup3.held_n)={vdd} v(xin.xup3.phase_a)={vdd} v(xin.xup3.phase_b)=0 v(keep2)=0 v(short2)={vdd}
-+ v(xin.xup2.held)=0 v(xin.xup2.held_n)={vdd} v(xin.xup2.phase_a)={vdd} v(xin.xup2.phase_b)=0 v(keep1)=0
+* the shifters at the held state, code 011101
++ v(keep5)=0 v(short5)={vdd} v(xin.xup5.held)=0 v(xin.xup5.held_n)={vdd} v(xin.xup5.phase_a)={vdd}
++ v(xin.xup5.phase_b)=0 v(keep4)={vdd} v(short4)=0 v(xin.xup4.held)={vdd} v(xin.xup4.held_n)=0
++ v(xin.xup4.phase_a)=0 v(xin.xup4.phase_b)={vdd} v(keep3)={vdd} v(short3)=0 v(xin.xup3.held)={vdd}
++ v(xin.xup3.held_n)=0 v(xin.xup3.phase_a)=0 v(xin.xup3.phase_b)={vdd} v(keep2)={vdd} v(short2)=0
++ v(xin.xup2.held)={vdd} v(xin.xup2.held_n)=0 v(xin.xup2.phase_a)=0 v(xin.xup2.phase_b)={vdd} v(keep1)=0
 + v(short1)={vdd} v(xin.xup1.held)=0 v(xin.xup1.held_n)={vdd} v(xin.xup1.phase_a)={vdd} v(xin.xup1.phase_b)=0
-+ v(keep0)=0 v(short0)={vdd} v(xin.xup0.held)=0 v(xin.xup0.held_n)={vdd} v(xin.xup0.phase_a)={vdd}
-+ v(xin.xup0.phase_b)=0 v(keep_half)={vdd} v(short_half)=0 v(xin.xuph.held)={vdd} v(xin.xuph.held_n)=0
++ v(keep0)={vdd} v(short0)=0 v(xin.xup0.held)={vdd} v(xin.xup0.held_n)=0 v(xin.xup0.phase_a)=0
++ v(xin.xup0.phase_b)={vdd} v(keep_half)={vdd} v(short_half)=0 v(xin.xuph.held)={vdd} v(xin.xuph.held_n)=0
 + v(xin.xuph.phase_a)=0 v(xin.xuph.phase_b)={vdd} v(pad_on)=0 v(pad_on_n)={vdd} v(xin.xupp.held)=0
 + v(xin.xupp.held_n)={vdd} v(xin.xupp.phase_a)={vdd} v(xin.xupp.phase_b)=0 v(cmp_on)=0 v(cmp_on_n)={vdd}
 + v(xin.xupc.held)=0 v(xin.xupc.held_n)={vdd} v(xin.xupc.phase_a)={vdd} v(xin.xupc.phase_b)=0
