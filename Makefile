@@ -52,6 +52,7 @@ rules: venv
 
 # datasheet plots into doc/ from the spec folder of a signoff run
 SPEC ?= $(BUILD)/signoff/mektrimbias/spec
+CORE_SPEC ?= $(BUILD)/signoff/ztc_core/spec
 
 plots: $(VENV)/matplotlib.stamp
 	$(PYTHON) scripts/datasheet_plots.py $(SPEC)
@@ -61,7 +62,7 @@ plots: $(VENV)/matplotlib.stamp
 datasheet: plots
 	python3 scripts/datasheet_table.py \
 	    --run signoff/mektrimbias.toml $(SPEC) \
-	    --run signoff/ztc_core.toml $(BUILD)/signoff/ztc_core/spec
+	    --run signoff/ztc_core.toml $(CORE_SPEC)
 
 # matplotlib only for the plots, so CI does not fetch it
 $(VENV)/matplotlib.stamp: | $(PYTHON)

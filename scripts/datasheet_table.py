@@ -23,6 +23,13 @@ VIEWS = {
 }
 DEFAULT_VIEW = "core extracted"
 
+# benches that no analog corner bears on
+PLACES = {
+    "logic": "one run",
+    "flow": "slow and fast stdcell corners",
+    "rules": "one run",
+}
+
 
 class TableError(Exception):
     pass
@@ -67,6 +74,12 @@ def limit(row):
     return f"at least {number(row['min'])}"
 
 
+def meets(row, numbers):
+    low = min(numbers) >= row["min"] if "min" in row else True
+    high = max(numbers) <= row["max"] if "max" in row else True
+    return low and high
+
+
 def typical(points):
     nominal = [value for where, value in points if where == "tt"]
     if nominal:
@@ -88,7 +101,7 @@ def coverage(points):
 
 
 def table_lines(rows, values):
-    header = ["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Over", "View", "Bench"]
+    header = ["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Over", "View", "Bench", "Status"]
     lines = []
     for row in rows:
         if row.get("stretch"):
@@ -106,9 +119,10 @@ def table_lines(rows, values):
             "" if typ is None else number(typ),
             number(max(numbers)),
             row.get("unit", ""),
-            coverage(points),
+            PLACES.get(bench, coverage(points)),
             VIEWS.get(bench, DEFAULT_VIEW),
             bench,
+            "met" if meets(row, numbers) else "open",
         ])
     return header, lines
 

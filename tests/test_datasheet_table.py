@@ -31,6 +31,11 @@ class Table(unittest.TestCase):
         self.assertEqual(by_name["Drift"][1:5], ["at most 350", "46.6", "46.6", "96.8"])
         self.assertEqual(by_name["Drift"][6], "tt, slow_cold, fast_hot")
 
+    def test_status(self):
+        rows = [dict(ROWS[1], max=60)]
+        _, lines = table.table_lines(ROWS[:2] + rows, self.values)
+        self.assertEqual([line[-1] for line in lines], ["met", "met", "open"])
+
     def test_no_typ_without_tt(self):
         _, lines = table.table_lines(ROWS, self.values)
         self.assertEqual([line for line in lines if line[0] == "Start-up"][0][3], "")

@@ -42,13 +42,13 @@ schematics, unless its row says schematic. The extraction is Magic's, with
 the couplings below 0.1 fF moved to ground at both ends (31 fF of 1.8 pF,
 `make extraction`), because the full set made each ngspice run ten times
 slower. The figures come from one `signoff run signoff/mektrimbias.toml`
-(spec/values.csv of that run), and the core's own rows from `signoff run
+(spec/values.csv of the CI run on a clean clone, 2026-12-25), and the core's own rows from `signoff run
 signoff/ztc_core.toml`, which simulates Magic's netlist as it is.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Delivered current, whole circuit from power-up | 9.7 to 10.3 uA | 9.98 | 9.99 | 9.98 | main |
-| Calibrated current, 10 mismatch samples a corner | 9.7 to 10.3 uA | 9.92 to 10.10 | 9.88 to 10.10 | 9.93 to 10.05 | calibrate |
+| Calibrated current, 10 mismatch samples a corner | 9.7 to 10.3 uA | 9.92 to 10.10 | 9.87 to 10.10 | 9.92 to 10.05 | calibrate |
 | Drift, calibrated at 27 C, -20 to 85 C, box method | 350 ppm/C | 46.6 | 63.1 | 96.8 | drift |
 | Line sensitivity, 2.7 to 3.6 V | 1 %/V | 0.144 | 0.121 | 0.091 | line |
 | Start-up settling, 10 mismatch samples | 50 us | | 12.5 to 12.6 | | startup |
@@ -58,7 +58,7 @@ signoff/ztc_core.toml`, which simulates Magic's netlist as it is.
 | Smallest trim step | above 0 % | 0.584 | 0.582 | 0.508 | trim |
 | Largest loop gain at the wanted point | 0 dB | -2.37 | -2.97 | -1.95 | loop |
 | Phase margin (no unity crossing) | 45 deg | 180 | 180 | 180 | loop |
-| Largest loop gain of the core alone, Magic's full extraction | 0 dB | -2.27 | -2.88 | -1.81 | core_loop |
+| Largest loop gain of the core alone, Magic's full extraction | 0 dB | -2.31 | -2.92 | -1.86 | core_loop |
 | Smallest distance of the return ratio from +1 (open) | 0.5 | 0.268 | 0.310 | 0.241 | loop |
 | Start-up threshold against the lower and wanted crossings | 50 mV each | 312, 315 mV | 439, 153 mV | 131, 550 mV | loop |
 | Undershoot of V_TOP after a trim edge (open) | 5 % | 10.2 | 4.2 | 6.9 | main |
@@ -70,9 +70,16 @@ signoff/ztc_core.toml`, which simulates Magic's netlist as it is.
 | Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | logic |
 | Own rule script: LU.b and wide-metal spacing violations | 0 | 0, 0 | | | rules |
 | Drawn core area | 0.04 mm2 | 26,858 um2 | | | ztc_core |
-| Model against transistors, -20 to 85 C at the calibrated code | 1 % | MODEL_TT | MODEL_SC | MODEL_FH | model |
-| Worst setup and hold slack of sar_cal, slow and fast, 5% derate | 0 ns | SETUP, HOLD | | | flow |
-| Routing violations of sar_cal | 0 | ROUTE | | | flow |
+| Model against transistors, -20 to 85 C at the calibrated code | 1 % | 0.092 | 0.070 | 0.126 | model |
+| Worst setup and hold slack of sar_cal, slow and fast stdcell corners, 5% derate | 0 ns | 999, 0.141 | | | flow |
+| Routing violations of sar_cal | 0 | 0 | | | flow |
+
+The setup slack of sar_cal is what the port budgets leave (80% of the
+5 us period goes to the shifters, the pad and the comparator), and the
+register-to-register paths have about 5 us. The hold slack is that of the
+fast corner, on the first stage of the core_ok sample register. The model
+row compares the Verilog-A model, fitted at each corner by the model bench,
+with the extracted core (doc/datasheet.rst gives its parameters).
 
 Rows marked open miss their limit and stand in signoff/pending with the
 attempts made (doc/failures.rst). The stretch row (drift of 120 ppm/C or
@@ -88,7 +95,7 @@ Extraction against schematic, the latter from the same benches run with
 
 | Figure | View | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Calibrated current, uA | extracted | 9.92 to 10.10 | 9.88 to 10.10 | 9.93 to 10.05 |
+| Calibrated current, uA | extracted | 9.92 to 10.10 | 9.87 to 10.10 | 9.92 to 10.05 |
 | | schematic | 9.91 to 10.09 | 9.91 to 10.09 | 9.93 to 10.05 |
 | Drift, ppm/C | extracted | 46.6 | 63.1 | 96.8 |
 | | schematic | 46.5 | 64.1 | 96.2 |
