@@ -77,8 +77,10 @@ to 21). Where a run does not exist yet, the table says so.
        late.
      - serious
      - One synchronising flop each, decisions on edges 2 to 7.
-     - main with release mid-period. The logic bench with a release-phase
-       sweep is not built into the sign-off yet.
+     - main with release mid-period, and the logic_bench row: the logic
+       bench releases rst_n at 20 phases over one period (steps of 0.05)
+       at code 37 and at ten phases over the 64 codes, each ending in the
+       same code after 7 edges.
    * - 9
      - Enabling the pad copy and comparator inside the first decision
        period disturbs the mirror gate.
@@ -134,8 +136,9 @@ to 21). Where a run does not exist yet, the table says so.
      - rst_n must be low until vddd is valid (README, Ports). The slow-ramp
        deck pulses rst_n low while vdda is still low. sar_cal has no
        initial values, and core_ok falling returns it to reset at any time.
-     - mode_slow_ramp row. The reset test of the logic bench is not built
-       into the sign-off yet.
+     - mode_slow_ramp row, and the logic_reset row (unknown outputs of
+       the logic bench after reset and after a wake with unknown core_ok
+       samples).
 
 First cut as built
 ------------------
