@@ -1,5 +1,7 @@
 # Noise reader tests
 
+import shutil
+import subprocess
 import tempfile
 import unittest
 from pathlib import Path
@@ -15,6 +17,21 @@ R_SERIES = 10e3
 R_SHUNT = 1e6
 CAPACITANCE = 100e-12
 
+RC_RAW = None
+
+
+def setUpModule():
+    """Simulate the RC case deck once, so the readers see ngspice's own output."""
+    global RC_RAW
+    folder = Path(tempfile.mkdtemp(prefix="noise_rc_"))
+    unittest.addModuleCleanup(shutil.rmtree, folder)
+    shutil.copy(CASES / "noise_rc.spice", folder)
+    print(f"\ntest_noise: simulating noise_rc.spice in {folder}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "noise_rc.spice"], cwd=folder, capture_output=True, text=True)
+    RC_RAW = folder / "noise_rc.raw"
+    if result.returncode != 0 or not RC_RAW.exists():
+        raise RuntimeError(f"ngspice did not write noise_rc.raw (exit {result.returncode}): {result.stderr[-500:]}")
+
 
 def rc_density(frequency, resistance):
     # one resistor's thermal noise at the shunt node of the case deck
@@ -25,7 +42,7 @@ def rc_density(frequency, resistance):
 
 class RawFile(unittest.TestCase):
     def setUp(self):
-        self.plot, self.names, self.table = read_ascii_raw(CASES / "noise_rc.raw")
+        self.plot, self.names, self.table = read_ascii_raw(RC_RAW)
 
     def test_header(self):
         self.assertEqual(self.plot, "Noise Spectral Density Curves")
@@ -44,7 +61,7 @@ class RawFile(unittest.TestCase):
 
 class Contributions(unittest.TestCase):
     def setUp(self):
-        _, self.names, self.table = read_ascii_raw(CASES / "noise_rc.raw")
+        _, self.names, self.table = read_ascii_raw(RC_RAW)
 
     def test_devices_without_their_parts(self):
         devices = device_contributions(self.names, self.table)
@@ -96,7 +113,7 @@ class Integral(unittest.TestCase):
         self.assertAlmostEqual(integrated_rms(frequency, density) / exact, 1, places=9)
 
     def test_rc_case_against_kt_over_c(self):
-        _, names, table = read_ascii_raw(CASES / "noise_rc.raw")
+        _, names, table = read_ascii_raw(RC_RAW)
         frequency = table[:, 0]
         parallel = R_SERIES * R_SHUNT / (R_SERIES + R_SHUNT)
         corner = 1 / (2 * np.pi * parallel * CAPACITANCE)
@@ -123,7 +140,7 @@ class BadRawFiles(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.addCleanup(self.folder.cleanup)
-        self.lines = (CASES / "noise_rc.raw").read_text().splitlines()
+        self.lines = RC_RAW.read_text().splitlines()
 
     def write(self, lines):
         path = Path(self.folder.name) / "case.raw"
