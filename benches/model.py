@@ -136,7 +136,7 @@ def main(arguments):
     figure("code_error_pct", code_error)
     figure("code", code)
     figure("step_pct", parameters["step"] * 100)
-    figure("tc1_ppm", parameters["tc1"] * 1e6 + parameters["tc1_per_code"] * (code - parameters["code_mid"]) * 1e6)
+    figure("tc1_ppm", temperature_term["tc1"] * 1e6)
     figure("tc_ppm", box_tc_ppm(model_temps, model_values, t_nominal=TEMP_REF_C))
     figure("line_pct_per_v", parameters["line"] * 100)
 

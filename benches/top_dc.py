@@ -226,6 +226,7 @@ class TopBench:
         self.cells_file = self.folder / f"{bench}_cells.spice"
         self.cells_file.write_text(f"* cells of the analog top not in the signoff netlist\n\n{cells_text}")
         self.top_node = flat_node(every, CORE_PATH, CORE_NODE)
+        self.switch_nodes = [flat_node(every, CORE_PATH, f"short{bit}") for bit in range(TRIM_BITS)]
         shutil.copy(KIT_SPICEINIT, self.folder / ".spiceinit")
 
     def deck(self, title, code, calibrating, control, reltol=OP_RELTOL, ramp=False):
@@ -432,6 +433,22 @@ set num_threads=1
         print(f"{self.bench}: code {code:06b} ({code})", flush=True)
         return code
 
+    def check_switches(self, name, codes, supply, data):
+        """Fail unless every trim switch gate follows its bit at every point of a sweep.
+
+        A DC sweep carries each shifter's latch over from the point before, so
+        a latch that failed to flip would leave a wrong code without an error.
+        """
+        for bit, node in enumerate(self.switch_nodes):
+            gate = data[f"v({node})"]
+            for code, vdd, volts in zip(codes, supply, gate):
+                inserted = (int(round(code)) >> bit) & 1
+                if (inserted and volts > LOGIC_LOW * vdd) or (not inserted and volts < LOGIC_HIGH * vdd):
+                    raise BenchError(
+                        f"{name}: the switch of bit {bit} sits at {volts:.3g} V at code {int(round(code))}, "
+                        f"so its shifter did not follow the code"
+                    )
+
     def held_sweep(self, name, variable, center, start, stop, step, code, temp=None):
         """Delivered current with the code held and the comparator off, swept from center out to both ends.
 
@@ -451,12 +468,13 @@ set num_threads=1
             (self.folder / f"{output}.txt").unlink(missing_ok=True)
             # hold the temperature of the operating point, unless it is swept
             control = [] if temp is None or variable == "temp" else [f"option temp={temp:g}"]
+            vectors = ["i(viout)", f"v({self.top_node})"] + [f"v({node})" for node in self.switch_nodes]
             control += [
                 "set wr_vecnames",
                 "set wr_singlescale",
-                f"save i(viout) v({self.top_node})",
+                f"save {' '.join(vectors)}",
                 f"dc {variable} {center:g} {end:g} {signed_step:g}",
-                f"wrdata {output}.txt i(viout) v({self.top_node})",
+                f"wrdata {output}.txt {' '.join(vectors)}",
             ]
             title = f"{self.bench} sweep to {end:g}, code {code:06b} held"
             self.simulate(output, self.deck(title, code, False, "\n".join(control), SWEEP_RELTOL))
@@ -479,6 +497,9 @@ set num_threads=1
                     f"{output}: the sweep starts {start_error:+.2%} off the held operating point, "
                     "so it left the held state"
                 )
+            codes = scale if variable == "VCODE" else np.full(scale.shape, code)
+            supply = scale if variable == "VDDA" else np.full(scale.shape, self.settings["vdd"])
+            self.check_switches(output, codes, supply, data)
             first = 1 if index else 0
             axis.append(scale[first:])
             current.append(data["i(viout)"][first:])
