@@ -176,7 +176,7 @@ the sixth.
      - 2 us at least
    * - 5
      - Six decisions, at clock edges 2 to 7 after the release
-     - 30 us at 200 kHz
+     - within 35 us of the release at 200 kHz
    * - 6
      - done set, pad copy and comparator off, half-step segment inserted
      - edge 7 (edge 8 if core_ok rises just before the release)
