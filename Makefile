@@ -1,5 +1,7 @@
 # mektrimbias build and runs
 
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD := build
 CONFIG := signoff/mektrimbias.toml
@@ -9,9 +11,26 @@ CONFIG := signoff/mektrimbias.toml
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cosim model venv gmid test tt corners crossings rules clean layout extraction plots
+.PHONY: all cosim model venv gmid test tt corners crossings rules clean layout extraction plots help
 
 all: cosim model venv
+
+# list the targets
+help:
+	@echo "make all          compile sar_cal for d_cosim and the Verilog-A model, set up the venv (about 10 s)"
+	@echo "make layout       draw ztc_core into build/gds and its picture doc/ztc_core.png"
+	@echo "make extraction   extract the drawn core with Magic into build/extracted"
+	@echo "make tt           whole circuit at the typical corner, prints the delivered current (about 2 min)"
+	@echo "make test         unit tests of the measurements, scripts and compiled model (about 1 min)"
+	@echo "make logic        self-checking bench of sar_cal in Icarus"
+	@echo "make flow         route sar_cal through the kit's stock OpenROAD flow and time it"
+	@echo "make rules        the project's own layout rules on the drawn core"
+	@echo "make gmid         gm/ID tables of the hv devices"
+	@echo "make plots        datasheet plots from a signoff run (SPEC=folder)"
+	@echo "make datasheet    plots and the key parameter table of the datasheet"
+	@echo "make crossings    shortest benches at the corner crossings, outside CI"
+	@echo "make model-record held current of all codes over temperature from the model, outside CI"
+	@echo "make clean        remove build/"
 
 # python with gdstk and klayout
 venv: $(PYTHON)
@@ -43,8 +62,11 @@ test: venv
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # whole circuit at the typical corner
-tt: cosim
-	signoff sim $(CONFIG) main --corner tt
+# signoff sim fails on any missed row, the open rows of the project's own
+# included, so the summary reads its row lines and exits on function_typical.
+tt: cosim model
+	signoff sim $(CONFIG) main --corner tt 2>&1 | tee $(BUILD)/tt.log
+	python3 scripts/tt_report.py $(BUILD)/tt.log
 
 # own LU.b and wide-metal spacing on the drawn core
 rules: venv
@@ -96,7 +118,6 @@ flow:
 # so no tool writes beside the kit or into the work tree.
 GDS := $(BUILD)/gds/ztc_core.gds
 KIT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-PDK_ROOT ?= /opt/pdk
 
 layout: $(GDS) doc/ztc_core.png
 

@@ -39,6 +39,7 @@ def main(arguments):
     figure("gain_db", margins["gain_db"])
     figure("pm_deg", margins["pm_deg"])
     figure("t_dc", margins["t_dc"])
+    figure("dc_margin", 1.0 - margins["t_dc"])
     figure("min_return_distance", margins["min_distance"])
 
     # crossings of feed and load, V_TOP falling in time

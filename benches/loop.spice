@@ -10,7 +10,9 @@
 .include $ROOT/benches/core_inputs.inc
 
 .param vdd=3.3 vddd=1.2
-.option method=gear reltol=1e-4
+* A tighter charge tolerance than the default 1e-14 C keeps the kick of
+* the open copy from stopping a mismatch sample with 'timestep too small'.
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 * supplies
 VA vdda 0 {vdd}

@@ -81,6 +81,11 @@ Pins
      - output
      - vddd
      - Calibration finished, code held
+   * - cal_err
+     - output
+     - vddd
+     - Set with done when the held code is 0 or 63, and when a calibration
+       is abandoned. Cleared by rst_n
    * - trim_code[5:0]
      - output
      - vddd
@@ -186,10 +191,58 @@ The least time from vdda reaching its final value to the release of rst_n is
 while vdda still rises are wrong. On a ramp of 33 mV/us the core delivers
 about 4% less current than when settled, and the code comes out 9 steps high.
 
-If core_ok falls at any time, also after done, sar_cal returns to its reset
-state and calibrates again once core_ok is back. The delivered current after
-done sits half a trim step above the calibrated one, so the quantisation
-error is plus or minus half a step.
+The delivered current after done sits half a trim step above the
+calibrated one, so the quantisation error is plus or minus half a step.
+
+Supply dips and the calibration alarm
+-------------------------------------
+
+Only a release of rst_n starts a calibration. A search during a supply
+recovery would decide with the pad copy out of compliance, so sar_cal never
+searches on its own after a dip. done and cal_err then read as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - done
+     - cal_err
+     - Code and current
+   * - Search ends inside the range
+     - set
+     - clear
+     - Held, iout half a step above the calibrated current
+   * - Search ends at code 0 or 63 (pad open, pad shorted, or a current at
+       an end of the trim range)
+     - set
+     - set
+     - Held at the end code
+   * - core_ok falls after done (vdda dip)
+     - stays set
+     - stays clear
+     - Held. The start-up block restarts the core, and iout returns with the
+       held code
+   * - core_ok falls at the clock edge after done
+     - set
+     - set
+     - Held, but the last decision may have been taken on a collapsing pad
+   * - core_ok falls after it was qualified and before done
+     - clear
+     - set
+     - Reset code 100000, pad copy and comparator on, no decision until the
+       next release of rst_n
+   * - rst_n low
+     - clear
+     - clear
+     - Reset code 100000
+
+When cal_err is set, pulse rst_n low once the supplies are good to
+calibrate again. At code 0 or 63 the search cannot tell a current at an end
+of the range from one beyond it, so cal_err says that the code sits at an
+end of the range, not that the part is bad. An open pad ends at code 0 and a
+shorted pad at code 63, and both raise cal_err.
+
+DIP_FIGURES
 
 Key parameters
 ==============

@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and the fix. Figures name the run
-that made them. All of them come from the schematic, since no block is
-drawn yet.
+that made them and say whether it simulated the schematic or the extracted
+core.
 
 Loop gain of 0.3 out of reach
 -----------------------------
@@ -493,3 +493,16 @@ check). The fault counted as not caught.
 Fix: the testbench prints its failure and unknown-output counts and
 finishes normally, and the logic_bench and logic_reset rows judge the
 counts.
+
+Loop bench stopped in a mismatch sample
+---------------------------------------
+
+With 10 mismatch samples for the row loop_margin, sample 9 at tt stopped
+the loop bench with 'timestep too small' on the open copy's gate node at
+6.1 us, during the kick of its start-up transient. The other decks had
+already met the same stop at a trim edge and carry a charge tolerance of
+1e-16 C.
+
+Fix: the loop deck sets the same charge tolerance. All 10 samples at tt
+then ran, with 1 - T at DC from 0.327 to 0.354, and the nominal figures
+were unchanged to four digits (loop bench, extracted core).

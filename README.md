@@ -34,6 +34,52 @@ sits at the reference. The comparator then powers down and the code holds.
                                  level_up x9 <-- trim[5:0], half_step, pad_en, cmp_en
 ```
 
+## Getting started
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (the Makefile and CI take
+/opt/pdk when it is not set), ngspice 45 with its Icarus bridge (ivlng),
+Icarus Verilog, OpenVAF-reloaded (`openvaf`), the OpenROAD flow scripts
+under `$FLOW_HOME` with Yosys and OpenROAD, Magic and Netgen, Python 3.11
+or later with NumPy, KLayout's Python module in `$PYTHON_EXE` (gdstk is
+installed into a venv under build/ by `make`, and matplotlib by
+`make plots`), and the sign-off command `signoff`. `make help` lists every
+target.
+
+Build the logic and the model, draw and extract the core (about 10 s):
+
+    make all layout extraction
+
+Run the whole circuit at the typical corner (about 90 s). The run powers
+up, calibrates and prints the delivered current, the code and the rows
+that the main bench holds, each marked met, open (listed in
+signoff/pending) or out of reach (with its recorded attempts). It exits 0
+whenever the row function_typical holds:
+
+    make tt
+
+It ends like this today:
+
+    delivered current at tt: 9.981 uA (code 29)
+      ...
+    tt: function_typical holds. This is a look at one corner, not a sign-off.
+
+Run the unit tests of the measurement package, the bench scripts and the
+compiled model (about TEST_TIME):
+
+    make test
+
+Sign off every configuration as CI does (about CI_TIME on 8 cores):
+
+    signoff run signoff/ztc_core.toml
+    signoff run signoff/mektrimbias.toml
+
+Only a run whose last line reads SIGNOFF PASS is signed off. Today both
+end SIGNOFF OPEN, because the rows of signoff/pending are still open
+(some of them out of reach after their recorded attempts), and every other
+check passes. `.ci/run` installs what it needs, builds everything from
+source, runs the tests and then `signoff run` on every configuration in
+signoff/, and prints signoff/pending.
+
 ## Results
 
 ztc_core is drawn (below), and every figure in the table comes from a run
@@ -128,32 +174,6 @@ A substrate tie ring surrounds the block. `signoff run signoff/ztc_core.toml` ru
 LVS against the schematic, the extraction, the core's own loop bench and
 the project's rule script for LU.b and the wide-metal spacing rules.
 
-## Getting started
-
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its Icarus
-bridge (ivlng), Icarus Verilog, OpenVAF-reloaded (`openvaf`), the
-OpenROAD flow scripts under `$FLOW_HOME` with Yosys and OpenROAD, Python 3
-with NumPy, KLayout's Python module in `$PYTHON_EXE` (gdstk is installed
-into a venv under build/ by `make`, and matplotlib by `make plots`), and the
-sign-off command `signoff`. Only a run whose last line
-reads SIGNOFF PASS is signed off.
-
-Build the logic and the venv, draw and extract the core:
-
-    make all layout extraction
-
-Run the whole circuit at the typical corner, which prints the delivered
-current (iout_ua):
-
-    make tt
-
-Run the tests of the measurement package and the scripts:
-
-    make test
-
-`.ci/run` installs what it needs, builds everything from source, runs the
-tests and then `signoff run` on every configuration in signoff/.
-
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -167,6 +187,7 @@ tests and then `signoff run` on every configuration in signoff/.
 | clk | input | vddd | 200 kHz calibration clock |
 | rst_n | input | vddd | Calibration starts after release |
 | done | output | vddd | Calibration finished, code held |
+| cal_err | output | vddd | Set with done when the held code is 0 or 63, and when a calibration is abandoned; cleared by rst_n |
 | trim_code[5:0] | output | vddd | Held code |
 
 rst_n must be held low until vddd is valid. sar_cal has no other power-on
@@ -180,11 +201,28 @@ steps high, so rst_n must not be released before the ramp ends.
 Calibration starts at the first clock edge after the synchronised rst_n is
 high and core_ok has been high at the last two clock edges. Six decisions
 take clock edges 2 to 7 after release when core_ok was already high before
-release, and edges 3 to 8 when core_ok rises just before it. If core_ok
-falls at any time, sar_cal returns to its reset state and calibrates again
-once core_ok is back. The two core_ok samples have no reset, so whatever
-state they wake in, unknown included, is shifted out in two clock edges,
-and core_ok may be high from the first clock edge.
+release, and edges 3 to 8 when core_ok rises just before it. The two
+core_ok samples have no reset, so whatever state they wake in, unknown
+included, is shifted out in two clock edges, and core_ok may be high from
+the first clock edge.
+
+Only a release of rst_n starts a calibration. A search taken during a
+supply recovery would decide with the pad copy out of compliance, so
+sar_cal never searches on its own after a dip:
+
+| Event | done | cal_err | Code and current |
+|---|---|---|---|
+| Search ends inside the range | set | clear | Held, iout half a step above the calibrated current |
+| Search ends at code 0 or 63 (pad open, pad shorted, or a current at an end of the trim range) | set | set | Held at the end code |
+| core_ok falls after done | stays set | stays clear | Held. The start-up block restarts the core and iout returns with the held code |
+| core_ok falls at the edge after done | set | set | Held, but the last decision may have been taken on a collapsing pad |
+| core_ok falls after it was qualified and before done | clear | set | Reset code 100000, pad copy and comparator on, no further decision until the next release of rst_n |
+| rst_n low | clear | clear | Reset code 100000 |
+
+When cal_err is set, pulse rst_n low to calibrate again once the supplies
+are good. At code 0 or 63 the search cannot tell a current at an end of
+the range from one beyond it, so cal_err says that the code sits at an end
+of the range, not that the part is bad.
 
 core_ok reads high once the core runs and vdda is above 2.10 to 2.52 V,
 depending on the corner and the code, which leaves at least 100 mV below
