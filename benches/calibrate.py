@@ -22,7 +22,7 @@ WINDOW = (55e-6, 70e-6)
 DECISIONS = 6
 SAMPLE_BEFORE_EDGE = 20e-9
 TRIM = [f"v(trim{bit})" for bit in range(5, -1, -1)]
-VECTORS = ["v(clk)", "v(rst_n)", "v(done)", *TRIM, "v(pad)", "v(vref)", "v(vddd)", "i(viout)", "v(xdut.top)"]
+VECTORS = ["v(clk)", "v(rst_n)", "v(done)", *TRIM, "v(pad)", "v(vref)", "v(vddd)", "i(viout)", "v(xdut.top)", "v(cal_err)"]
 PERIOD = 5e-6
 
 
@@ -76,6 +76,7 @@ def main(arguments):
     figure("top_undershoot_pct", undershoot)
     for error in errors:
         figure("pad_error_mv", error)
+    figure("cal_err", int(data["v(cal_err)"][-1] > threshold))
 
 
 if __name__ == "__main__":

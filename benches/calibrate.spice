@@ -32,7 +32,7 @@ RREF ref_src vref 1k
 
 XDUT vdda vddd 0 iout pad vref trim5 trim4 trim3 trim2 trim1 trim0 half_step pad_en cmp_en cmp_hi core_ok
 + mektrimbias
-XLOGIC vddd 0 clk rst_n core_ok cmp_hi trim5 trim4 trim3 trim2 trim1 trim0 half_step pad_en cmp_en done
+XLOGIC vddd 0 clk rst_n core_ok cmp_hi trim5 trim4 trim3 trim2 trim1 trim0 half_step pad_en cmp_en done cal_err
 + sar_cal_dig
 
 * off-chip resistor and pad
@@ -48,9 +48,9 @@ XMLOAD diode diode 0 0 sg13_hv_nmos w=2u l=2u
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(pad) v(vref) v(vddd) i(VIOUT) v(xdut.top)
+save v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(pad) v(vref) v(vddd) i(VIOUT) v(xdut.top) v(cal_err)
 tran 20n 70u
-wrdata calibrate.txt v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(pad) v(vref) v(vddd) i(VIOUT) v(xdut.top)
+wrdata calibrate.txt v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(pad) v(vref) v(vddd) i(VIOUT) v(xdut.top) v(cal_err)
 .endc
 
 .end

@@ -22,7 +22,7 @@ from measure.cli import figure, run, run_folder  # noqa: E402
 
 WINDOW = (105e-6, 120e-6)
 TRIM = [f"v(trim{bit})" for bit in range(5, -1, -1)]
-VECTORS = ["v(clk)", "v(rst_n)", "v(done)", *TRIM, "v(vddd)", "i(viout)", "i(va)", "v(xdut.top)", "v(pad)"]
+VECTORS = ["v(clk)", "v(rst_n)", "v(done)", *TRIM, "v(vddd)", "i(viout)", "i(va)", "v(xdut.top)", "v(pad)", "v(cal_err)"]
 DECISIONS = 6
 PERIOD = 5e-6
 PAD_SPAN = 0.5e-6
@@ -66,6 +66,7 @@ def main(arguments):
     figure("code", code_from_bits(levels, threshold))
     figure("top_undershoot_pct", undershoot)
     figure("pad_settle_mv", pad_settle * 1e3)
+    figure("cal_err", int(data["v(cal_err)"][-1] > threshold))
 
 
 if __name__ == "__main__":

@@ -30,7 +30,7 @@ RREF ref_src vref 1k
 
 XDUT vdda vddd 0 iout pad vref trim5 trim4 trim3 trim2 trim1 trim0 half_step pad_en cmp_en cmp_hi core_ok
 + mektrimbias
-XLOGIC vddd 0 clk rst_n core_ok cmp_hi trim5 trim4 trim3 trim2 trim1 trim0 half_step pad_en cmp_en done
+XLOGIC vddd 0 clk rst_n core_ok cmp_hi trim5 trim4 trim3 trim2 trim1 trim0 half_step pad_en cmp_en done cal_err
 + sar_cal_dig
 
 * off-chip resistor and pad

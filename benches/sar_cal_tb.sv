@@ -8,7 +8,8 @@ module sar_cal_tb;
     localparam int QUALIFY_EDGES = 2;
     localparam int DONE_EDGES = 7;
     localparam int LATE_EDGES = QUALIFY_EDGES + 6;
-    localparam logic [9:0] RESET_STATE = {6'b100000, 1'b0, 1'b1, 1'b1, 1'b0};
+    localparam logic [10:0] RESET_STATE = {6'b100000, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0};
+    localparam logic [10:0] ABANDONED_STATE = {6'b100000, 1'b0, 1'b1, 1'b1, 1'b0, 1'b1};
 
     logic       clk;
     logic       rst_n;
@@ -19,10 +20,14 @@ module sar_cal_tb;
     logic       pad_en;
     logic       cmp_en;
     logic       done;
+    logic       cal_err;
 
     logic [5:0] target;
     logic       cmp_flip;
+    logic       cmp_stuck;
+    logic       cmp_stuck_level;
 
+    logic       hot_rst_n;
     logic       hot_core_ok;
     logic       hot_cmp_hi;
     logic [5:0] hot_trim;
@@ -30,6 +35,7 @@ module sar_cal_tb;
     logic       hot_pad_en;
     logic       hot_cmp_en;
     logic       hot_done;
+    logic       hot_cal_err;
     logic [5:0] hot_target;
     logic       hot_finished;
 
@@ -40,12 +46,13 @@ module sar_cal_tb;
     logic       wake_pad_en [2];
     logic       wake_cmp_en [2];
     logic       wake_done [2];
+    logic       wake_cal_err [2];
     logic [5:0] wake_target [2];
     logic [1:0] wake_finished;
 
-    logic [9:0] outputs;
-    logic [9:0] hot_outputs;
-    logic [9:0] wake_outputs [2];
+    logic [10:0] outputs;
+    logic [10:0] hot_outputs;
+    logic [10:0] wake_outputs [2];
 
     int failures;
     int unknown_outputs;
@@ -53,11 +60,12 @@ module sar_cal_tb;
     bit hot_check_unknown;
 
     // Compare the trial code with the target like the pad against vref
-    assign cmp_hi     = (trim > target) ^ cmp_flip;
+    // A stuck comparator stands for an open pad (high) or a shorted one (low).
+    assign cmp_hi     = cmp_stuck ? cmp_stuck_level : (trim > target) ^ cmp_flip;
     assign hot_cmp_hi = hot_trim > hot_target;
 
-    assign outputs     = {trim, half_step, pad_en, cmp_en, done};
-    assign hot_outputs = {hot_trim, hot_half_step, hot_pad_en, hot_cmp_en, hot_done};
+    assign outputs     = {trim, half_step, pad_en, cmp_en, done, cal_err};
+    assign hot_outputs = {hot_trim, hot_half_step, hot_pad_en, hot_cmp_en, hot_done, hot_cal_err};
 
     // These instances see core_ok high from the first edge, so their core_ok
     // samples stay unknown until shifted out. The first is released ahead of
@@ -65,7 +73,7 @@ module sar_cal_tb;
     for (genvar index = 0; index < 2; index++) begin : wake
         assign wake_cmp_hi[index]  = wake_trim[index] > wake_target[index];
         assign wake_outputs[index] = {wake_trim[index], wake_half_step[index], wake_pad_en[index],
-                                      wake_cmp_en[index], wake_done[index]};
+                                      wake_cmp_en[index], wake_done[index], wake_cal_err[index]};
 
         sar_cal dut (
             .clk       (clk),
@@ -76,7 +84,8 @@ module sar_cal_tb;
             .half_step (wake_half_step[index]),
             .pad_en    (wake_pad_en[index]),
             .cmp_en    (wake_cmp_en[index]),
-            .done      (wake_done[index])
+            .done      (wake_done[index]),
+            .cal_err   (wake_cal_err[index])
         );
     end
 
@@ -89,31 +98,42 @@ module sar_cal_tb;
         .half_step (half_step),
         .pad_en    (pad_en),
         .cmp_en    (cmp_en),
-        .done      (done)
+        .done      (done),
+        .cal_err   (cal_err)
     );
 
-    // This instance sees rst_n high from power-up and must recover by core_ok
+    // This instance sees rst_n high from power-up and must recover by a pulse of rst_n
     sar_cal hot_dut (
         .clk       (clk),
-        .rst_n     (1'b1),
+        .rst_n     (hot_rst_n),
         .core_ok   (hot_core_ok),
         .cmp_hi    (hot_cmp_hi),
         .trim      (hot_trim),
         .half_step (hot_half_step),
         .pad_en    (hot_pad_en),
         .cmp_en    (hot_cmp_en),
-        .done      (hot_done)
+        .done      (hot_done),
+        .cal_err   (hot_cal_err)
     );
 
-    function automatic logic [9:0] done_state(logic [5:0] code);
-        return {code, 1'b1, 1'b0, 1'b0, 1'b1};
+    // A held code at either end of the range raises cal_err
+    function automatic logic range_error(logic [5:0] code);
+        return code == 6'd0 || code == 6'd63;
+    endfunction
+
+    function automatic logic [10:0] done_state(logic [5:0] code);
+        return {code, 1'b1, 1'b0, 1'b0, 1'b1, range_error(code)};
+    endfunction
+
+    function automatic logic [10:0] flagged_done_state(logic [5:0] code);
+        return {code, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1};
     endfunction
 
     // Decided bits of the target, the next trial bit set
-    function automatic logic [9:0] trial_state(logic [5:0] code, int decisions);
+    function automatic logic [10:0] trial_state(logic [5:0] code, int decisions);
         logic [5:0] decided;
         decided = code & ~(6'b111111 >> decisions);
-        return {decided | (6'b100000 >> decisions), 1'b0, 1'b1, 1'b1, 1'b0};
+        return {decided | (6'b100000 >> decisions), 1'b0, 1'b1, 1'b1, 1'b0, 1'b0};
     endfunction
 
     task automatic fail(string message);
@@ -121,7 +141,7 @@ module sar_cal_tb;
         $display("FAIL at %0.0f ns: %s", $realtime, message);
     endtask
 
-    task automatic expect_outputs(string where, logic [9:0] actual, logic [9:0] expected);
+    task automatic expect_outputs(string where, logic [10:0] actual, logic [10:0] expected);
         if (actual !== expected)
             fail($sformatf("%s: outputs %b, expected %b", where, actual, expected));
     endtask
@@ -213,17 +233,52 @@ module sar_cal_tb;
         expect_outputs($sformatf("%s, done", where), outputs, done_state(code));
     endtask
 
-    // Drop core_ok between edges and expect the reset state by the second edge
-    task automatic brown_out(string where, int low_edges);
+    // Hold the outputs through a long low and a new rise of core_ok
+    task automatic expect_no_restart(string where, logic [10:0] expected);
+        repeat (12) next_edge();
+        expect_outputs($sformatf("%s, core_ok low", where), outputs, expected);
         at_phase(0.3);
-        core_ok = 1'b0;
-        repeat (2) next_edge();
-        expect_outputs($sformatf("%s, second edge after core_ok fell", where), outputs, RESET_STATE);
-        repeat (low_edges) next_edge();
-        expect_outputs($sformatf("%s, core_ok low", where), outputs, RESET_STATE);
+        core_ok = 1'b1;
+        repeat (15) begin
+            next_edge();
+            expect_outputs($sformatf("%s, core_ok back", where), outputs, expected);
+        end
     endtask
 
-    function automatic int unknown_bits(logic [9:0] value);
+    // Release with core_ok qualified and drop it 0.3 of a period after edge
+    // fall_edge, counted from the release. The decision taken at the next
+    // edge still sees the earlier samples.
+    task automatic drop_in_search(string where, logic [5:0] code, int fall_edge);
+        enter_reset(code);
+        at_phase(0.5);
+        rst_n = 1'b1;
+        repeat (fall_edge) next_edge();
+        #(0.3 * PERIOD);
+        core_ok = 1'b0;
+
+        next_edge();
+        if (fall_edge < 1) begin
+            expect_outputs($sformatf("%s, first edge after the fall", where), outputs, RESET_STATE);
+            repeat (5) next_edge();
+            expect_outputs($sformatf("%s, waiting", where), outputs, RESET_STATE);
+        end else if (fall_edge < DONE_EDGES - 1) begin
+            expect_outputs($sformatf("%s, first edge after the fall", where), outputs,
+                           trial_state(code, fall_edge));
+            next_edge();
+            expect_outputs($sformatf("%s, abandoned", where), outputs, ABANDONED_STATE);
+            expect_no_restart(where, ABANDONED_STATE);
+        end else if (fall_edge == DONE_EDGES - 1) begin
+            expect_outputs($sformatf("%s, done", where), outputs, done_state(code));
+            next_edge();
+            expect_outputs($sformatf("%s, edge after done", where), outputs, flagged_done_state(code));
+            expect_no_restart(where, flagged_done_state(code));
+        end else begin
+            expect_outputs($sformatf("%s, first edge after the fall", where), outputs, done_state(code));
+            expect_no_restart(where, done_state(code));
+        end
+    endtask
+
+    function automatic int unknown_bits(logic [10:0] value);
         int count;
         count = 0;
         foreach (value[bit_index])
@@ -253,15 +308,26 @@ module sar_cal_tb;
     always #(PERIOD / 2) clk = !clk;
 
     // Power up with rst_n high, as in a supply ramp that breaks the port rule
+    // core_ok cannot reset the search, so the state is unknown until rst_n is
+    // pulsed, and unknowns are counted from the pulse on.
     initial begin
         int edges;
 
+        hot_rst_n    = 1'b1;
         hot_core_ok  = 1'b0;
         hot_target   = 6'd45;
         hot_finished = 1'b0;
         repeat (2) next_edge();
+
+        at_phase(0.25);
+        hot_rst_n = 1'b0;
+        #1;
         hot_check_unknown = 1'b1;
-        expect_outputs("rst_n high at power-up, core_ok low", hot_outputs, RESET_STATE);
+        expect_outputs("rst_n pulsed after power-up, core_ok low", hot_outputs, RESET_STATE);
+        at_phase(0.5);
+        hot_rst_n = 1'b1;
+        repeat (2) next_edge();
+        expect_outputs("rst_n released after power-up, core_ok low", hot_outputs, RESET_STATE);
 
         at_phase(0.6);
         hot_core_ok = 1'b1;
@@ -271,9 +337,9 @@ module sar_cal_tb;
             edges++;
         end
         if (edges != LATE_EDGES)
-            fail($sformatf("rst_n high at power-up: done %0d edges after core_ok, expected %0d",
+            fail($sformatf("rst_n pulsed after power-up: done %0d edges after core_ok, expected %0d",
                            edges, LATE_EDGES));
-        expect_outputs("rst_n high at power-up, done", hot_outputs, done_state(hot_target));
+        expect_outputs("rst_n pulsed after power-up, done", hot_outputs, done_state(hot_target));
         hot_finished = 1'b1;
     end
 
@@ -311,16 +377,19 @@ module sar_cal_tb;
     end
 
     initial begin
-        clk      = 1'b0;
-        rst_n    = 1'b0;
-        core_ok  = 1'b0;
-        target   = 6'd0;
-        cmp_flip = 1'b0;
-        failures = 0;
+        clk       = 1'b0;
+        rst_n     = 1'b0;
+        core_ok   = 1'b0;
+        target    = 6'd0;
+        cmp_flip  = 1'b0;
+        cmp_stuck = 1'b0;
+        cmp_stuck_level = 1'b0;
+        failures  = 0;
         unknown_outputs = 0;
 
         $display("checking the reset state at power-up");
         $display("checking a wake with core_ok high and unknown samples, release before and after the first edge");
+        $display("checking a wake with rst_n high, recovered by a pulse of rst_n");
         #1;
         check_unknown = 1'b1;
         expect_outputs("power-up with rst_n low", outputs, RESET_STATE);
@@ -333,7 +402,7 @@ module sar_cal_tb;
         repeat (15) next_edge();
         expect_outputs("rst_n low, core_ok qualified", outputs, RESET_STATE);
 
-        $display("searching every code, release phase swept");
+        $display("searching every code, release phase swept, cal_err at codes 0 and 63 only");
         for (int code = 0; code < 64; code++)
             search(code[5:0], 0.05 + 0.1 * (code % 10));
 
@@ -342,6 +411,17 @@ module sar_cal_tb;
         $display("sweeping the rst_n release over one period, one code");
         for (int step = 0; step < 20; step++)
             search(6'd37, 0.025 + 0.05 * step);
+
+        $display("checking cal_err with the comparator stuck high and stuck low");
+        cmp_stuck       = 1'b1;
+        cmp_stuck_level = 1'b1;
+        search(6'd0, 0.5);
+        cmp_stuck_level = 1'b0;
+        search(6'd63, 0.5);
+        cmp_stuck = 1'b0;
+
+        $display("checking that a new release clears cal_err and ends low at a mid code");
+        search(6'd22, 0.5);
 
         $display("checking rst_n low mid-search");
         enter_reset(6'd37);
@@ -388,19 +468,48 @@ module sar_cal_tb;
         repeat (3) next_edge();
         qualify_and_search("core_ok nine edges before release", 6'd9, 9);
 
-        $display("checking core_ok falling mid-search");
-        enter_reset(6'd44);
+        $display("checking a core_ok pulse of one edge after release, before qualification");
+        at_phase(0.25);
+        rst_n   = 1'b0;
+        core_ok = 1'b0;
+        target  = 6'd40;
+        repeat (3) next_edge();
         at_phase(0.5);
         rst_n = 1'b1;
-        repeat (4) next_edge();
-        brown_out("core_ok fell mid-search", 12);
-        qualify_and_search("recalibration after mid-search brown-out", 6'd44, -1);
+        repeat (3) next_edge();
+        at_phase(0.3);
+        core_ok = 1'b1;
+        at_phase(0.3);
+        core_ok = 1'b0;
+        repeat (6) begin
+            next_edge();
+            expect_outputs("core_ok fell before qualification", outputs, RESET_STATE);
+        end
+        qualify_and_search("core_ok back after an unqualified pulse", 6'd40, -1);
 
-        $display("checking core_ok falling after done");
+        $display("checking core_ok falling after release, before the first decision");
+        drop_in_search("core_ok fell before the first decision", 6'd17, 0);
+        qualify_and_search("core_ok back before the first decision", 6'd17, -1);
+
+        $display("checking core_ok falling mid-search, no restart on its return");
+        drop_in_search("core_ok fell after the first decision", 6'd44, 1);
+        search(6'd44, 0.5);
+        drop_in_search("core_ok fell between the third and fourth decisions", 6'd11, 4);
+        search(6'd11, 0.5);
+        drop_in_search("core_ok fell before the sixth decision", 6'd61, 5);
+        search(6'd61, 0.5);
+
+        $display("checking core_ok falling at the edge that sets done");
+        drop_in_search("core_ok seen low at the edge after done", 6'd26, 6);
+        search(6'd26, 0.5);
+
+        $display("checking core_ok falling after done, code held");
+        drop_in_search("core_ok fell just after done", 6'd35, 7);
         search(6'd50, 0.5);
-        target = 6'd13;
-        brown_out("core_ok fell after done", 12);
-        qualify_and_search("recalibration after brown-out", 6'd13, -1);
+        at_phase(0.3);
+        core_ok = 1'b0;
+        expect_no_restart("core_ok fell long after done", done_state(6'd50));
+        search(6'd13, 0.5);
 
         wait (hot_finished && &wake_finished);
         repeat (2) next_edge();

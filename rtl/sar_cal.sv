@@ -11,7 +11,8 @@ module sar_cal (
     output logic       half_step,
     output logic       pad_en,
     output logic       cmp_en,
-    output logic       done
+    output logic       done,
+    output logic       cal_err
 );
 
     // Two 5 us edges cover the settling of the core and pad to 0.1% after
@@ -23,6 +24,8 @@ module sar_cal (
     logic                     core_sync;
     logic                     qualified;
     logic [5:0]               trial;
+    logic [5:0]               decided;
+    logic                     confirming;
 
     // One synchronising stage each. A 5 us period leaves ample time to
     // resolve, so a second stage would only cost a cycle of calibration.
@@ -40,20 +43,39 @@ module sar_cal (
     assign core_sync = core_samples[0];
     assign qualified = &core_samples;
 
+    // Take the trial bit as the lowest set bit of trim
+    // Every lower bit stays clear until it becomes the trial bit.
+    assign trial = trim & -trim;
+
+    // Clear the trial bit if the pad is above vref, then set the next one
+    assign decided = (cmp_hi ? trim & ~trial : trim) | (trial >> 1);
+
     // Search trim from the top bit down
+    // Only a release of rst_n starts a search. cal_err without done marks
+    // an abandoned search, which waits for the next release.
     always_ff @(posedge clk or negedge rst_sync)
         if (!rst_sync) begin
-            trim  <= 6'b100000;
-            trial <= 6'b100000;
-            done  <= 1'b0;
-        end else if (!core_sync) begin
-            trim  <= 6'b100000;
-            trial <= 6'b100000;
-            done  <= 1'b0;
-        end else if (qualified && !done) begin
-            trim  <= (cmp_hi ? trim & ~trial : trim) | (trial >> 1);
-            trial <= trial >> 1;
-            done  <= trial[0];
+            trim       <= 6'b100000;
+            done       <= 1'b0;
+            cal_err    <= 1'b0;
+            confirming <= 1'b0;
+        end else if (done) begin
+            // The last decision was taken at the edge that sampled this
+            // core_sync, so a low sample means the pad may have been collapsing.
+            if (confirming && !core_sync)
+                cal_err <= 1'b1;
+            confirming <= 1'b0;
+        end else if (!cal_err) begin
+            if (qualified) begin
+                trim       <= decided;
+                done       <= trial[0];
+                cal_err    <= trial[0] && (decided == 6'd0 || decided == 6'd63);
+                confirming <= trial[0];
+            end else if (!trial[5]) begin
+                // Abandon a begun search once core_ok falls
+                trim    <= 6'b100000;
+                cal_err <= 1'b1;
+            end
         end
 
     // Hand over to the held code

@@ -9,8 +9,8 @@
 // Keep one input and one output vector, because d_cosim maps its node lists
 // onto the ports in declaration order with the first node as the MSB.
 module sar_cal_cosim (
-    input  logic [3:0] digital_in,
-    output logic [9:0] digital_out
+    input  logic [3:0]  digital_in,
+    output logic [10:0] digital_out
 );
 
     sar_cal calibration (
@@ -18,11 +18,12 @@ module sar_cal_cosim (
         .rst_n     (digital_in[2]),
         .core_ok   (digital_in[1]),
         .cmp_hi    (digital_in[0]),
-        .trim      (digital_out[9:4]),
-        .half_step (digital_out[3]),
-        .pad_en    (digital_out[2]),
-        .cmp_en    (digital_out[1]),
-        .done      (digital_out[0])
+        .trim      (digital_out[10:5]),
+        .half_step (digital_out[4]),
+        .pad_en    (digital_out[3]),
+        .cmp_en    (digital_out[2]),
+        .done      (digital_out[1]),
+        .cal_err   (digital_out[0])
     );
 
 endmodule
