@@ -222,7 +222,8 @@ searches on its own after a dip. done and cal_err then read as follows.
      - stays clear
      - Held. The start-up block restarts the core, and iout returns with the
        held code
-   * - core_ok falls at the clock edge after done
+   * - core_ok already sampled low at the edge of the last decision, seen
+       at the edge after done
      - set
      - set
      - Held, but the last decision may have been taken on a collapsing pad
@@ -242,7 +243,56 @@ of the range from one beyond it, so cal_err says that the code sits at an
 end of the range, not that the part is bad. An open pad ends at code 0 and a
 shorted pad at code 63, and both raise cal_err.
 
-DIP_FIGURES
+The mode decks of ``signoff run signoff/mektrimbias.toml`` show these
+cases on the whole circuit, ztc_core extracted and the other blocks as
+schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - Code
+     - done
+     - cal_err
+     - iout
+   * - vdda from its corner value to 2.0 V in 1 us after done, 20 us low,
+       60 us back (mode_dip_after_done)
+     - tt
+     - 29, as before the dip
+     - 1
+     - 0
+     - 9.98 uA, within 1% of its value before the dip 28.9 us after vdda
+       passes 2.7 V
+   * - The same
+     - slow_cold
+     - 39, as before the dip
+     - 1
+     - 0
+     - 9.99 uA, within 1% 0.7 us after vdda is back at 2.7 V
+   * - The same dip between the third and fourth decisions
+       (mode_dip_search)
+     - tt
+     - 32, the reset code, no decision on the ramp
+     - 0
+     - 1
+     - 10.16 uA (pad copy on, half step shorted)
+   * - Pad resistor 1 GOhm (mode_pad_open)
+     - tt
+     - 0
+     - 1
+     - 1
+     - 8.00 uA
+   * - Pad resistor 10 Ohm (mode_pad_short)
+     - tt
+     - 63
+     - 1
+     - 1
+     - 12.39 uA
+
+At tt iout reads about 2% low while vdda still ramps at 22 mV/us, so it
+settles within 1% as the ramp ends at 3.3 V. At slow_cold the ramp ends at
+2.7 V.
 
 Key parameters
 ==============

@@ -225,3 +225,98 @@ layout.
        own point (current, kick, a return ratio below one at DC) and the
        open copy on its own sweep.
      - calibrate bench, loop bench with mismatch samples.
+
+Review of the extracted design
+------------------------------
+
+A further review read the landed netlists, benches and model of the design
+with ztc_core drawn and extracted, simulated single cases on the extracted
+core at one corner, and read the plan beyond the specification against that
+design. That review numbered its findings 18 to 28 in a
+sequence of its own, which this table keeps. Findings 21, 25, 26 and 28
+belong to the steered output unit, the second range and the drawn leaf
+blocks, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - A supply dip after done started a new search on the recovery ramp.
+       With vdda from 3.3 to 2.0 V in 1 us, 20 us low and 60 us back, the
+       search ended at code 32 (10.19 uA) against 29 (9.98 uA) before the
+       dip, +2.1%, with done high.
+     - serious
+     - After done, the code, done and the enables hold through a fall of
+       core_ok. Only a release of rst_n starts a calibration.
+     - Rows dip_after_done_code, dip_after_done_done and
+       dip_after_done_recovery (mode_dip_after_done, tt and slow_cold).
+       Logic bench cases for a fall after done.
+   * - 19
+     - A dip during calibration restarted the search on the ramp, where
+       the pad copy reads about 2.6% low, about six codes high. A fall
+       just before the last decision let done be set on a collapsing pad.
+     - serious
+     - A fall of core_ok after the first decision and before done abandons
+       the search, returns the reset code and sets cal_err until the next
+       release of rst_n. A low core_ok sample at the edge of the last
+       decision, seen at the edge after done, sets cal_err.
+     - Rows dip_search_alarm, dip_search_done and dip_search_no_search
+       (mode_dip_search, tt). Logic bench cases for falls before the first
+       decision, after it, between the third and fourth and before the
+       sixth, and at the edge of the last decision.
+   * - 20
+     - No sign of a failed calibration. An open pad (1 GOhm) ended at code
+       0 (8.00 uA) and a shorted pad (10 Ohm) at code 63 (12.39 uA), both
+       with done high.
+     - serious
+     - cal_err is set with done when the held code is 0 or 63, and is
+       cleared by rst_n.
+     - Rows pad_open_alarm, pad_open_done, pad_short_alarm and
+       pad_short_done (tt). Rows alarm_quiet (calibrate, 10 samples at
+       three corners) and alarm_quiet_main (main, three corners) show that
+       a good pad never raises it. Logic bench cases at codes 0 and 63;
+       the cosim bench checks the cal_err bit at code 63.
+   * - 22
+     - The trim knock is switch channel charge, not loop gain, and its
+       figure counted an upward code step as undershoot.
+     - serious for the figure, minor for accuracy
+     - The figure is the dip below the lower of the settled levels before
+       and after each edge. One more recorded attempt at the switch charge
+       (design failures, trim knock). The rows stay open as out of reach
+       with their records.
+     - Tests of the dip measure (an upward step reads 0, a known dip, both
+       orders of unequal edges, garbled records fail). Rows trim_knock and
+       trim_knock_samples (main, calibrate).
+   * - 23
+     - The 0.5 damping row is out of reach. With the pair and MN_FB near
+       their ZTC points T cannot fall below about 0.58. The real hazard is
+       T approaching 1, where the wanted and lower crossings merge.
+     - serious for the plan
+     - loop_damping carries its three records as out of reach. A new row
+       asks 1 - T at DC of at least 0.2.
+     - Row loop_margin (loop bench, three corners, 10 mismatch samples).
+   * - 24
+     - The model row compared the model with the sweep that its
+       temperature terms were fitted on, and the model sourced 10 uA with
+       vdda at 0 V and into iout at 5 V.
+     - serious
+     - The fit leaves out the held code's temperature sweep. The model
+       gains the output's headroom and carries no current below the
+       supply at which core_ok rises.
+     - Row model_agreement (model bench, three corners), the planted long
+       trim unit still caught by it, and the unit test of the compiled
+       model at vdda of 0 V and with iout near vdda.
+   * - 27
+     - CPU time of the new modes. Range runs of their own and the pad and
+       dip decks at three corners would cost about 65 CPU minutes.
+     - moderate
+     - The pad decks run at tt only, the dip during the search at tt, and
+       the dip after done at tt and slow_cold.
+     - Wall and CPU time of the clean-clone CI run (README, Getting
+       started).

@@ -215,7 +215,7 @@ sar_cal never searches on its own after a dip:
 | Search ends inside the range | set | clear | Held, iout half a step above the calibrated current |
 | Search ends at code 0 or 63 (pad open, pad shorted, or a current at an end of the trim range) | set | set | Held at the end code |
 | core_ok falls after done | stays set | stays clear | Held. The start-up block restarts the core and iout returns with the held code |
-| core_ok falls at the edge after done | set | set | Held, but the last decision may have been taken on a collapsing pad |
+| core_ok already sampled low at the edge of the last decision, seen at the edge after done | set | set | Held, but the last decision may have been taken on a collapsing pad |
 | core_ok falls after it was qualified and before done | clear | set | Reset code 100000, pad copy and comparator on, no further decision until the next release of rst_n |
 | rst_n low | clear | clear | Reset code 100000 |
 
