@@ -3,9 +3,23 @@
 import numpy as np
 
 from .errors import MeasureError
+from .waveform import rising_crossings
 
 CODE_MID = 32
+CODE_TOP = 63
 TEMP_REF_C = 27.0
+
+# codes each side of the held code that its temperature terms come from
+NEIGHBOURS = 2
+
+# The supply gate opens over this span above the rise of core_ok. It is a
+# shape of the model, not a measured figure, and keeps the step smooth
+# enough for a simulator to ramp through.
+GATE_WIDTH_V = 0.02
+
+# the headroom sweep must end this close to zero and this close to full current
+HEADROOM_FLOOR_V = 0.01
+SATURATED = 0.99
 
 
 def _sweep(axis, values, what, least):
@@ -60,12 +74,11 @@ def fit_supply_term(volts, current, vdd_ref):
     return {"line": slope / intercept}
 
 
-def fit_code_temperature(codes, by_temp, temp_ref=TEMP_REF_C, code_mid=CODE_MID):
-    """Change of tc1 and tc2 per code, from code sweeps at temp_ref and two other temperatures.
+def code_temperature_terms(codes, by_temp, temp_ref=TEMP_REF_C):
+    """tc1 and tc2 at every code, from code sweeps at temp_ref and two other temperatures.
 
     by_temp maps each temperature to the current over codes. At each code
-    the ratios to the temp_ref sweep give tc1 and tc2 there, and a straight
-    line over the codes gives their slopes.
+    the ratios to the temp_ref sweep fix the quadratic exactly.
     """
     if temp_ref not in by_temp or len(by_temp) != 3:
         raise MeasureError(f"code sweeps at {sorted(by_temp)} C, expected {temp_ref:g} C and two others")
@@ -80,11 +93,120 @@ def fit_code_temperature(codes, by_temp, temp_ref=TEMP_REF_C, code_mid=CODE_MID)
     if abs(np.linalg.det(np.array(rows))) < 1e-9:
         raise MeasureError(f"code sweeps at {others} C do not separate the two temperature terms")
     tc1, tc2 = np.linalg.solve(np.array(rows), np.array(ratios))
+    return codes, tc1, tc2
+
+
+def fit_code_temperature(codes, by_temp, held, temp_ref=TEMP_REF_C, code_mid=CODE_MID):
+    """Temperature terms at the held code, and their change per code, from sweeps that leave it out.
+
+    The terms at the held code come from a straight line through the
+    NEIGHBOURS nearest codes on either side, so the sweeps must not hold
+    it. Their change per code is a straight line over every code swept.
+    """
+    codes, tc1, tc2 = code_temperature_terms(codes, by_temp, temp_ref)
+    if held in codes:
+        raise MeasureError(f"the code sweeps hold the held code {held}, which the fit must not see")
+
+    # interpolate at the held code
+    near = np.abs(codes - held) <= NEIGHBOURS
+    if np.count_nonzero(near) < 2:
+        raise MeasureError(f"fewer than two codes within {NEIGHBOURS} of the held code {held}")
+    at_held = {
+        name: float(np.polyval(np.polyfit(codes[near], terms[near], 1), held))
+        for name, terms in (("tc1", tc1), ("tc2", tc2))
+    }
+
+    # change per code over the whole range
     x = codes - code_mid
-    return {"tc1_per_code": np.polyfit(x, tc1, 1)[0], "tc2_per_code": np.polyfit(x, tc2, 1)[0]}
+    return {
+        **at_held,
+        "tc1_per_code": np.polyfit(x, tc1, 1)[0],
+        "tc2_per_code": np.polyfit(x, tc2, 1)[0],
+    }
 
 
-def model_parameters(code, code_term, temperature_term, code_temperature, supply_term, vdd_ref, code_mid=CODE_MID):
+def fit_headroom(headroom, current, full):
+    """Saturation voltage of the output, from its current over vdda less v(iout).
+
+    current = full * tanh(headroom / vsat), fitted by least squares over
+    the whole sweep. headroom rises and must run from near zero to where
+    the output is saturated.
+    """
+    headroom = np.asarray(headroom, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if headroom.ndim != 1 or headroom.shape != current.shape:
+        raise MeasureError(f"headroom sweep: axis and current differ in shape, {headroom.shape} against {current.shape}")
+    if len(headroom) < 10:
+        raise MeasureError(f"headroom sweep: {len(headroom)} points, at least 10 needed")
+    if not (np.all(np.isfinite(headroom)) and np.all(np.isfinite(current)) and np.isfinite(full)):
+        raise MeasureError("headroom sweep: the sweep holds a value that is not a number")
+    if full <= 0:
+        raise MeasureError(f"headroom sweep: full current {full:g} A is not positive")
+    if np.any(np.diff(headroom) <= 0):
+        raise MeasureError("headroom sweep: the axis does not rise strictly")
+
+    # check the sweep spans the knee
+    if headroom[0] < -1e-6 or headroom[0] > HEADROOM_FLOOR_V:
+        raise MeasureError(
+            f"headroom sweep: starts at {headroom[0]:g} V, it must start between 0 and {HEADROOM_FLOOR_V:g} V"
+        )
+    relative = current / full
+    if relative[-1] < SATURATED:
+        raise MeasureError(
+            f"headroom sweep: ends at {relative[-1]:.3f} of full current, so the output never saturates"
+        )
+    if np.any(relative > 1.01) or np.any(relative < -0.01):
+        raise MeasureError("headroom sweep: the current leaves 0 to 1.01 of full current")
+
+    def misfit(vsat):
+        return float(np.sum((relative - np.tanh(headroom / vsat)) ** 2))
+
+    # coarse grid, then golden section about its best point
+    grid = np.geomspace(1e-3, 1.0, 241)
+    errors = [misfit(vsat) for vsat in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise MeasureError(f"headroom sweep: the best saturation voltage {grid[best]:g} V lies at the end of the search")
+    low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
+    ratio = (np.sqrt(5) - 1) / 2
+    while high - low > 1e-9:
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if misfit(np.exp(left)) < misfit(np.exp(right)):
+            high = right
+        else:
+            low = left
+    return {"vsat": float(np.exp((low + high) / 2))}
+
+
+def core_ok_supply(time, vdda, core_ok, high):
+    """vdda at which core_ok rises for good on a supply ramp.
+
+    The last rise of core_ok through half its high level counts, and the
+    record must end with core_ok high.
+    """
+    time = np.asarray(time, dtype=float)
+    vdda = np.asarray(vdda, dtype=float)
+    core_ok = np.asarray(core_ok, dtype=float)
+    if time.ndim != 1 or time.shape != vdda.shape or time.shape != core_ok.shape:
+        raise MeasureError(f"supply ramp: time, vdda and core_ok differ in shape, {time.shape}, {vdda.shape}, {core_ok.shape}")
+    if len(time) < 3:
+        raise MeasureError(f"supply ramp: {len(time)} points, at least 3 needed")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vdda)) and np.all(np.isfinite(core_ok))):
+        raise MeasureError("supply ramp: the record holds a value that is not a number")
+    if np.any(np.diff(vdda) < -1e-6):
+        raise MeasureError("supply ramp: vdda falls during the ramp")
+    if not high > 0:
+        raise MeasureError(f"supply ramp: high level {high:g} V is not positive")
+
+    rises = rising_crossings(time, core_ok, 0.5 * high)
+    if len(rises) == 0:
+        raise MeasureError(f"supply ramp: core_ok never rises, vdda reaches {vdda[-1]:.3f} V")
+    if core_ok[-1] < 0.5 * high:
+        raise MeasureError(f"supply ramp: core_ok falls again and ends at {core_ok[-1]:.3g} V")
+    return {"vdd_ok": float(np.interp(rises[-1], time, vdda))}
+
+
+def model_parameters(code, code_term, code_temperature, supply_term, headroom, supply_gate, vdd_ref, code_mid=CODE_MID):
     """Parameters of the model, with the temperature terms moved from the held code to mid code."""
     x = code - code_mid
     return {
@@ -93,24 +215,31 @@ def model_parameters(code, code_term, temperature_term, code_temperature, supply
         "step": code_term["step"],
         "step_curvature": code_term["step_curvature"],
         "temp_ref": TEMP_REF_C,
-        "tc1": temperature_term["tc1"] - code_temperature["tc1_per_code"] * x,
-        "tc2": temperature_term["tc2"] - code_temperature["tc2_per_code"] * x,
+        "tc1": code_temperature["tc1"] - code_temperature["tc1_per_code"] * x,
+        "tc2": code_temperature["tc2"] - code_temperature["tc2_per_code"] * x,
         "tc1_per_code": code_temperature["tc1_per_code"],
         "tc2_per_code": code_temperature["tc2_per_code"],
         "vdd_ref": vdd_ref,
         "line": supply_term["line"],
+        "vsat": headroom["vsat"],
+        "vdd_ok": supply_gate["vdd_ok"],
+        "vdd_ok_width": GATE_WIDTH_V,
     }
 
 
-def model_current(parameters, code, temp, vdd):
+def model_current(parameters, code, temp, vdd, iout_volts=0.0):
     """The model's equation, as the Verilog-A module writes it."""
     p = parameters
-    x = np.clip(code, 0, 63) - p["code_mid"]
+    x = np.clip(code, 0, CODE_TOP) - p["code_mid"]
     dt = np.asarray(temp, dtype=float) - p["temp_ref"]
+    vdd = np.asarray(vdd, dtype=float)
     code_term = 1 + p["step"] * x + p["step_curvature"] * x * x
     temp_term = 1 + (p["tc1"] + p["tc1_per_code"] * x) * dt + (p["tc2"] + p["tc2_per_code"] * x) * dt * dt
-    supply_term = 1 + p["line"] * (np.asarray(vdd, dtype=float) - p["vdd_ref"])
-    return p["i_mid"] * code_term * temp_term * supply_term
+    supply_term = 1 + p["line"] * (vdd - p["vdd_ref"])
+    headroom_term = np.tanh(np.maximum(vdd - np.asarray(iout_volts, dtype=float), 0) / p["vsat"])
+    opening = np.clip((vdd - p["vdd_ok"]) / p["vdd_ok_width"], 0, 1)
+    gate = opening * opening * (3 - 2 * opening)
+    return p["i_mid"] * code_term * temp_term * supply_term * headroom_term * gate
 
 
 def error_pct(transistor_axis, transistors, model_axis, model, what="model"):
@@ -123,3 +252,26 @@ def error_pct(transistor_axis, transistors, model_axis, model, what="model"):
     if model_axis.shape != transistor_axis.shape or np.max(np.abs(model_axis - transistor_axis)) > 1e-6:
         raise MeasureError(f"{what}: the model and the transistors are not sampled at the same points")
     return float(np.max(np.abs(model / transistors - 1)) * 100)
+
+
+def headroom_error_pct(transistor_axis, transistors, model_axis, model, full):
+    """Largest difference of the model from the transistors over the headroom sweep, in percent of full current.
+
+    The current falls to zero there, so the difference is taken against
+    the full current and not point by point.
+    """
+    transistor_axis = np.asarray(transistor_axis, dtype=float)
+    model_axis = np.asarray(model_axis, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if not (transistor_axis.shape == transistors.shape == model_axis.shape == model.shape) or transistors.ndim != 1:
+        raise MeasureError("headroom: the model and the transistors are not sampled at the same points")
+    if len(transistors) < 2:
+        raise MeasureError(f"headroom: {len(transistors)} points, at least 2 needed")
+    if not all(np.all(np.isfinite(values)) for values in (transistor_axis, transistors, model_axis, model)):
+        raise MeasureError("headroom: the sweep holds a value that is not a number")
+    if np.max(np.abs(model_axis - transistor_axis)) > 1e-6:
+        raise MeasureError("headroom: the model and the transistors are not sampled at the same points")
+    if not full > 0:
+        raise MeasureError(f"headroom: full current {full:g} A is not positive")
+    return float(np.max(np.abs(model - transistors)) / full * 100)

@@ -6,11 +6,15 @@ import numpy as np
 
 from measure import MeasureError
 from measure.model import (
+    GATE_WIDTH_V,
+    core_ok_supply,
     error_pct,
     fit_code_temperature,
     fit_code_term,
+    fit_headroom,
     fit_supply_term,
     fit_temperature_term,
+    headroom_error_pct,
     model_current,
     model_parameters,
 )
@@ -18,6 +22,8 @@ from measure.model import (
 CODES = np.arange(64.0)
 TEMPS = np.arange(-20.0, 86.0, 1.0)
 VOLTS = np.arange(2.7, 3.605, 0.01)
+HEADROOM = np.arange(0.0, 2.2501, 0.005)
+HELD = 29
 
 # a made-up core with every term of the model
 KNOWN = {
@@ -32,33 +38,69 @@ KNOWN = {
     "tc2_per_code": 1e-8,
     "vdd_ref": 3.3,
     "line": 1.5e-3,
+    "vsat": 0.11,
+    "vdd_ok": 2.33,
+    "vdd_ok_width": GATE_WIDTH_V,
 }
 
 
-def known(code, temp, vdd):
-    return model_current(KNOWN, code, temp, vdd)
+def known(code, temp, vdd, iout_volts=1.0):
+    return model_current(KNOWN, code, temp, vdd, iout_volts)
+
+
+def without(codes, held):
+    return codes[codes != held]
+
+
+def code_sweeps(held, temps=(27.0, -20.0, 85.0)):
+    codes = without(CODES, held)
+    return codes, {temp: known(codes, temp, 3.3) for temp in temps}
+
+
+def ramp(rise_at, step=1e-3):
+    # vdda from 1.8 to 2.7 V, core_ok linear through half of 1.2 V at rise_at
+    vdda = np.arange(1.8, 2.7 + step / 2, step)
+    time = (vdda - 1.8) / 2e3
+    core_ok = np.clip(0.6 + (vdda - rise_at) * 300, 0, 1.2)
+    return time, vdda, core_ok
 
 
 class Fit(unittest.TestCase):
     def setUp(self):
         print(f"\n{self.id()}", flush=True)
 
-    def test_known_polynomial_recovered(self):
-        code = 29
-        code_term = fit_code_term(CODES, known(CODES, 27.0, 3.3))
-        temperature_term = fit_temperature_term(TEMPS, known(code, TEMPS, 3.3))
-        supply_term = fit_supply_term(VOLTS, known(code, 27.0, VOLTS), 3.3)
-        by_temp = {temp: known(CODES, temp, 3.3) for temp in (27.0, -20.0, 85.0)}
-        code_temperature = fit_code_temperature(CODES, by_temp)
-        fitted = model_parameters(code, code_term, temperature_term, code_temperature, supply_term, 3.3)
+    def test_known_model_recovered_without_held_code(self):
+        codes, by_temp = code_sweeps(HELD)
+        code_term = fit_code_term(codes, by_temp[27.0])
+        code_temperature = fit_code_temperature(codes, by_temp, HELD)
+        supply_term = fit_supply_term(VOLTS, known(HELD, 27.0, VOLTS), 3.3)
+        headroom = fit_headroom(HEADROOM, known(HELD, 27.0, 3.3, 3.3 - HEADROOM), known(HELD, 27.0, 3.3))
+        gate = core_ok_supply(*ramp(2.33), 1.2)
+        fitted = model_parameters(HELD, code_term, code_temperature, supply_term, headroom, gate, 3.3)
 
-        # the supply term is linear in both, the others exactly quadratic
+        # every term is exact in its own sweep
         for name, value in KNOWN.items():
             self.assertAlmostEqual(fitted[name] / value, 1.0, places=6, msg=name)
 
         # the fitted model follows the core at every code and temperature
-        for each in (0, code, 63):
-            self.assertLess(error_pct(TEMPS, known(each, TEMPS, 3.3), TEMPS, model_current(fitted, each, TEMPS, 3.3)), 1e-6)
+        for each in (0, HELD, 63):
+            model = model_current(fitted, each, TEMPS, 3.3, 1.0)
+            self.assertLess(error_pct(TEMPS, known(each, TEMPS, 3.3), TEMPS, model), 1e-6)
+
+    def test_temperature_terms_interpolated_at_held_code(self):
+        # tc1 rises by 1e-6 a code near the held code and is bent far from it
+        codes = without(CODES, HELD)
+        tc1 = 30e-6 + 1e-6 * (codes - HELD) + 5e-6 * np.maximum(codes - 50, 0)
+        base = 1e-5 * (1 + 0.01 * (codes - 32))
+        by_temp = {temp: base * (1 + tc1 * (temp - 27.0)) for temp in (27.0, -20.0, 85.0)}
+        fitted = fit_code_temperature(codes, by_temp, HELD)
+        self.assertAlmostEqual(fitted["tc1"] * 1e6, 30.0, places=6)
+        self.assertAlmostEqual(fitted["tc2"] * 1e6, 0.0, places=6)
+
+    def test_held_code_at_end_extrapolated(self):
+        codes, by_temp = code_sweeps(0)
+        fitted = fit_code_temperature(codes, by_temp, 0)
+        self.assertAlmostEqual(fitted["tc1"] / (KNOWN["tc1"] - 32 * KNOWN["tc1_per_code"]), 1.0, places=6)
 
     def test_temperature_about_reference(self):
         term = fit_temperature_term(TEMPS, 1e-5 * (1 + 1e-4 * (TEMPS - 27.0)))
@@ -66,13 +108,40 @@ class Fit(unittest.TestCase):
         self.assertAlmostEqual(term["tc2"] * 1e6, 0.0, places=6)
         self.assertAlmostEqual(term["i_ref"] * 1e6, 10.0, places=9)
 
+    def test_headroom_recovered(self):
+        for vsat in (0.05, 0.11, 0.3):
+            current = 1e-5 * np.tanh(HEADROOM / vsat)
+            self.assertAlmostEqual(fit_headroom(HEADROOM, current, 1e-5)["vsat"] / vsat, 1.0, places=6)
+
+    def test_core_ok_rise(self):
+        for rise_at in (2.1, 2.3456, 2.52):
+            self.assertAlmostEqual(core_ok_supply(*ramp(rise_at), 1.2)["vdd_ok"], rise_at, places=9)
+
+    def test_core_ok_last_rise_counts(self):
+        time, vdda, core_ok = ramp(2.4)
+        core_ok[(vdda > 2.0) & (vdda < 2.05)] = 1.2
+        self.assertAlmostEqual(core_ok_supply(time, vdda, core_ok, 1.2)["vdd_ok"], 2.4, places=9)
+
+    def test_no_current_below_core_ok_supply(self):
+        self.assertEqual(known(HELD, 27.0, 0.0, 0.0), 0.0)
+        self.assertEqual(known(HELD, 27.0, KNOWN["vdd_ok"]), 0.0)
+        self.assertEqual(known(HELD, 27.0, KNOWN["vdd_ok"] - 0.5), 0.0)
+        opened = KNOWN["vdd_ok"] + GATE_WIDTH_V
+        ratio = known(HELD, 27.0, opened) / known(HELD, 27.0, 3.3)
+        self.assertAlmostEqual(ratio, 1 + KNOWN["line"] * (opened - 3.3), places=9)
+
+    def test_no_current_without_headroom(self):
+        self.assertEqual(known(HELD, 27.0, 3.3, 3.3), 0.0)
+        self.assertEqual(known(HELD, 27.0, 3.3, 3.6), 0.0)
+        knee = known(HELD, 27.0, 3.3, 3.3 - KNOWN["vsat"])
+        self.assertAlmostEqual(knee / known(HELD, 27.0, 3.3), np.tanh(1.0), places=12)
+
     def test_swapped_sign_caught(self):
-        code = 29
         swapped = dict(KNOWN, tc2=-KNOWN["tc2"], tc2_per_code=-KNOWN["tc2_per_code"])
-        error = error_pct(TEMPS, known(code, TEMPS, 3.3), TEMPS, model_current(swapped, code, TEMPS, 3.3))
+        error = error_pct(TEMPS, known(HELD, TEMPS, 3.3), TEMPS, model_current(swapped, HELD, TEMPS, 3.3, 1.0))
         self.assertGreater(error, 1.0)
         swapped = dict(KNOWN, step=-KNOWN["step"])
-        error = error_pct(TEMPS, known(code, TEMPS, 3.3), TEMPS, model_current(swapped, code, TEMPS, 3.3))
+        error = error_pct(TEMPS, known(HELD, TEMPS, 3.3), TEMPS, model_current(swapped, HELD, TEMPS, 3.3, 1.0))
         self.assertGreater(error, 1.0)
 
     def test_error_in_percent_of_transistors(self):
@@ -80,6 +149,12 @@ class Fit(unittest.TestCase):
         model = transistors.copy()
         model[40] = 10.05e-6
         self.assertAlmostEqual(error_pct(TEMPS, transistors, TEMPS, model), 0.5, places=9)
+
+    def test_headroom_error_in_percent_of_full_current(self):
+        transistors = 1e-5 * np.tanh(HEADROOM / 0.1)
+        model = transistors.copy()
+        model[0] = 2e-8
+        self.assertAlmostEqual(headroom_error_pct(HEADROOM, transistors, HEADROOM, model, 1e-5), 0.2, places=9)
 
 
 class Garbled(unittest.TestCase):
@@ -90,29 +165,81 @@ class Garbled(unittest.TestCase):
         with self.assertRaises(MeasureError):
             fit_code_term([], [])
         with self.assertRaises(MeasureError):
-            fit_temperature_term(TEMPS[:2], known(29, TEMPS[:2], 3.3))
+            fit_temperature_term(TEMPS[:2], known(HELD, TEMPS[:2], 3.3))
 
     def test_missing_code_sweep_temperature(self):
-        by_temp = {temp: known(CODES, temp, 3.3) for temp in (27.0, 85.0)}
+        codes, by_temp = code_sweeps(HELD, temps=(27.0, 85.0))
         with self.assertRaisesRegex(MeasureError, "expected 27 C and two others"):
-            fit_code_temperature(CODES, by_temp)
+            fit_code_temperature(codes, by_temp, HELD)
+
+    def test_held_code_in_sweep(self):
+        by_temp = {temp: known(CODES, temp, 3.3) for temp in (27.0, -20.0, 85.0)}
+        with self.assertRaisesRegex(MeasureError, "must not see"):
+            fit_code_temperature(CODES, by_temp, HELD)
+
+    def test_no_codes_near_held_code(self):
+        codes = CODES[(CODES < 20) | (CODES > 40)]
+        by_temp = {temp: known(codes, temp, 3.3) for temp in (27.0, -20.0, 85.0)}
+        with self.assertRaisesRegex(MeasureError, "fewer than two codes"):
+            fit_code_temperature(codes, by_temp, HELD)
 
     def test_not_a_number(self):
         current = known(CODES, 27.0, 3.3)
         current[17] = np.nan
         with self.assertRaisesRegex(MeasureError, "not a number"):
             fit_code_term(CODES, current)
+        current = 1e-5 * np.tanh(HEADROOM / 0.1)
+        current[30] = np.nan
+        with self.assertRaisesRegex(MeasureError, "not a number"):
+            fit_headroom(HEADROOM, current, 1e-5)
+        time, vdda, core_ok = ramp(2.3)
+        core_ok[100] = np.inf
+        with self.assertRaisesRegex(MeasureError, "not a number"):
+            core_ok_supply(time, vdda, core_ok, 1.2)
 
     def test_axis_out_of_order(self):
         with self.assertRaisesRegex(MeasureError, "does not rise"):
-            fit_temperature_term(TEMPS[::-1], known(29, TEMPS[::-1], 3.3))
+            fit_temperature_term(TEMPS[::-1], known(HELD, TEMPS[::-1], 3.3))
+        with self.assertRaisesRegex(MeasureError, "does not rise"):
+            fit_headroom(HEADROOM[::-1], 1e-5 * np.tanh(HEADROOM[::-1] / 0.1), 1e-5)
 
     def test_sweep_misses_reference(self):
         hot = TEMPS[TEMPS > 30]
         with self.assertRaisesRegex(MeasureError, "must cover 27"):
-            fit_temperature_term(hot, known(29, hot, 3.3))
+            fit_temperature_term(hot, known(HELD, hot, 3.3))
         with self.assertRaisesRegex(MeasureError, "must cover 3.3"):
-            fit_supply_term(VOLTS[VOLTS < 3.2], known(29, 27.0, VOLTS[VOLTS < 3.2]), 3.3)
+            fit_supply_term(VOLTS[VOLTS < 3.2], known(HELD, 27.0, VOLTS[VOLTS < 3.2]), 3.3)
+
+    def test_headroom_sweep_misses_knee(self):
+        high = HEADROOM[HEADROOM > 0.05]
+        with self.assertRaisesRegex(MeasureError, "must start between"):
+            fit_headroom(high, 1e-5 * np.tanh(high / 0.1), 1e-5)
+        low = HEADROOM[HEADROOM < 0.1]
+        with self.assertRaisesRegex(MeasureError, "never saturates"):
+            fit_headroom(low, 1e-5 * np.tanh(low / 0.1), 1e-5)
+
+    def test_headroom_current_off_scale(self):
+        with self.assertRaisesRegex(MeasureError, "leaves 0 to 1.01"):
+            fit_headroom(HEADROOM, 1e-5 * np.tanh(HEADROOM / 0.1), 0.5e-5)
+        with self.assertRaisesRegex(MeasureError, "not positive"):
+            fit_headroom(HEADROOM, 1e-5 * np.tanh(HEADROOM / 0.1), 0.0)
+
+    def test_headroom_no_knee(self):
+        with self.assertRaisesRegex(MeasureError, "end of the search"):
+            fit_headroom(HEADROOM, np.where(HEADROOM > 0, 1e-5, 0.0), 1e-5)
+
+    def test_core_ok_never_rises(self):
+        time, vdda, core_ok = ramp(2.3)
+        with self.assertRaisesRegex(MeasureError, "never rises"):
+            core_ok_supply(time, vdda, np.zeros_like(core_ok), 1.2)
+        core_ok[vdda > 2.5] = 0.0
+        with self.assertRaisesRegex(MeasureError, "ends at"):
+            core_ok_supply(time, vdda, core_ok, 1.2)
+
+    def test_core_ok_supply_falls(self):
+        time, vdda, core_ok = ramp(2.3)
+        with self.assertRaisesRegex(MeasureError, "vdda falls"):
+            core_ok_supply(time, vdda[::-1], core_ok, 1.2)
 
     def test_zero_current(self):
         current = known(CODES, 27.0, 3.3)
@@ -123,10 +250,18 @@ class Garbled(unittest.TestCase):
     def test_shapes_differ(self):
         with self.assertRaisesRegex(MeasureError, "differ in shape"):
             fit_code_term(CODES, known(CODES, 27.0, 3.3)[:-1])
+        with self.assertRaisesRegex(MeasureError, "differ in shape"):
+            fit_headroom(HEADROOM, 1e-5 * np.tanh(HEADROOM[:-1] / 0.1), 1e-5)
+        time, vdda, core_ok = ramp(2.3)
+        with self.assertRaisesRegex(MeasureError, "differ in shape"):
+            core_ok_supply(time, vdda, core_ok[:-1], 1.2)
 
     def test_model_on_other_points(self):
         with self.assertRaisesRegex(MeasureError, "same points"):
-            error_pct(TEMPS, known(29, TEMPS, 3.3), TEMPS + 0.5, known(29, TEMPS, 3.3))
+            error_pct(TEMPS, known(HELD, TEMPS, 3.3), TEMPS + 0.5, known(HELD, TEMPS, 3.3))
+        current = 1e-5 * np.tanh(HEADROOM / 0.1)
+        with self.assertRaisesRegex(MeasureError, "same points"):
+            headroom_error_pct(HEADROOM, current, HEADROOM + 0.01, current, 1e-5)
 
 
 if __name__ == "__main__":

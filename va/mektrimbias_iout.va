@@ -26,7 +26,14 @@ module mektrimbias_iout(vdda, vss, iout);
     parameter real vdd_ref = 3.3;
     parameter real line = 0;
 
-    real held, x, dt, code_term, temp_term, supply_term;
+    // output headroom
+    parameter real vsat = 0.1 from (0:inf);
+
+    // supply gate at the rise of core_ok
+    parameter real vdd_ok = 2.34;
+    parameter real vdd_ok_width = 0.02 from (0:inf);
+
+    real held, x, dt, code_term, temp_term, supply_term, headroom_term, opening, gate;
 
     analog begin
         // Clamp here, because a ranged parameter out of range crashes ngspice
@@ -38,6 +45,13 @@ module mektrimbias_iout(vdda, vss, iout);
         temp_term = 1 + (tc1 + tc1_per_code * x) * dt + (tc2 + tc2_per_code * x) * dt * dt;
         supply_term = 1 + line * (V(vdda, vss) - vdd_ref);
 
-        I(vdda, iout) <+ i_mid * code_term * temp_term * supply_term;
+        // Clip the headroom at zero, so iout held above vdda draws no reverse current
+        headroom_term = tanh(max(V(vdda, iout), 0) / vsat);
+
+        // supply gate, zero up to vdd_ok
+        opening = min(max((V(vdda, vss) - vdd_ok) / vdd_ok_width, 0), 1);
+        gate = opening * opening * (3 - 2 * opening);
+
+        I(vdda, iout) <+ i_mid * code_term * temp_term * supply_term * headroom_term * gate;
     end
 endmodule
