@@ -118,7 +118,8 @@ def headroom_sweep(bench, code):
         f"dc VLOAD {start:.6g} {vdd:g} {HEADROOM_STEP_V:g}",
         f"wrdata model_headroom.txt {' '.join(vectors)}",
     ]
-    deck = bench.deck(f"{bench.bench} iout swept to vdda, code {code:06b} held", code, False, "\n".join(control), SWEEP_RELTOL)
+    title = f"{bench.bench} iout swept to vdda, code {code:06b} held"
+    deck = bench.deck(title, code, False, "\n".join(control), SWEEP_RELTOL)
     deck = replace_line(deck, LOAD_LINE, f"VLOAD iout_load 0 {start:.6g}", "model_headroom")
     (bench.folder / "model_headroom.txt").unlink(missing_ok=True)
     bench.simulate("model_headroom", deck)
@@ -131,7 +132,9 @@ def headroom_sweep(bench, code):
 
     # check the sweep against the held point
     if abs(volts[0] - start) > 1e-6 or abs(volts[-1] - vdd) > 1e-6:
-        raise BenchError(f"model_headroom: the sweep runs {volts[0]:g} to {volts[-1]:g} V, expected {start:g} to {vdd:g} V")
+        raise BenchError(
+            f"model_headroom: the sweep runs {volts[0]:g} to {volts[-1]:g} V, expected {start:g} to {vdd:g} V"
+        )
     start_error = current[0] / values["iout"] - 1
     if abs(start_error) > START_MATCH:
         raise BenchError(f"model_headroom: the sweep starts {start_error:+.2%} off the held operating point")
@@ -154,7 +157,8 @@ def core_ok_ramp(bench, code):
         f"tran {SENSE_STEP_S:g} {end:g} 0 {SENSE_STEP_S:g}",
         "wrdata model_core_ok.txt v(vdda) v(core_ok)",
     ]
-    deck = bench.deck(f"{bench.bench} slow supply ramp, code {code:06b} held", code, False, "\n".join(control), ramp=True)
+    title = f"{bench.bench} slow supply ramp, code {code:06b} held"
+    deck = bench.deck(title, code, False, "\n".join(control), ramp=True)
     supply = f"VDDA vdda 0 pwl(0 0 {RAMP_S:g} {SENSE_START_V:g} {end:g} {SENSE_END_V:g})"
     deck = replace_line(deck, RAMP_LINE, supply, "model_core_ok")
     (bench.folder / "model_core_ok.txt").unlink(missing_ok=True)
@@ -289,7 +293,8 @@ def main(arguments):
     model_iout, model_headroom = sweeps["model_iout"]
     headroom_error = headroom_error_pct(iout_volts, headroom_current, model_iout, model_headroom, full)
     print(
-        f"model: vsat {parameters['vsat'] * 1e3:.1f} mV follows iout up to vdda within {headroom_error:.2f}% of full current",
+        f"model: vsat {parameters['vsat'] * 1e3:.1f} mV follows iout up to vdda "
+        f"within {headroom_error:.2f}% of full current",
         flush=True,
     )
     check_gate(parameters, *sweeps["model_supply"])
@@ -305,7 +310,8 @@ def main(arguments):
 
     print(
         f"model: tc1 {code_temperature['tc1'] * 1e6:.2f} ppm/C and tc2 {code_temperature['tc2'] * 1e6:.4f} ppm/C2 "
-        f"at the held code, from codes {max(code - NEIGHBOURS, CODES[0])} to {min(code + NEIGHBOURS, CODES[1])} without it",
+        f"at the held code, from codes {max(code - NEIGHBOURS, CODES[0])} to "
+        f"{min(code + NEIGHBOURS, CODES[1])} without it",
         flush=True,
     )
     held_tc1 = fit_temperature_term(temps, temp_current)["tc1"]

@@ -135,7 +135,9 @@ def fit_headroom(headroom, current, full):
     headroom = np.asarray(headroom, dtype=float)
     current = np.asarray(current, dtype=float)
     if headroom.ndim != 1 or headroom.shape != current.shape:
-        raise MeasureError(f"headroom sweep: axis and current differ in shape, {headroom.shape} against {current.shape}")
+        raise MeasureError(
+            f"headroom sweep: axis and current differ in shape, {headroom.shape} against {current.shape}"
+        )
     if len(headroom) < 10:
         raise MeasureError(f"headroom sweep: {len(headroom)} points, at least 10 needed")
     if not (np.all(np.isfinite(headroom)) and np.all(np.isfinite(current)) and np.isfinite(full)):
@@ -166,7 +168,9 @@ def fit_headroom(headroom, current, full):
     errors = [misfit(vsat) for vsat in grid]
     best = int(np.argmin(errors))
     if best in (0, len(grid) - 1):
-        raise MeasureError(f"headroom sweep: the best saturation voltage {grid[best]:g} V lies at the end of the search")
+        raise MeasureError(
+            f"headroom sweep: the best saturation voltage {grid[best]:g} V lies at the end of the search"
+        )
     low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
     ratio = (np.sqrt(5) - 1) / 2
     while high - low > 1e-9:
@@ -188,7 +192,9 @@ def core_ok_supply(time, vdda, core_ok, high):
     vdda = np.asarray(vdda, dtype=float)
     core_ok = np.asarray(core_ok, dtype=float)
     if time.ndim != 1 or time.shape != vdda.shape or time.shape != core_ok.shape:
-        raise MeasureError(f"supply ramp: time, vdda and core_ok differ in shape, {time.shape}, {vdda.shape}, {core_ok.shape}")
+        raise MeasureError(
+            f"supply ramp: time, vdda and core_ok differ in shape, {time.shape}, {vdda.shape}, {core_ok.shape}"
+        )
     if len(time) < 3:
         raise MeasureError(f"supply ramp: {len(time)} points, at least 3 needed")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vdda)) and np.all(np.isfinite(core_ok))):
