@@ -351,12 +351,27 @@ sources the current from vdda into iout:
    I = i_mid * (1 + step*x + step_curvature*x^2)
              * (1 + (tc1 + tc1_per_code*x)*dt + (tc2 + tc2_per_code*x)*dt^2)
              * (1 + line*(V(vdda) - vdd_ref))
+             * tanh(max(V(vdda) - V(iout), 0)/vsat)
+             * g(V(vdda))
+
+g is a smooth step that is zero up to vdd_ok and one from vdd_ok + 20 mV,
+so the model carries no current with vdda at or below the supply at which
+core_ok rises, nor with iout at or above vdda. The 20 mV width is a choice
+of shape, not a fitted value.
 
 The model bench fits these parameters at each corner from runs of the
-extracted core, a sweep of every code at 27 C, -20 C and 85 C, a
-temperature sweep and a supply sweep at the code that calibration finds at
-27 C. It then runs the compiled model over -20 to 85 C at that code and
-compares it with the transistors (model_agreement).
+extracted core. The code term comes from a sweep of every code at 27 C
+with the calibrated code left out. The temperature terms at the calibrated
+code come from a straight line through the two codes on either side of it,
+fitted on sweeps at -20, 27 and 85 C. vsat is fitted to a sweep of the iout
+voltage from the column diode's voltage up to vdda at the calibrated code
+and 27 C, and vdd_ok is the vdda at which core_ok rises on a 2 mV/us ramp
+at the corner. The bench then runs the compiled model over -20 to 85 C at
+the calibrated code and compares it with the transistors' temperature
+sweep of that code, which the fit never sees (model_agreement). When the
+fit still included that sweep, the row read 0.092, 0.070 and 0.126 % at
+tt, slow_cold and fast_hot. The bench also fails if the compiled model
+gives any current at or below vdd_ok.
 
 .. list-table:: Fitted parameters, core extracted, from the model bench of ``signoff run signoff/mektrimbias.toml``
    :header-rows: 1
@@ -387,14 +402,14 @@ compares it with the transistors (model_agreement).
      - 3.07
      - ppm per code squared
    * - tc1 at code 32
-     - 22.9
-     - -18.3
-     - 39.7
+     - 5.96
+     - -31.6
+     - 15.6
      - ppm/C
    * - tc2 at code 32
-     - -1.69
-     - -1.17
-     - -2.89
+     - -1.64
+     - -1.13
+     - -2.82
      - ppm/C squared
    * - tc1_per_code
      - -2.47
@@ -416,15 +431,30 @@ compares it with the transistors (model_agreement).
      - -0.112
      - -0.115
      - %/V
+   * - vsat, headroom of the output
+     - 110.8
+     - 112.6
+     - 109.5
+     - mV
+   * - Headroom fit against transistors, largest error
+     - 2.2
+     - 2.2
+     - 2.1
+     - % of full current
+   * - vdd_ok, supply at which core_ok rises
+     - 2.322
+     - 2.479
+     - 2.152
+     - V
    * - Model against transistors at the calibrated code, -20 to 85 C
-     - 0.092
-     - 0.070
-     - 0.126
+     - 0.114
+     - 0.080
+     - 0.159
      - %
-   * - Equation against transistors over every code at -20, 27 and 85 C
-     - 0.36
-     - 0.23
-     - 0.46
+   * - Equation against transistors over every other code at -20, 27 and 85 C
+     - 0.27
+     - 0.16
+     - 0.34
      - %
 
 The model sets temp_ref to 27 C and code_mid to 32. The last row compares
@@ -449,24 +479,24 @@ every corner:
    * - tt
      - 3.3 V
      - 7.95 to 12.39 uA
-     - 48.5 ppm/C (code 29)
-     - 45.8 ppm/C (code 33)
-     - 115.4 ppm/C (code 63)
+     - 42.5 ppm/C (code 29)
+     - 40.1 ppm/C (code 27)
+     - 125.2 ppm/C (code 63)
    * - slow_cold
      - 2.7 V
-     - 7.50 to 11.58 uA
-     - 58.3 ppm/C (code 39)
-     - 22.9 ppm/C (code 13)
-     - 94.0 ppm/C (code 63)
+     - 7.50 to 11.59 uA
+     - 66.2 ppm/C (code 39)
+     - 18.3 ppm/C (code 5)
+     - 102.9 ppm/C (code 63)
    * - fast_hot
      - 3.6 V
-     - 8.51 to 13.36 uA
-     - 101.4 ppm/C (code 19)
-     - 78.6 ppm/C (code 33)
-     - 208.2 ppm/C (code 63)
+     - 8.52 to 13.36 uA
+     - 84.8 ppm/C (code 19)
+     - 69.9 ppm/C (code 29)
+     - 222.2 ppm/C (code 63)
 
 Drift is the box method from -20 to 85 C about the current at 27 C. The
-worst drift over all codes, 208 ppm/C at code 63 and fast_hot, stays within
+worst drift over all codes, 222 ppm/C at code 63 and fast_hot, stays within
 the specification's 350 ppm/C, so by the model the drift limit holds at
 every code and not only at the calibrated one. The model is fitted on the
 nominal sample, without mismatch.
