@@ -158,29 +158,43 @@ def _windows(t, starts, ends):
 
 
 def undershoot_pct(t, y, starts, ends, before=20e-9):
-    """Largest dip of y below the value it settles to, in percent of that value.
+    """Largest dip of y below the lower of its settled levels around each edge.
 
     Each window runs from starts[i] (an edge that disturbs y) to ends[i] (the
-    next edge). y settles to its value at ends[i] - before, and the dip is
-    that value less the lowest y in the window up to that instant. A window
-    where y never falls below its settled value counts as 0. The result is
-    the largest over all windows.
+    next edge, or the end of what is judged). y is settled at starts[i] -
+    before and again at ends[i] - before, and the dip is the lower of those
+    two levels less the lowest y in between, in percent of that lower level.
+    A step up or down with no excursion below the lower level counts as 0.
+    The result is the largest over all windows. Each window must hold at
+    least two samples, so a record too coarse to show a dip never reads 0.
     """
     t = time_axis("t", t)
     y = real_vector("y", y)
     same_length(t=t, y=y)
     before = real_scalar("before", before)
+    if before <= 0:
+        raise MeasureError(f"before must be positive, got {before:g}")
     starts, ends = _windows(t, starts, ends)
+
     worst = 0.0
     for start, end in zip(starts, ends):
         settled_at = end - before
         if settled_at <= start:
             raise MeasureError(f"window {start:g} to {end:g} is shorter than the settling offset {before:g}")
-        settled = float(np.interp(settled_at, t, y))
-        if settled <= 0:
-            raise MeasureError(f"y settles to {settled:g} at {settled_at:g}, so a dip has no relative size")
+        if start - before < t[0]:
+            raise MeasureError(f"edge at {start:g} leaves no settled level before it in the record from {t[0]:g}")
+        count = np.count_nonzero((t > start) & (t < settled_at))
+        if count < 2:
+            raise MeasureError(f"window {start:g} to {settled_at:g} holds {count} samples, needs 2")
+
+        # judge against the lower settled level
+        level_before = float(np.interp(start - before, t, y))
+        level_after = float(np.interp(settled_at, t, y))
+        lower = min(level_before, level_after)
+        if lower <= 0:
+            raise MeasureError(f"y settles at {lower:g} around the edge at {start:g}, so a dip has no relative size")
         _, values = _window_values(t, y, start, settled_at)
-        worst = max(worst, (settled - values.min()) / settled * 100.0)
+        worst = max(worst, (lower - values.min()) / lower * 100.0)
     return worst
 
 
@@ -199,6 +213,8 @@ def swing_before(t, y, edges, span):
         _, values = _window_values(t, y, start, end)
         worst = max(worst, float(values.max() - values.min()))
     return worst
+
+
 def _from_time(t, values, t_from):
     # record from t_from on, with a point interpolated at t_from
     later = t > t_from

@@ -291,59 +291,104 @@ class TimeTrue(unittest.TestCase):
                     time_true(times, condition)
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class Undershoot(unittest.TestCase):
     t = np.linspace(0, 10e-6, 10001)
 
-    def dip(self, at, depth, settle=1.4):
-        # a knock at each edge that recovers with a 0.2 us time constant
-        y = np.full_like(self.t, settle)
-        for edge, size in zip(at, depth):
+    def trace(self, edges, steps, dips, level=1.4):
+        # each edge steps the level and adds a dip that recovers with 0.2 us
+        y = np.full_like(self.t, level)
+        for edge, step_size, depth in zip(edges, steps, dips):
             after = self.t >= edge
-            y[after] -= size * np.exp(-(self.t[after] - edge) / 0.2e-6)
+            y[after] += step_size
+            y[after] -= depth * np.exp(-(self.t[after] - edge) / 0.2e-6)
         return y
 
+    def test_step_up_without_dip(self):
+        y = self.trace([2e-6], [0.1], [0.0])
+        self.assertEqual(undershoot_pct(self.t, y, [2e-6], [5e-6]), 0.0)
+
+    def test_step_down_without_dip(self):
+        y = self.trace([2e-6], [-0.1], [0.0])
+        self.assertEqual(undershoot_pct(self.t, y, [2e-6], [5e-6]), 0.0)
+
+    def test_slow_step_up_reads_zero(self):
+        # a step up that is still rising when the window opens is no dip
+        y = 1.4 + 0.1 * (1 - np.exp(-np.clip(self.t - 2e-6, 0, None) / 0.5e-6))
+        self.assertEqual(undershoot_pct(self.t, y, [2e-6], [8e-6]), 0.0)
+
     def test_known_dip(self):
-        y = self.dip([1e-6], [0.14])
-        result = undershoot_pct(self.t, y, [1e-6], [5e-6])
-        self.assertAlmostEqual(result, 10.0, places=3)
+        y = self.trace([1e-6], [0.0], [0.14])
+        self.assertAlmostEqual(undershoot_pct(self.t, y, [1e-6], [5e-6]), 10.0, places=3)
+
+    def test_dip_below_the_lower_level(self):
+        # up 0.1 V with a 0.25 V knock, judged from 1.4 V, the level before
+        y = self.trace([2e-6], [0.1], [0.25])
+        expected = (1.4 - (1.5 - 0.25)) / 1.4 * 100
+        self.assertAlmostEqual(undershoot_pct(self.t, y, [2e-6], [5e-6]), expected, places=3)
+
+    def test_dip_after_a_step_down(self):
+        # down 0.1 V with a 0.2 V knock, judged from 1.3 V, the level after
+        y = self.trace([2e-6], [-0.1], [0.2])
+        expected = 0.2 / 1.3 * 100
+        self.assertAlmostEqual(undershoot_pct(self.t, y, [2e-6], [5e-6]), expected, places=3)
 
     def test_worst_in_both_orders(self):
-        first = self.dip([1e-6, 5e-6], [0.07, 0.21])
-        second = self.dip([1e-6, 5e-6], [0.21, 0.07])
-        for y in (first, second):
-            with self.subTest():
-                self.assertAlmostEqual(undershoot_pct(self.t, y, [1e-6, 5e-6], [5e-6, 9.9e-6]), 15.0, places=2)
+        edges = [1e-6, 5e-6]
+        ends = [5e-6, 9.9e-6]
+        for dips in ((0.07, 0.21), (0.21, 0.07)):
+            with self.subTest(dips=dips):
+                y = self.trace(edges, [0.0, 0.0], dips)
+                self.assertAlmostEqual(undershoot_pct(self.t, y, edges, ends), 15.0, places=2)
+
+    def test_unequal_steps_in_both_orders(self):
+        # a small dip on a step up and a large one on a step down, then swapped
+        edges = [1e-6, 5e-6]
+        ends = [5e-6, 9.9e-6]
+        cases = {
+            "small first": (self.trace(edges, [0.1, -0.1], [0.12, 0.2]), [0.02 / 1.4, 0.2 / 1.4]),
+            "large first": (self.trace(edges, [-0.1, 0.1], [0.2, 0.12]), [0.2 / 1.3, 0.02 / 1.3]),
+        }
+        for name, (y, dips) in cases.items():
+            with self.subTest(case=name):
+                for index, dip in enumerate(dips):
+                    single = undershoot_pct(self.t, y, edges[index:index + 1], ends[index:index + 1])
+                    self.assertAlmostEqual(single, dip * 100, places=3)
+                self.assertAlmostEqual(undershoot_pct(self.t, y, edges, ends), max(dips) * 100, places=3)
 
     def test_overshoot_is_not_a_dip(self):
-        y = self.dip([1e-6], [-0.2])
+        y = self.trace([1e-6], [0.0], [-0.2])
         self.assertEqual(undershoot_pct(self.t, y, [1e-6], [5e-6]), 0.0)
 
-    def test_relative_to_the_settled_value(self):
-        # a dip that has not recovered by the next edge is judged against that level
-        y = 1.0 + 0.1 * (self.t > 2e-6)
-        y = y - 0.11 * ((self.t > 2e-6) & (self.t < 2.1e-6))
-        self.assertAlmostEqual(undershoot_pct(self.t, y, [2e-6], [5e-6]), 0.11 / 1.1 * 100, places=3)
-
-    def test_bad_windows(self):
-        y = self.dip([1e-6], [0.1])
+    def test_bad_records(self):
+        y = self.trace([1e-6], [0.0], [0.1])
+        coarse = np.linspace(0, 10e-6, 6)
         cases = {
-            "not after its start": ([5e-6], [1e-6]),
-            "leaves the record": ([1e-6], [12e-6]),
-            "lengths differ": ([1e-6, 2e-6], [5e-6]),
-            "shorter than the settling": ([1e-6], [1.01e-6]),
+            "needs at least 1": (self.t, y, [], []),
+            "not after its start": (self.t, y, [5e-6], [1e-6]),
+            "leaves the record": (self.t, y, [1e-6], [12e-6]),
+            "no settled level before": (self.t, y, [0.01e-6], [5e-6]),
+            "lengths differ": (self.t, y, [1e-6, 2e-6], [5e-6]),
+            "shorter than the settling": (self.t, y, [1e-6], [1.01e-6]),
+            "holds 0 samples": (coarse, np.full(6, 1.4), [2.2e-6], [3.8e-6]),
+            "NaN": (self.t, np.where(self.t > 3e-6, np.nan, y), [1e-6], [5e-6]),
+            "needs at least 2": (self.t[:1], y[:1], [1e-6], [5e-6]),
+            "vector lengths differ": (self.t, y[:-1], [1e-6], [5e-6]),
+            "not numeric": (self.t, ["high"] * self.t.size, [1e-6], [5e-6]),
         }
-        for pattern, (starts, ends) in cases.items():
+        for pattern, (times, values, starts, ends) in cases.items():
             with self.subTest(pattern=pattern):
                 with self.assertRaisesRegex(MeasureError, pattern):
-                    undershoot_pct(self.t, y, starts, ends)
+                    undershoot_pct(times, values, starts, ends)
 
     def test_negative_level_fails(self):
         with self.assertRaisesRegex(MeasureError, "no relative size"):
             undershoot_pct(self.t, -np.ones_like(self.t), [1e-6], [5e-6])
+
+    def test_settling_offset_must_be_positive(self):
+        y = self.trace([1e-6], [0.0], [0.1])
+        with self.assertRaisesRegex(MeasureError, "before must be positive"):
+            undershoot_pct(self.t, y, [1e-6], [5e-6], before=0.0)
 
 
 class SwingBefore(unittest.TestCase):
@@ -368,3 +413,7 @@ class SwingBefore(unittest.TestCase):
             swing_before(self.t, y, [5e-6], 0.0)
         with self.assertRaisesRegex(MeasureError, "leaves the record"):
             swing_before(self.t, y, [0.2e-6], 0.5e-6)
+
+
+if __name__ == "__main__":
+    unittest.main()
