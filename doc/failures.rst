@@ -259,17 +259,17 @@ what is left. Further attempts, each from a main run at one corner:
 #. Driver resistors of 150, 250 and 500 kOhm: 11.4% at fast_hot (150
    kOhm), 5.0% at tt (250 kOhm) and 4.6% at tt (500 kOhm), with the pad
    moving 5.1 and 16.7 mV before the last decision at the two slower ones.
-#. Trim units 1.45 times longer with switches 1.45 times narrower: 6.9,
-   7.5 and 12.8%.
+#. Trim units 1.45 times longer with switches 1.45 times narrower (the
+   present design): 6.9, 7.5 and 12.8%.
 #. Switches sized for an equal share of the step error, with a smaller
-   speed-up capacitor (the present design). The spread of a closed switch
-   against the rppd enters a step once for the LSB and 32 times for the
-   MSB, so the switches of bits 0 to 3 were given one width of 26.5 um (79
-   Ohm at tt, a tenth of the former LSB switch), each with two 13.25 um
-   dummies, and bits 4 and 5 kept 2% of their segment. The units of bits
-   0 to 3 were made 9.8, 4.6, 1.8 and 0.3% longer, so that each segment
-   less its closed resistance stays binary at tt, and the fixed part of
-   the string lost the 0.18 kOhm that the closed switches add.
+   speed-up capacitor. The spread of a closed switch against the rppd
+   enters a step once for the LSB and 32 times for the MSB, so the
+   switches of bits 0 to 3 were given one width of 26.5 um (79 Ohm at tt,
+   a tenth of the present LSB switch), each with two 13.25 um dummies, and
+   bits 4 and 5 kept 2% of their segment. The units of bits 0 to 3 were
+   made 9.8, 4.6, 1.8 and 0.3% longer, so that each segment less its
+   closed resistance stays binary at tt, and the fixed part of the string
+   lost the 0.18 kOhm that the closed switches add.
 
    With the 4 pF speed-up capacitor kept, the pad at slow_cold settled
    without ringing but slowly (1.07 mV in the last 0.5 us before a
@@ -277,43 +277,55 @@ what is left. Further attempts, each from a main run at one corner:
    capacitance off the chain next to the FB tap (estimated from the gate
    area), so 4 pF overcompensated the divider. For the same reason the
    planted fault that returns the capacitor to vss no longer lifted the
-   core's loop gain above 0 dB (-0.87 dB at tt). The capacitor is
-   therefore 2.5 pF (41 by 41 um). The drawn core also failed V3.a, where
-   two Via3 landings of one net came 0.04 um apart in the channel below
-   the trim array, so the layout script now joins drops of one net that
+   core's loop gain above 0 dB (-0.87 dB at tt). The capacitor was
+   therefore made 2.5 pF (41 by 41 um). The drawn core also failed V3.a,
+   where two Via3 landings of one net came 0.04 um apart in the channel
+   below the trim array, so the layout script joined drops of one net that
    arrive within a via pitch onto one via.
 
    The figures below come from `signoff sim` runs on the extracted core,
    with the dip measured below the lower of the settled levels before and
    after each edge. The main rows give the undershoot and the pad's
    movement over the last 0.5 us before a decision, the trim rows the
-   largest and the smallest step.
+   largest and the smallest step. Each calibrate row has 10 mismatch
+   samples, and one of them stopped at fast_hot with the 2.5 pF design.
 
    ===========================  ================  ================  ================
-   Run and corner               Former design     Switches, 4 pF    Switches, 2.5 pF
+   Run and corner               Present design    Switches, 4 pF    Switches, 2.5 pF
    ===========================  ================  ================  ================
    main, tt                     10.24%, 0.55 mV   4.69%, 0.43 mV    4.97%, 0.02 mV
    main, slow_cold              3.96%, 0.25 mV    1.48%, 1.07 mV    1.63%, 0.13 mV
    main, fast_hot               6.86%, 0.47 mV    4.58%, 0.16 mV    4.80%, 0.02 mV
-   calibrate, tt, 10 samples    5.77 to 10.30%    2.58 to 5.21%     2.68 to 5.64%
+   calibrate, tt                5.77 to 10.30%    2.58 to 5.21%     2.68 to 5.64%
+   calibrate, slow_cold         not run           not run           1.63 to 2.93%
+   calibrate, fast_hot          6.17 to 10.85%    not run           2.78 to 6.77%
    trim, tt                     0.85%, 0.58%      0.85%, 0.58%      0.85%, 0.58%
    trim, slow_cold              0.84%, 0.58%      0.86%, 0.55%      0.86%, 0.55%
    trim, fast_hot               0.83%, 0.51%      0.82%, 0.50%      0.82%, 0.50%
    ===========================  ================  ================  ================
 
    The delivered current and the code of each main run, and the ends of
-   the trim range, moved by 0.1 points or less, and the calibrate samples
-   delivered 9.87 to 10.07 uA (9.92 to 10.10 uA before). Five of the ten
-   calibrate samples still dip by more than 5%. The main bench's worst
-   edge at tt is still the one at 90 us, where bits 0 and 1 move, and the
-   done edge, where the 66.2 um half-step switch moves, gives 2.6%. With
-   2.5 pF the loop bench gives a loop gain of -3.2, -3.7 and -2.8 dB and a
-   smallest return distance of 0.33, 0.36 and 0.30 at tt, slow_cold and
-   fast_hot, with kick margins of at least 131 mV, and the core's own
-   configuration (`signoff run signoff/ztc_core.toml`) passes with a loop
-   gain of -3.1, -3.7 and -2.7 dB and a drawn area of 26,860 um2. The
-   drift, line, startup, mode, model and sense benches were not run on
-   this design.
+   the trim range, moved by 0.1 points or less. The calibrate samples
+   delivered 9.87 to 10.07 uA at tt (9.92 to 10.10 uA before), 9.90 to
+   10.11 uA at slow_cold and 9.89 to 10.05 uA at fast_hot (9.92 to 10.05
+   uA before), and five at tt and six at fast_hot still dipped by more
+   than 5%. The main bench's worst edge at tt is still the one at 90 us,
+   where bits 0 and 1 move, and the done edge, where the 66.2 um half-step
+   switch moves, gives 2.6%. With 2.5 pF the loop bench gives a loop gain
+   of -3.2, -3.7 and -2.8 dB and a smallest return distance of 0.33, 0.36
+   and 0.30 at tt, slow_cold and fast_hot, with kick margins of at least
+   130 mV, and the core's own configuration (`signoff run
+   signoff/ztc_core.toml`) passed with a loop gain of -3.1, -3.7 and -2.7
+   dB and a drawn area of 26,860 um2. The startup bench at slow_cold (10
+   samples) settled in 11.6 to 11.7 us, the line bench gave 0.13%/V at
+   slow_cold and the drift bench 45.8 ppm/C at tt.
+
+   The sizing was not kept, because the calibrate bench at fast_hot lost
+   one of its ten samples to 'timestep too small' at 35.0 us, on the input
+   inverter of the shifter of bit 2, so the row current_calibrated fails
+   there. With the present design all ten samples of the same draw
+   complete at fast_hot. The mode, model, sense and crossings runs were
+   not made with this design.
 
 Matching the times at which a switch and its dummies cross their channel
 threshold was not tried. With the shifter's equal RC edges, a falling gate
@@ -325,8 +337,8 @@ directions, and the drive lives in the level shifter.
 Before the sixth attempt, with ztc_core extracted from its layout and the
 dip measured below the value at the next edge, the main bench gave 10.0%
 at tt, 4.3% at slow_cold and 8.7% at fast_hot, and the calibrate samples
-4.2 to 10.9% (one signoff run). The row trim_knock now holds in the main
-bench at all three corners. trim_knock_samples stays in signoff/pending.
+4.2 to 10.9% (one signoff run). The rows trim_knock and
+trim_knock_samples stay in signoff/pending.
 
 Loop damping out of reach at this loop gain
 -------------------------------------------
