@@ -27,6 +27,7 @@ SPACING = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Meta
 
 # wiring sizes
 VIA = 0.19
+VIA_PITCH = 0.45     # via width and V3.b spacing, with margin
 PAD = 0.38          # 0.144 um2, the least area of a lone Metal2 to Metal5 piece
 STUB = 0.22
 TRACK = 0.26
@@ -488,11 +489,22 @@ class Channel:
             y = snap(y_top - 0.75 - k * TRACK_PITCH)
             self.y_of[net] = y
             drawing.box("Metal4", a, y - TRACK / 2, b, y + TRACK / 2, net)
+        # Drops of one net that arrive closer than a via pitch share one via,
+        # because two overlapping Via3 squares break V3.a.
+        landed = {}
         for net, x, y in self.pins:
             track = self.y_of[net]
             drawing.box("Metal3", x - STUB / 2, min(y, track), x + STUB / 2, max(y, track), net)
+            near = [x0 for x0 in landed.get(net, []) if abs(x0 - x) < VIA_PITCH]
+            if near:
+                drawing.box("Metal3", min(x, near[0]) - STUB / 2, track - STUB / 2,
+                            max(x, near[0]) + STUB / 2, track + STUB / 2, net)
+                continue
             drawing.landing(3, x, track, net, 1 if y > track else -1)
+            landed.setdefault(net, []).append(x)
         for net, x in self.reaches:
+            if any(abs(x0 - x) < VIA_PITCH for x0 in landed.get(net, [])):
+                continue
             drawing.landing(3, x, self.y_of[net], net, 0)
 
 

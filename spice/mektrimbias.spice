@@ -31,6 +31,19 @@ xdnc vdda vddd vss cmp_out cmp_hi level_down
 xdno vdda vddd vss core_ok_a core_ok level_down
 
 * wire loads
+* The logic nets from sar_cal to the shifters carry their route too.
+* Without it the bridge's 0.2 ns edge through 2 kOhm met only the gates of
+* a thin-oxide inverter, and a calibrate sample at fast_hot stopped with
+* 'timestep too small' on that inverter's output.
+XCL5 trim5 vss cparasitic c=20f
+XCL4 trim4 vss cparasitic c=20f
+XCL3 trim3 vss cparasitic c=20f
+XCL2 trim2 vss cparasitic c=20f
+XCL1 trim1 vss cparasitic c=20f
+XCL0 trim0 vss cparasitic c=20f
+XCLH half_step vss cparasitic c=20f
+XCLP pad_en vss cparasitic c=20f
+XCLC cmp_en vss cparasitic c=20f
 XCW5 short5 vss cparasitic c=30f
 XCW4 short4 vss cparasitic c=30f
 XCW3 short3 vss cparasitic c=30f

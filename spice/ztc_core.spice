@@ -20,14 +20,19 @@ XMCAS pg vncas drain vss sg13_hv_nmos w=10u l=1u    $ 1 uA per square, gm/ID 10,
 * divider
 XRTOP top hi vss rppd w=1u l=197.23u                $ 51.3 kOhm, HI tap at 0.937 of V_TOP
 XRHL hi lo vss rppd w=1u l=18.79u                   $ 4.9 kOhm, LO tap at 0.931
-XRLF lo t6 vss rppd w=1u l=494.33u                  $ 129 kOhm, trim chain below it, window centred on the passives crossings
+XRLF lo t6 vss rppd w=1u l=493.62u                  $ 129 kOhm, trim chain below it, window centred on the passives crossings, less the 0.18 kOhm that bits 0 to 3 add closed
 XRFB fb vss vss rppd w=1u l=2360.6u                 $ 614 kOhm, FB tap at 0.75 with the chain at mid code
 
 * trim chain
-* Units are 1.3 kOhm (w 1 um, l 5.02 um), so the binary weights hold at
-* every resistor corner. A high shortN shorts segment N. Each switch is
-* sized to 2% of its segment at ss, 2.7 V and -20 C (7.7 kOhm per square
-* of W/L), so the closed switches move the current by less than 0.3%/V.
+* Units are 1.3 kOhm (w 1 um, l 5.02 um). A high shortN shorts segment N.
+* The spread of a closed switch against the rppd enters a step once for
+* the LSB and 32 times for the MSB, so the switches of bits 0 to 3 share
+* one size and about one on-resistance (79 Ohm at tt, 131 Ohm at ss, 2.7 V
+* and -20 C), and bits 4 and 5 keep 2% of their segment at ss. The LSB
+* switch then holds a tenth of its former channel charge. The units of
+* bits 0 to 3 are longer, so each segment less its closed resistance
+* stays binary at tt (2097 Ohm um of switch, 257 Ohm per um and 71 Ohm of
+* heads per unit).
 * Each switch has two half-size dummies, shorted and driven from the
 * complement, one on each side. Without them the LSB switch edge threw
 * about 1.7 pC onto the FB tap and the current fell to a third for 1 us.
@@ -49,7 +54,7 @@ XR5M t5l t5m vss rppd w=1u l=5.02u
 XR5N t5m t5n vss rppd w=1u l=5.02u
 XR5O t5n t5o vss rppd w=1u l=5.02u
 XR5P t5o t5 vss rppd w=1u l=5.02u
-XMS5 t6 short5 t5 vss sg13_hv_nmos w=8.28u l=0.45u ng=1
+XMS5 t6 short5 t5 vss sg13_hv_nmos w=8.28u l=0.45u ng=1         $ 2% of 16 units at ss
 XMD5A t6 keep5 t6 vss sg13_hv_nmos w=4.14u l=0.45u ng=1
 XMD5B t5 keep5 t5 vss sg13_hv_nmos w=4.14u l=0.45u ng=1
 
@@ -61,34 +66,34 @@ XR4E t4d t4e vss rppd w=1u l=5.02u
 XR4F t4e t4f vss rppd w=1u l=5.02u
 XR4G t4f t4g vss rppd w=1u l=5.02u
 XR4H t4g t4 vss rppd w=1u l=5.02u
-XMS4 t5 short4 t4 vss sg13_hv_nmos w=16.6u l=0.45u ng=1
+XMS4 t5 short4 t4 vss sg13_hv_nmos w=16.6u l=0.45u ng=1         $ 2% of 8 units at ss
 XMD4A t5 keep4 t5 vss sg13_hv_nmos w=8.28u l=0.45u ng=1
 XMD4B t4 keep4 t4 vss sg13_hv_nmos w=8.28u l=0.45u ng=1
 
-XR3A t4 t3a vss rppd w=1u l=5.02u
-XR3B t3a t3b vss rppd w=1u l=5.02u
-XR3C t3b t3c vss rppd w=1u l=5.02u
-XR3D t3c t3 vss rppd w=1u l=5.02u
-XMS3 t4 short3 t3 vss sg13_hv_nmos w=33.1u l=0.45u ng=2
-XMD3A t4 keep3 t4 vss sg13_hv_nmos w=16.6u l=0.45u ng=1
-XMD3B t3 keep3 t3 vss sg13_hv_nmos w=16.6u l=0.45u ng=1
+XR3A t4 t3a vss rppd w=1u l=5.035u
+XR3B t3a t3b vss rppd w=1u l=5.035u
+XR3C t3b t3c vss rppd w=1u l=5.035u
+XR3D t3c t3 vss rppd w=1u l=5.035u                 $ 0.3% longer, 77 Ohm closed at tt
+XMS3 t4 short3 t3 vss sg13_hv_nmos w=26.5u l=0.45u ng=2         $ 2.5% of its segment at ss
+XMD3A t4 keep3 t4 vss sg13_hv_nmos w=13.25u l=0.45u ng=1
+XMD3B t3 keep3 t3 vss sg13_hv_nmos w=13.25u l=0.45u ng=1
 
-XR2A t3 t2a vss rppd w=1u l=5.02u
-XR2B t2a t2 vss rppd w=1u l=5.02u
-XMS2 t3 short2 t2 vss sg13_hv_nmos w=66.2u l=0.45u ng=4
-XMD2A t3 keep2 t3 vss sg13_hv_nmos w=33.1u l=0.45u ng=2
-XMD2B t2 keep2 t2 vss sg13_hv_nmos w=33.1u l=0.45u ng=2
+XR2A t3 t2a vss rppd w=1u l=5.11u
+XR2B t2a t2 vss rppd w=1u l=5.11u                   $ 1.8% longer, 76 Ohm closed at tt
+XMS2 t3 short2 t2 vss sg13_hv_nmos w=26.5u l=0.45u ng=2         $ 5% of its segment at ss
+XMD2A t3 keep2 t3 vss sg13_hv_nmos w=13.25u l=0.45u ng=1
+XMD2B t2 keep2 t2 vss sg13_hv_nmos w=13.25u l=0.45u ng=1
 
-XR1A t2 t1 vss rppd w=1u l=5.02u
-XMS1 t2 short1 t1 vss sg13_hv_nmos w=132u l=0.45u ng=8
-XMD1A t2 keep1 t2 vss sg13_hv_nmos w=66.2u l=0.45u ng=4
-XMD1B t1 keep1 t1 vss sg13_hv_nmos w=66.2u l=0.45u ng=4
+XR1A t2 t1 vss rppd w=1u l=5.25u                    $ 4.6% longer, 74 Ohm closed at tt
+XMS1 t2 short1 t1 vss sg13_hv_nmos w=26.5u l=0.45u ng=2         $ 10% of its segment at ss
+XMD1A t2 keep1 t2 vss sg13_hv_nmos w=13.25u l=0.45u ng=1
+XMD1B t1 keep1 t1 vss sg13_hv_nmos w=13.25u l=0.45u ng=1
 
-XR0A t1 t0 vss rppd w=1u l=5.02u
-XR0B t1 t0 vss rppd w=1u l=5.02u
-XMS0 t1 short0 t0 vss sg13_hv_nmos w=265u l=0.45u ng=16
-XMD0A t1 keep0 t1 vss sg13_hv_nmos w=132u l=0.45u ng=8
-XMD0B t0 keep0 t0 vss sg13_hv_nmos w=132u l=0.45u ng=8
+XR0A t1 t0 vss rppd w=1u l=5.51u
+XR0B t1 t0 vss rppd w=1u l=5.51u                    $ 9.8% longer, 71 Ohm closed at tt
+XMS0 t1 short0 t0 vss sg13_hv_nmos w=26.5u l=0.45u ng=2         $ 20% of its segment at ss
+XMD0A t1 keep0 t1 vss sg13_hv_nmos w=13.25u l=0.45u ng=1
+XMD0B t0 keep0 t0 vss sg13_hv_nmos w=13.25u l=0.45u ng=1
 
 * half step, shorted during calibration
 XRHA t0 fb vss rppd w=1u l=5.02u
@@ -105,12 +110,12 @@ XMDHB fb keep_half fb vss sg13_hv_nmos w=33.1u l=0.45u ng=2
 XMFB top fb vss vss sg13_hv_nmos w=1.67u l=2u       $ ZTC at L 2 um is 1.09 V and 11.7 uA per square, so 0.84 squares at 1.05 V carry 8 uA near ZTC
 
 * speed-up capacitor
-* The trim switches and their dummies load the FB tap behind 110 kOhm. The
-* tap then lags V_TOP, MN_FB stops taking its share above 1 MHz, and the
-* loop gain there reaches 15. This capacitor holds the tap ratio at high
-* frequency. The return ratio still peaks about 1.4 dB above its DC value
-* at ff and 85 C.
-XCFF top fb cap_cmim w=52u l=52u                    $ 4 pF
+* The trim switches and their dummies load the FB tap behind 110 kOhm, so
+* the tap lags V_TOP and MN_FB stops taking its share at high frequency.
+* This capacitor holds the tap ratio there. It is sized for the 26.5 um
+* switches of bits 0 to 3. The 4 pF that matched the former wide switches
+* overcompensates them, and the pad then settles slowly at slow_cold.
+XCFF top fb cap_cmim w=41u l=41u                    $ 2.5 pF
 
 * PMOS mirror, master
 * Every copy has the same pair of sizes, so copies match as repeated units.

@@ -168,7 +168,7 @@ scripts/layout_png.py. The PMOS mirror and its cascodes sit at the top left
 in common-centroid order with a dummy at each end, and the other NMOS
 devices (the pair, MN_CAS, MN_FB and the bias stack) beside them at the top
 right. The divider segments fill the middle, interleaved about one
-centroid with dummy segments at both ends, beside the 4 pF MIM capacitor.
+centroid with dummy segments at both ends, beside the 2.5 pF MIM capacitor.
 The trim segments sit above their switches and dummies at the bottom left.
 A substrate tie ring surrounds the block. `signoff run signoff/ztc_core.toml` runs the kit's DRC,
 LVS against the schematic, the extraction, the core's own loop bench and
