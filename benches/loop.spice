@@ -106,8 +106,9 @@ set wr_singlescale
 * return ratio at the wanted point
 echo "loop: wanted point"
 * Newton from the guesses above needs more than the default 100 iterations
-* at some corners.
-option itl1=1000
+* at some corners. ngspice's gmin stepping takes itl2 as its limit for each
+* step, and one mismatch sample at slow_cold needs more than the default 50.
+option itl1=3000 itl2=300
 op
 let closed_top = v(top)
 let closed_iout = i(VIOUT)

@@ -262,14 +262,14 @@ schematics.
      - 29, as before the dip
      - 1
      - 0
-     - 9.98 uA, within 1% of its value before the dip 28.9 us after vdda
-       passes 2.7 V
+     - 9.98 uA, within 1% of its value before the dip from the moment vdda
+       passes 2.7 V (0.7% low at most while vdda still ramps)
    * - The same
      - slow_cold
      - 39, as before the dip
      - 1
      - 0
-     - 9.99 uA, within 1% 0.7 us after vdda is back at 2.7 V
+     - 9.99 uA, within 1% from the moment vdda is back at 2.7 V
    * - The same dip between the third and fourth decisions
        (mode_dip_search)
      - tt
@@ -282,7 +282,7 @@ schematics.
      - 0
      - 1
      - 1
-     - 8.00 uA
+     - 7.99 uA
    * - Pad resistor 10 Ohm (mode_pad_short)
      - tt
      - 63
@@ -290,9 +290,6 @@ schematics.
      - 1
      - 12.39 uA
 
-At tt iout reads about 2% low while vdda still ramps at 22 mV/us, so it
-settles within 1% as the ramp ends at 3.3 V. At slow_cold the ramp ends at
-2.7 V.
 
 Key parameters
 ==============
@@ -540,8 +537,9 @@ and the view.
 Open items
 ==========
 
-Four rows of the specification are not met and stand in signoff/pending.
-Each has three or more recorded attempts in doc/failures.rst.
+Two rows of the project's own are not met. Each stands in signoff/pending
+as out of reach, with its recorded attempts in doc/failures.rst and in its
+row's out_of_reach list.
 
 .. list-table::
    :header-rows: 1
@@ -550,25 +548,22 @@ Each has three or more recorded attempts in doc/failures.rst.
      - Limit
      - Best figure, core extracted
      - Why it is open
-   * - Undershoot of V_TOP after a trim edge (trim_knock)
+   * - Dip of V_TOP after a trim edge, every calibrate sample (trim_knock_samples)
      - 5 %
-     - 10.2, 4.2, 6.9 % at tt, slow_cold, fast_hot
-     - The switch's channel charge leaves before its dummies take it, and the loop rings on the rest
-   * - The same over 30 mismatch samples (trim_knock_samples)
-     - 5 %
-     - 4.1 to 10.9 %
-     - As above
+     - 2.68 to 5.63, 1.63 to 2.92 and 2.78 to 6.77 % at tt, slow_cold and
+       fast_hot, 10 samples each
+     - The specification's trim puts the switches in series with the divider
+       current, so they are wide and hold charge, and a switch gives up its
+       charge before its dummies take theirs back
    * - Distance of the return ratio from +1 (loop_damping)
      - 0.5
-     - 0.268, 0.310, 0.241
-     - Needs a loop gain below 0.5 at DC, which 2.7 V of headroom does not allow
-   * - Pad change in the last 0.5 us before a decision (pad_settling)
-     - 0.5 mV
-     - 0.55, 0.25, 0.47 mV
-     - The closed loop settles 1/(1 - T) times slower than the open loop
+     - 0.327, 0.361, 0.304 at tt, slow_cold, fast_hot
+     - Needs a loop gain below 0.5 at DC, which the pair and MN_FB near their
+       ZTC points do not allow. The row loop_margin (1 - T at DC at least
+       0.2) is met
 
-The knock does not reach the start-up threshold or the lower crossing, and
-every calibrated current still lies within 9.7 to 10.3 uA. The knocks
+The dip does not reach the start-up threshold or the lower crossing, and
+every calibrated current still lies within 9.7 to 10.3 uA. The dips
 happen only at the trim edges of the search and at done, so use iout once
 done is set.
 The corner crossings table (doc/crossings.rst) lists two further open items

@@ -593,3 +593,17 @@ already met the same stop at a trim edge and carry a charge tolerance of
 Fix: the loop deck sets the same charge tolerance. All 10 samples at tt
 then ran, with 1 - T at DC from 0.327 to 0.354, and the nominal figures
 were unchanged to four digits (loop bench, extracted core).
+
+With the trim switches sized for an equal share of the step error, sample
+6 at slow_cold failed its operating point in the CI run: Newton, both gmin
+steppings and source stepping gave up, and the post script refused the
+transient fallback. The point converged with either the open copy or the
+kick copy left out, so no single guess was wrong. A 1 TOhm shunt on every
+node let that sample converge by source stepping but sent seven of the
+ten slow_cold samples to the fallback, so it was dropped. ngspice's gmin
+stepping takes itl2 (50 by default) as its limit for each step, and with
+itl2 at 300 the stopped sample converged by gmin stepping. With itl1 at
+3000 and itl2 at 300, all 30 samples converge without the fallback, V_TOP of the stopped sample agrees with
+its fallback point within 0.1 mV, and 1 - T at DC is 0.334 to 0.356, 0.365
+to 0.385 and 0.310 to 0.340 at tt, slow_cold and fast_hot (`signoff sim
+signoff/mektrimbias.toml loop --samples 10`, extracted core).

@@ -64,7 +64,7 @@ It ends like this today:
     tt: function_typical holds. This is a look at one corner, not a sign-off.
 
 Run the unit tests of the measurement package, the bench scripts and the
-compiled model (about TEST_TIME):
+compiled model (about 30 s on 8 cores):
 
     make test
 
@@ -94,30 +94,36 @@ signoff/ztc_core.toml`, which simulates Magic's netlist as it is.
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Delivered current, whole circuit from power-up | 9.7 to 10.3 uA | 9.98 | 9.99 | 9.98 | main |
-| Calibrated current, 10 mismatch samples a corner | 9.7 to 10.3 uA | 9.92 to 10.10 | 9.87 to 10.10 | 9.92 to 10.05 | calibrate |
-| Drift, calibrated at 27 C, -20 to 85 C, box method | 350 ppm/C | 46.6 | 63.1 | 96.8 | drift |
-| Line sensitivity, 2.7 to 3.6 V | 1 %/V | 0.144 | 0.121 | 0.091 | line |
-| Start-up settling, 10 mismatch samples | 50 us | | 12.5 to 12.6 | | startup |
+| Calibrated current, 10 mismatch samples a corner | 9.7 to 10.3 uA | 9.87 to 10.07 | 9.90 to 10.11 | 9.89 to 10.05 | calibrate |
+| Drift, calibrated at 27 C, -20 to 85 C, box method | 350 ppm/C | 45.8 | 62.6 | 98.2 | drift |
+| Line sensitivity, 2.7 to 3.6 V | 1 %/V | 0.185 | 0.134 | 0.090 | line |
+| Start-up settling, 10 mismatch samples | 50 us | | 11.6 to 11.7 | | startup |
 | Calibration cycles | 8 | 7 | 7 | 7 | main |
 | Supply current after calibration | 60 uA | 32.5 | | | main |
-| Largest trim step | 1 % | 0.846 | 0.839 | 0.826 | trim |
-| Smallest trim step | above 0 % | 0.584 | 0.582 | 0.508 | trim |
-| Largest loop gain at the wanted point | 0 dB | -2.37 | -2.97 | -1.95 | loop |
+| Largest trim step | 1 % | 0.848 | 0.860 | 0.821 | trim |
+| Smallest trim step | above 0 % | 0.582 | 0.551 | 0.504 | trim |
+| Largest loop gain at the wanted point | 0 dB | -3.15 | -3.69 | -2.78 | loop |
 | Phase margin (no unity crossing) | 45 deg | 180 | 180 | 180 | loop |
-| Largest loop gain of the core alone, Magic's full extraction | 0 dB | -2.31 | -2.92 | -1.86 | core_loop |
-| Smallest distance of the return ratio from +1 (open) | 0.5 | 0.268 | 0.310 | 0.241 | loop |
-| Start-up threshold against the lower and wanted crossings | 50 mV each | 312, 315 mV | 439, 153 mV | 131, 550 mV | loop |
-| Undershoot of V_TOP after a trim edge (open) | 5 % | 10.2 | 4.2 | 6.9 | main |
-| Undershoot of V_TOP, 10 mismatch samples (open) | 5 % | 6.0 to 10.3 | 4.1 to 6.4 | 6.5 to 10.9 | calibrate |
-| Pad change in the last 0.5 us before a decision (open) | 0.5 mV | 0.55 | 0.25 | 0.47 | main |
-| vdda sense margin below 2.7 V, codes 0 and 63 | 100 mV | 269 | 152 | 405 | sense |
+| Largest loop gain of the core alone, Magic's full extraction | 0 dB | -3.11 | -3.68 | -2.71 | core_loop |
+| 1 - T at DC, 10 mismatch samples a corner | 0.2 | 0.334 to 0.356 | 0.365 to 0.385 | 0.310 to 0.340 | loop |
+| Smallest distance of the return ratio from +1 (out of reach) | 0.5 | 0.327 | 0.361 | 0.304 | loop |
+| Start-up threshold against the lower and wanted crossings | 50 mV each | 312, 315 mV | 439, 154 mV | 131, 550 mV | loop |
+| Dip of V_TOP below its settled levels at a trim edge | 5 % | 4.97 | 1.63 | 4.80 | main |
+| The same, 10 mismatch samples a corner (out of reach) | 5 % | 2.68 to 5.63 | 1.63 to 2.92 | 2.78 to 6.77 | calibrate |
+| Pad change in the last 0.5 us before a decision | 0.5 mV | 0.021 | 0.133 | 0.024 | main |
+| cal_err after a good calibration, main and 10 calibrate samples | 0 | 0 | 0 | 0 | main, calibrate |
+| vdda dip to 2.0 V after done: code change, done, recovery from 2.7 V | 0, 1, 50 us | 0, 1, 0 us | 0, 1, 0 us | | mode_dip_after_done |
+| vdda dip during the search: cal_err, done, decisions on the ramp | 1, 0, 0 | 1, 0, 0 | | | mode_dip_search |
+| Pad open (1 GOhm): cal_err, done | 1, 1 | 1, 1 (code 0) | | | mode_pad_open |
+| Pad shorted (10 Ohm): cal_err, done | 1, 1 | 1, 1 (code 63) | | | mode_pad_short |
+| vdda sense margin below 2.7 V, codes 0 and 63 | 100 mV | 269 | 151 | 404 | sense |
 | core_ok high before start-up on a 10 ms ramp | 0 us | 0 | | | mode_slow_start |
 | 100 us ramp, rst_n 2 us after the ramp: current, cycles | 9.7 to 10.3 uA, 8 | 9.98, 7 | 9.99, 7 | | mode_fast_ramp |
 | Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | logic |
 | Own rule script: LU.b and wide-metal spacing violations | 0 | 0, 0 | | | rules |
-| Drawn core area | 0.04 mm2 | 26,858 um2 | | | ztc_core |
-| Model against transistors, -20 to 85 C at the calibrated code | 1 % | 0.092 | 0.070 | 0.126 | model |
-| Worst setup and hold slack of sar_cal, slow and fast stdcell corners, 5% derate | 0 ns | 999, 0.141 | | | flow |
+| Drawn core area | 0.04 mm2 | 26,860 um2 | | | ztc_core |
+| Model against transistors, -20 to 85 C at the calibrated code | 1 % | 0.115 | 0.094 | 0.157 | model |
+| Worst setup and hold slack of sar_cal, slow and fast stdcell corners, 5% derate | 0 ns | 999, 0.154 | | | flow |
 | Routing violations of sar_cal | 0 | 0 | | | flow |
 
 The setup slack of sar_cal is what the port budgets leave (80% of the
@@ -127,13 +133,21 @@ fast corner, on the first stage of the core_ok sample register. The model
 row compares the Verilog-A model, fitted at each corner by the model bench,
 with the extracted core (doc/datasheet.rst gives its parameters).
 
-Rows marked open miss their limit and stand in signoff/pending with the
-attempts made (doc/failures.rst). The stretch row (drift of 120 ppm/C or
-less at typical) is met at 46.6 ppm/C. The comparator's offset is included
-in the calibrated current. Two more mismatch draws of the calibrate bench
+Rows marked out of reach miss their limit and stand in signoff/pending,
+each with its recorded attempts (doc/attempts/, and the design failures
+in doc/failures.rst). The stretch row (drift of 120 ppm/C or less at
+typical) is met at 45.8 ppm/C. The comparator's offset is included in the
+calibrated current. Two more mismatch draws of the calibrate bench
 (`signoff sim signoff/mektrimbias.toml calibrate --seed 2`, and `--seed 3`)
-ran without a simulator stop and gave 9.88 to 10.06 uA and 9.94 to
-10.10 uA over their 30 samples each.
+ran without a simulator stop and gave 9.88 to 10.06 uA and 9.94 to 10.10
+uA over their 30 samples each. Those draws ran before the trim switches
+were sized for an equal share of the step error (design failures, trim
+knock, sixth attempt) and have not been run again since.
+
+The model row compares the model with the transistors on the temperature
+sweep of the calibrated code, a sweep that its fit leaves out (code sweeps
+at -20, 27 and 85 C without the calibrated code). Before that change, when
+the fit included the sweep, the row read 0.092, 0.070 and 0.126%.
 
 Extraction against schematic, the latter from the same benches run with
 `signoff sim signoff/mektrimbias.toml calibrate drift line loop
