@@ -20,7 +20,7 @@ help:
 	@echo "make all          compile sar_cal for d_cosim and the Verilog-A model, set up the venv (about 10 s)"
 	@echo "make layout       draw ztc_core into build/gds and its picture doc/ztc_core.png"
 	@echo "make extraction   extract the drawn core with Magic into build/extracted"
-	@echo "make tt           whole circuit at the typical corner, prints the delivered current (about 2 min)"
+	@echo "make tt           whole circuit at the typical corner, prints the delivered current (about 1 min)"
 	@echo "make test         unit tests of the measurements, scripts and compiled model (about 1 min)"
 	@echo "make logic        self-checking bench of sar_cal in Icarus"
 	@echo "make flow         route sar_cal through the kit's stock OpenROAD flow and time it"
@@ -115,7 +115,9 @@ flow:
 # draw the core and its picture
 # The kit's PCell library and layer colours are read in place, with
 # KLAYOUT_PATH and KLAYOUT_HOME on a scratch folder outside the project,
-# so no tool writes beside the kit or into the work tree.
+# so no tool writes beside the kit or into the work tree. TMPDIR goes there
+# too, because the PCell library writes and deletes one fixed file in the
+# temporary folder, and two builds at once then remove each other's.
 GDS := $(BUILD)/gds/ztc_core.gds
 KIT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
@@ -123,13 +125,13 @@ layout: $(GDS) doc/ztc_core.png
 
 $(GDS): scripts/layout_ztc_core.py spice/ztc_core.spice | $(PYTHON)
 	scratch=$$(mktemp -d) && \
-	KLAYOUT_PATH=$$scratch KLAYOUT_HOME=$$scratch PYTHONDONTWRITEBYTECODE=1 \
+	KLAYOUT_PATH=$$scratch KLAYOUT_HOME=$$scratch TMPDIR=$$scratch PYTHONDONTWRITEBYTECODE=1 \
 	$(PYTHON) scripts/layout_ztc_core.py --schematic spice/ztc_core.spice --out $@; \
 	status=$$?; rm -rf $$scratch; exit $$status
 
 doc/ztc_core.png: $(GDS) scripts/layout_png.py
 	scratch=$$(mktemp -d) && cp $(KIT_LAYERS) $$scratch/ && \
-	KLAYOUT_PATH=$$scratch KLAYOUT_HOME=$$scratch PYTHONDONTWRITEBYTECODE=1 \
+	KLAYOUT_PATH=$$scratch KLAYOUT_HOME=$$scratch TMPDIR=$$scratch PYTHONDONTWRITEBYTECODE=1 \
 	$(PYTHON) scripts/layout_png.py $(GDS) $@ --layers $$scratch/sg13g2.lyp; \
 	status=$$?; rm -rf $$scratch; exit $$status
 

@@ -175,7 +175,7 @@ the sixth.
      - 10 us or slower
    * - 3
      - Core settled within 1% after the start of the ramp
-     - 12.6 us at most
+     - 11.7 us at most
    * - 4
      - Release of rst_n, counted from vdda at its final value
      - 2 us at least

@@ -607,3 +607,15 @@ itl2 at 300 the stopped sample converged by gmin stepping. With itl1 at
 its fallback point within 0.1 mV, and 1 - T at DC is 0.334 to 0.356, 0.365
 to 0.385 and 0.310 to 0.340 at tt, slow_cold and fast_hot (`signoff sim
 signoff/mektrimbias.toml loop --samples 10`, extracted core).
+
+PCell library race between two layout builds
+--------------------------------------------
+
+In one CI run the layout fault of ztc_core failed to build, which counts
+as no catch: the kit's PCell library preprocesses a module into one fixed
+file in the temporary folder and deletes it after loading, and a second
+layout build running at the same time had already deleted it. The run
+before it, with the same sources, had passed.
+
+Fix: the layout and picture rules of the Makefile point TMPDIR at their own
+scratch folder, as they already did KLAYOUT_PATH and KLAYOUT_HOME.

@@ -49,7 +49,7 @@ Build the logic and the model, draw and extract the core (about 10 s):
 
     make all layout extraction
 
-Run the whole circuit at the typical corner (about 90 s). The run powers
+Run the whole circuit at the typical corner (about a minute). The run powers
 up, calibrates and prints the delivered current, the code and the rows
 that the main bench holds, each marked met, open (listed in
 signoff/pending) or out of reach (with its recorded attempts). It exits 0
@@ -59,8 +59,12 @@ whenever the row function_typical holds:
 
 It ends like this today:
 
-    delivered current at tt: 9.981 uA (code 29)
+    delivered current at tt: 9.98 uA (code 29)
+      calibration_cycles       met: 7 cycles (at most 8) at tt
       ...
+      trim_knock               met: 4.97156 % (at most 5) at tt
+      pad_settling             met: 0.0209172 mV (at most 0.5) at tt
+      alarm_quiet_main         met: 0 flag (at most 0) at tt
     tt: function_typical holds. This is a look at one corner, not a sign-off.
 
 Run the unit tests of the measurement package, the bench scripts and the
@@ -68,15 +72,17 @@ compiled model (about 30 s on 8 cores):
 
     make test
 
-Sign off every configuration as CI does (about CI_TIME on 8 cores):
+Sign off every configuration as CI does (the whole CI run takes about
+15 minutes of wall time and 95 CPU minutes on 8 cores):
 
     signoff run signoff/ztc_core.toml
     signoff run signoff/mektrimbias.toml
 
-Only a run whose last line reads SIGNOFF PASS is signed off. Today both
-end SIGNOFF OPEN, because the rows of signoff/pending are still open
-(some of them out of reach after their recorded attempts), and every other
-check passes. `.ci/run` installs what it needs, builds everything from
+Only a run whose last line reads SIGNOFF PASS is signed off. Today
+ztc_core ends SIGNOFF PASS, and mektrimbias ends SIGNOFF OPEN, because two
+rows of the project's own (trim_knock_samples and loop_damping) are out of
+reach after their recorded attempts and stand in signoff/pending, and
+every other check passes. `.ci/run` installs what it needs, builds everything from
 source, runs the tests and then `signoff run` on every configuration in
 signoff/, and prints signoff/pending.
 
@@ -150,19 +156,20 @@ at -20, 27 and 85 C without the calibrated code). Before that change, when
 the fit included the sweep, the row read 0.092, 0.070 and 0.126%.
 
 Extraction against schematic, the latter from the same benches run with
-`signoff sim signoff/mektrimbias.toml calibrate drift line loop
---schematic` (no wire loads in the core's schematic):
+`signoff sim signoff/mektrimbias.toml calibrate drift line --schematic`
+and `signoff sim signoff/mektrimbias.toml loop --schematic --samples 0`
+(no wire loads in the core's schematic):
 
 | Figure | View | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Calibrated current, uA | extracted | 9.92 to 10.10 | 9.87 to 10.10 | 9.92 to 10.05 |
-| | schematic | 9.91 to 10.09 | 9.91 to 10.09 | 9.93 to 10.05 |
-| Drift, ppm/C | extracted | 46.6 | 63.1 | 96.8 |
-| | schematic | 46.5 | 64.1 | 96.2 |
-| Line sensitivity, %/V | extracted | 0.144 | 0.121 | 0.091 |
-| | schematic | 0.151 | 0.129 | 0.085 |
-| Largest loop gain, dB | extracted | -2.37 | -2.97 | -1.95 |
-| | schematic | -2.72 | -3.33 | -2.28 |
+| Calibrated current, uA | extracted | 9.87 to 10.07 | 9.90 to 10.11 | 9.89 to 10.05 |
+| | schematic | 9.91 to 10.09 | 9.92 to 10.10 | 9.94 to 10.05 |
+| Drift, ppm/C | extracted | 45.8 | 62.6 | 98.2 |
+| | schematic | 44.9 | 61.8 | 99.0 |
+| Line sensitivity, %/V | extracted | 0.185 | 0.134 | 0.090 |
+| | schematic | 0.236 | 0.190 | 0.131 |
+| Largest loop gain, dB | extracted | -3.15 | -3.69 | -2.78 |
+| | schematic | -3.38 | -3.92 | -2.99 |
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating
 conditions, the power-up sequence, every key parameter with its min, typ
