@@ -321,10 +321,10 @@ Output noise
      - 34.1
      - pA/sqrt(Hz)
    * - Current noise density at 100 kHz
-     - 7.13
+     - 6.46
      - pA/sqrt(Hz)
    * - Integrated current noise, 1 Hz to 1 MHz
-     - 6.14
+     - 6.04
      - nA rms
 
 These are estimates from ``.noise`` at the held operating point (code 29, tt,
@@ -332,7 +332,7 @@ core extracted), from ``signoff sim signoff/mektrimbias.toml noise --corner
 tt``. ngspice has no periodic noise analysis, so the clocked parts are not
 included, which is fair after done, when the clock no longer moves the core.
 Flicker noise of MN_FB makes up 72% of the noise power at 1 kHz. At 100 kHz
-the rppd resistors give about a quarter of it.
+MN_FB still gives 26% of it, and no other device more than 6%.
 
 Behavioural model
 =================
@@ -385,7 +385,7 @@ gives any current at or below vdd_ok.
      -
    * - i_mid, current at code 32 and 27 C
      - 10.19
-     - 9.549
+     - 9.554
      - 10.98
      - uA
    * - step, relative step per code at code 32
@@ -394,14 +394,14 @@ gives any current at or below vdd_ok.
      - 0.686
      - %
    * - step_curvature
-     - 3.61
-     - 3.28
+     - 3.60
+     - 3.21
      - 3.07
      - ppm per code squared
    * - tc1 at code 32
-     - 5.96
-     - -31.6
-     - 15.6
+     - 7.82
+     - -26.2
+     - 18.9
      - ppm/C
    * - tc2 at code 32
      - -1.64
@@ -409,9 +409,9 @@ gives any current at or below vdd_ok.
      - -2.82
      - ppm/C squared
    * - tc1_per_code
-     - -2.47
-     - -1.45
-     - -4.60
+     - -2.49
+     - -1.49
+     - -4.62
      - ppm/C per code
    * - tc2_per_code
      - -0.029
@@ -424,33 +424,33 @@ gives any current at or below vdd_ok.
      - 3.6
      - V
    * - line
-     - -0.129
-     - -0.112
-     - -0.115
+     - -0.170
+     - -0.125
+     - -0.153
      - %/V
    * - vsat, headroom of the output
      - 110.8
-     - 112.6
+     - 112.5
      - 109.5
      - mV
    * - Headroom fit against transistors, largest error
      - 2.2
-     - 2.2
+     - 2.1
      - 2.1
      - % of full current
    * - vdd_ok, supply at which core_ok rises
-     - 2.322
-     - 2.479
-     - 2.152
+     - 2.323
+     - 2.480
+     - 2.153
      - V
    * - Model against transistors at the calibrated code, -20 to 85 C
-     - 0.114
-     - 0.080
-     - 0.159
+     - 0.115
+     - 0.094
+     - 0.157
      - %
    * - Equation against transistors over every other code at -20, 27 and 85 C
-     - 0.27
-     - 0.16
+     - 0.28
+     - 0.24
      - 0.34
      - %
 
@@ -476,24 +476,24 @@ every corner:
    * - tt
      - 3.3 V
      - 7.95 to 12.39 uA
-     - 42.5 ppm/C (code 29)
-     - 40.1 ppm/C (code 27)
-     - 125.2 ppm/C (code 63)
+     - 41.5 ppm/C (code 29)
+     - 40.4 ppm/C (code 28)
+     - 124.5 ppm/C (code 63)
    * - slow_cold
      - 2.7 V
-     - 7.50 to 11.59 uA
-     - 66.2 ppm/C (code 39)
-     - 18.3 ppm/C (code 5)
-     - 102.9 ppm/C (code 63)
+     - 7.51 to 11.59 uA
+     - 62.6 ppm/C (code 39)
+     - 20.1 ppm/C (code 9)
+     - 99.7 ppm/C (code 63)
    * - fast_hot
      - 3.6 V
      - 8.52 to 13.36 uA
-     - 84.8 ppm/C (code 19)
-     - 69.9 ppm/C (code 29)
-     - 222.2 ppm/C (code 63)
+     - 87.0 ppm/C (code 19)
+     - 71.6 ppm/C (code 29)
+     - 220.5 ppm/C (code 63)
 
 Drift is the box method from -20 to 85 C about the current at 27 C. The
-worst drift over all codes, 222 ppm/C at code 63 and fast_hot, stays within
+worst drift over all codes, 221 ppm/C at code 63 and fast_hot, stays within
 the specification's 350 ppm/C, so by the model the drift limit holds at
 every code and not only at the calibrated one. The model is fitted on the
 nominal sample, without mismatch.
