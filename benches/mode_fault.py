@@ -30,6 +30,8 @@ SAMPLE_DELAY = 1e-6
 def flag(time, level, threshold, window):
     """1 when the flag stays high over the whole window."""
     inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"window {window[0]:g} to {window[1]:g} holds fewer than 2 samples")
     return int(np.all(level[inside] > threshold))
 
 
@@ -94,8 +96,9 @@ def main(arguments):
     print(f"mode_fault: end window {end[0] * 1e6:.1f} to {end[1] * 1e6:.1f} us", flush=True)
     figure("iout_ua", iout * 1e6)
     figure("code", code)
-    figure("done", done)
     figure("cal_err", cal_err)
+    if mode != "--dip-after-done":
+        figure("done", done)
     if mode == "--pad":
         return
 
@@ -112,13 +115,23 @@ def main(arguments):
         held = code_at(time, data, threshold, before)
         if not flag(time, data["v(done)"], threshold, before):
             raise MeasureError("done is not set before the dip, so the deck dips too early")
+
+        # done and the code must hold at every clock edge from the dip on
+        # A search that ran on the ramp and came back to the same code would
+        # pass a comparison of the two ends alone.
+        edges = rising_crossings(time, data["v(clk)"], threshold)
+        edges = edges[(edges >= start) & (edges + SAMPLE_DELAY <= time[-1])]
+        if edges.size < 2:
+            raise MeasureError("fewer than two clock edges after the dip")
+        codes, _ = codes_after_edges(time, data, threshold, edges)
+        figure("done", flag(time, data["v(done)"], threshold, (before[0], time[-1])))
         reference = window_mean(time, data["i(viout)"], *before)
         try:
             settled = settle_time(time, data["i(viout)"], reference, tol=0.01, t_start=back)
         except NotSettled as error:
             raise MeasureError(f"iout never returns within 1% of {reference * 1e6:.4f} uA: {error}")
         print(f"mode_fault: code {held} and {reference * 1e6:.4f} uA before the dip", flush=True)
-        figure("code_change", abs(code - held))
+        figure("code_change", max(abs(value - held) for value in codes + [code]))
         figure("recover_us", (settled - back) * 1e6)
         return
 

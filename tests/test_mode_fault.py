@@ -81,6 +81,28 @@ class DipAfterDone(unittest.TestCase):
         self.assertEqual(status, 0, error)
         self.assertEqual(figures["code_change"], 3)
 
+    def test_search_back_to_the_same_code_counts(self):
+        # a search on the ramp that ends where it started still moved the code
+        vdda = dip(120e-6)
+
+        def code(t):
+            return 32 if 150e-6 < t < 180e-6 else 29
+
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, record(270e-6, vdda, code, lambda t: t > 95e-6, lambda t: 0, lambda t: 10e-6))
+            status, figures, error = run(folder, "--dip-after-done")
+        self.assertEqual(status, 0, error)
+        self.assertEqual(figures["code_change"], 3)
+
+    def test_done_dropped_in_the_dip_counts(self):
+        vdda = dip(120e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, record(270e-6, vdda, lambda t: 29, lambda t: t > 95e-6 and not 130e-6 < t < 150e-6,
+                                 lambda t: 0, lambda t: 10e-6))
+            status, figures, error = run(folder, "--dip-after-done")
+        self.assertEqual(status, 0, error)
+        self.assertEqual(figures["done"], 0)
+
     def test_current_never_back_fails(self):
         vdda = dip(120e-6)
         with tempfile.TemporaryDirectory() as folder:
