@@ -76,7 +76,11 @@ def main(arguments):
     figure("top_undershoot_pct", undershoot)
     for error in errors:
         figure("pad_error_mv", error)
-    figure("cal_err", int(data["v(cal_err)"][-1] > threshold))
+    # count an alarm raised at any time after the release, not only at the end
+    release = rising_crossings(time, data["v(rst_n)"], threshold)
+    if release.size == 0:
+        raise MeasureError("rst_n never rises through the threshold")
+    figure("cal_err", int(np.any(data["v(cal_err)"][time > release[0]] > threshold)))
 
 
 if __name__ == "__main__":

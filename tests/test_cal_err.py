@@ -86,6 +86,21 @@ class CalErrFigure(unittest.TestCase):
                     self.assertIn(f"code = {CODE}\n", result.stdout)
                     self.assertIn(f"cal_err = {expected}\n", result.stdout)
 
+    def test_pulse_before_the_end(self):
+        # an alarm raised during the search counts even when the record ends low
+        for bench, (name, stop, release, finish) in self.BENCHES.items():
+            with self.subTest(bench=bench):
+                columns = record(stop, release, finish, 0.0)
+                pulse = (columns["time"] > release + 10e-6) & (columns["time"] < release + 11e-6)
+                columns["v(cal_err)"] = np.where(pulse, VDDD, 0.0)
+                write_record(self.folder / name, columns)
+                result = subprocess.run(
+                    [sys.executable, str(BENCHES / bench), str(self.folder)],
+                    cwd=ROOT, capture_output=True, text=True, timeout=120,
+                )
+                self.assertEqual(result.returncode, 0, result.stderr)
+                self.assertIn("cal_err = 1\n", result.stdout)
+
     def test_missing_column(self):
         for bench in self.BENCHES:
             with self.subTest(bench=bench):
