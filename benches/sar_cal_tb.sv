@@ -59,6 +59,11 @@ module sar_cal_tb;
     bit check_unknown;
     bit hot_check_unknown;
 
+    int      cal_err_rises;
+    int      cal_err_falls;
+    realtime cal_err_rise_time;
+    realtime done_rise_time;
+
     // Compare the trial code with the target like the pad against vref
     // A stuck comparator stands for an open pad (high) or a shorted one (low).
     assign cmp_hi     = cmp_stuck ? cmp_stuck_level : (trim > target) ^ cmp_flip;
@@ -247,7 +252,9 @@ module sar_cal_tb;
 
     // Release with core_ok qualified and drop it 0.3 of a period after edge
     // fall_edge, counted from the release. The decision taken at the next
-    // edge still sees the earlier samples.
+    // edge still sees the earlier samples. The edge that takes the release
+    // sees core_ok qualified and arms the abandon, so a fall before it is
+    // abandoned at the first decision's edge.
     task automatic drop_in_search(string where, logic [5:0] code, int fall_edge);
         enter_reset(code);
         at_phase(0.5);
@@ -258,9 +265,10 @@ module sar_cal_tb;
 
         next_edge();
         if (fall_edge < 1) begin
-            expect_outputs($sformatf("%s, first edge after the fall", where), outputs, RESET_STATE);
-            repeat (5) next_edge();
-            expect_outputs($sformatf("%s, waiting", where), outputs, RESET_STATE);
+            expect_outputs($sformatf("%s, first qualified edge", where), outputs, RESET_STATE);
+            next_edge();
+            expect_outputs($sformatf("%s, abandoned", where), outputs, ABANDONED_STATE);
+            expect_no_restart(where, ABANDONED_STATE);
         end else if (fall_edge < DONE_EDGES - 1) begin
             expect_outputs($sformatf("%s, first edge after the fall", where), outputs,
                            trial_state(code, fall_edge));
@@ -276,6 +284,65 @@ module sar_cal_tb;
             expect_outputs($sformatf("%s, first edge after the fall", where), outputs, done_state(code));
             expect_no_restart(where, done_state(code));
         end
+    endtask
+
+    // Release with core_ok low, then raise it for exactly the two samples
+    // that qualify it. The edge that first sees it qualified takes the first
+    // decision and arms the abandon, and already samples core_ok low.
+    task automatic drop_at_late_qualification(string where, logic [5:0] code);
+        at_phase(0.25);
+        rst_n   = 1'b0;
+        core_ok = 1'b0;
+        target  = code;
+        repeat (3) next_edge();
+        at_phase(0.5);
+        rst_n = 1'b1;
+        repeat (3) next_edge();
+        expect_outputs($sformatf("%s, released, core_ok low", where), outputs, RESET_STATE);
+
+        at_phase(0.3);
+        core_ok = 1'b1;
+        next_edge();
+        expect_outputs($sformatf("%s, first sample high", where), outputs, RESET_STATE);
+        at_phase(0.3);
+        core_ok = 1'b0;
+        next_edge();
+        expect_outputs($sformatf("%s, first qualified edge", where), outputs, trial_state(code, 1));
+        next_edge();
+        expect_outputs($sformatf("%s, abandoned", where), outputs, ABANDONED_STATE);
+        expect_no_restart(where, ABANDONED_STATE);
+    endtask
+
+    // Drop core_ok while rst_n is low, an edge before the release, so the
+    // edge that takes the release does not see it qualified. The abandon is
+    // not armed, and the search waits for core_ok to qualify again, with the
+    // timing of a late core_ok.
+    task automatic drop_before_release(string where, logic [5:0] code);
+        enter_reset(code);
+        at_phase(0.3);
+        core_ok = 1'b0;
+        at_phase(0.5);
+        rst_n = 1'b1;
+        repeat (8) begin
+            next_edge();
+            expect_outputs($sformatf("%s, waiting", where), outputs, RESET_STATE);
+        end
+        qualify_and_search(where, code, -1);
+    endtask
+
+    // Search to a code at or next to an end of the range
+    // cal_err must rise once, in the time step of done, at codes 0 and 63,
+    // and must not move at all at codes 1 and 62.
+    task automatic range_search(logic [5:0] code);
+        cal_err_rises = 0;
+        cal_err_falls = 0;
+        search(code, 0.5);
+        if (cal_err_rises != int'(range_error(code)) || cal_err_falls != 0)
+            fail($sformatf("code %0d: cal_err rose %0d and fell %0d times, expected %0d and 0",
+                           code, cal_err_rises, cal_err_falls, range_error(code)));
+        else if (range_error(code) && cal_err_rise_time != done_rise_time)
+            fail($sformatf("code %0d: cal_err rose at %0.3f ns and done at %0.3f ns",
+                           code, cal_err_rise_time, done_rise_time));
     endtask
 
     function automatic int unknown_bits(logic [10:0] value);
@@ -304,6 +371,25 @@ module sar_cal_tb;
                 $display("UNKNOWN at %0.0f ns: wake instance %0d %b", $realtime, index, wake_outputs[index]);
             end
     end
+
+    // Check cal_err at every held end code
+    always @(posedge clk) begin
+        #1;
+        if (check_unknown && done === 1'b1 && range_error(trim) && cal_err !== 1'b1)
+            fail($sformatf("done at code %0d with cal_err %b", trim, cal_err));
+    end
+
+    // Count every change of cal_err while rst_n is high, zero-width pulses included
+    always @(posedge cal_err)
+        if (rst_n === 1'b1) begin
+            cal_err_rises++;
+            cal_err_rise_time = $realtime;
+        end
+    always @(negedge cal_err)
+        if (rst_n === 1'b1)
+            cal_err_falls++;
+    always @(posedge done)
+        done_rise_time = $realtime;
 
     always #(PERIOD / 2) clk = !clk;
 
@@ -412,12 +498,22 @@ module sar_cal_tb;
         for (int step = 0; step < 20; step++)
             search(6'd37, 0.025 + 0.05 * step);
 
+        $display("checking that cal_err rises with done at codes 0 and 63 only, and never moves at 1 and 62");
+        range_search(6'd0);
+        range_search(6'd1);
+        range_search(6'd62);
+        range_search(6'd63);
+        range_search(6'd1);
+        range_search(6'd0);
+        range_search(6'd63);
+        range_search(6'd62);
+
         $display("checking cal_err with the comparator stuck high and stuck low");
         cmp_stuck       = 1'b1;
         cmp_stuck_level = 1'b1;
-        search(6'd0, 0.5);
+        range_search(6'd0);
         cmp_stuck_level = 1'b0;
-        search(6'd63, 0.5);
+        range_search(6'd63);
         cmp_stuck = 1'b0;
 
         $display("checking that a new release clears cal_err and ends low at a mid code");
@@ -487,13 +583,23 @@ module sar_cal_tb;
         end
         qualify_and_search("core_ok back after an unqualified pulse", 6'd40, -1);
 
-        $display("checking core_ok falling after release, before the first decision");
-        drop_in_search("core_ok fell before the first decision", 6'd17, 0);
-        qualify_and_search("core_ok back before the first decision", 6'd17, -1);
+        $display("checking core_ok falling an edge before the release: not armed, the search waits");
+        search(6'd48, 0.5);
+        drop_before_release("core_ok fell an edge before the release", 6'd48);
+
+        $display("checking core_ok falling after the release, seen low at the first qualified edge: abandoned");
+        drop_in_search("core_ok fell after the release, before the first qualified edge", 6'd17, 0);
+        search(6'd17, 0.5);
+
+        $display("checking core_ok falling between the first qualified edge and the first decision: abandoned");
+        drop_in_search("core_ok fell between the first qualified edge and the first decision", 6'd44, 1);
+        search(6'd44, 0.5);
+
+        $display("checking a late core_ok that falls at its first qualified edge: abandoned");
+        drop_at_late_qualification("late core_ok fell at its first qualified edge", 6'd30);
+        search(6'd30, 0.5);
 
         $display("checking core_ok falling mid-search, no restart on its return");
-        drop_in_search("core_ok fell after the first decision", 6'd44, 1);
-        search(6'd44, 0.5);
         drop_in_search("core_ok fell between the third and fourth decisions", 6'd11, 4);
         search(6'd11, 0.5);
         drop_in_search("core_ok fell before the sixth decision", 6'd61, 5);

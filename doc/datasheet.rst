@@ -154,12 +154,14 @@ the pad with 100 kOhm and 5 pF, and feed vref through 1 kOhm.
 Power-up and calibration
 ========================
 
-You must hold rst_n low until vddd is valid, because sar_cal has no other
-power-on reset. Then ramp vdda. The start-up circuit brings the core to its
+You must hold rst_n low while vddd is below 1.08 V, at power-up and in any
+vddd brownout, because sar_cal has no power-on reset. A vddd below 1.08 V
+with rst_n high can leave it in any state, done included. Then ramp vdda. The start-up circuit brings the core to its
 operating point and raises core_ok once vdda is above 2.10 to 2.52 V
 (depending on the corner and the code). Release rst_n once vdda has stopped
 rising. sar_cal takes one decision at each clock edge and sets done after
-the sixth.
+the sixth. The clock must run for at least one edge after done, because
+that edge checks core_ok once more, and may stop after it.
 
 .. list-table::
    :header-rows: 1
@@ -199,7 +201,12 @@ Supply dips and the calibration alarm
 
 Only a release of rst_n starts a calibration. A search during a supply
 recovery would decide with the pad copy out of compliance, so sar_cal never
-searches on its own after a dip. done and cal_err then read as follows.
+searches on its own after a dip. The search is armed at the first clock
+edge after the release at which core_ok is qualified (sampled high at the
+two edges before it). When core_ok was already high, that is the first edge
+after the release, so from the clock period of the release until done a
+fall of core_ok abandons the search, also before the first decision. done
+and cal_err then read as follows.
 
 .. list-table::
    :header-rows: 1
@@ -227,11 +234,17 @@ searches on its own after a dip. done and cal_err then read as follows.
      - set
      - set
      - Held, but the last decision may have been taken on a collapsing pad
-   * - core_ok falls after it was qualified and before done
+   * - core_ok falls after the search is armed and before done
      - clear
      - set
      - Reset code 100000, pad copy and comparator on, no decision until the
        next release of rst_n
+   * - core_ok falls while rst_n is low, a clock edge or more before the
+       release
+     - clear
+     - clear
+     - Reset code 100000, the search waits for core_ok to be qualified
+       again
    * - rst_n low
      - clear
      - clear
@@ -242,6 +255,13 @@ calibrate again. At code 0 or 63 the search cannot tell a current at an end
 of the range from one beyond it, so cal_err says that the code sits at an
 end of the range, not that the part is bad. An open pad ends at code 0 and a
 shorted pad at code 63, and both raise cal_err.
+
+The range part of cal_err is decoded from the held code and done, so it
+rises at the clock edge that sets done and always agrees with trim_code.
+Only the code's flops take cmp_hi. A search that ends at code 62 passes 63
+for an instant in the gates at that edge, and cal_err can pulse there for
+the skew between two flops. Read cal_err at a clock edge after done, like
+done itself.
 
 The mode decks of ``signoff run signoff/mektrimbias.toml`` show these
 cases on the whole circuit, ztc_core extracted and the other blocks as

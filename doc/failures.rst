@@ -619,3 +619,38 @@ before it, with the same sources, had passed.
 
 Fix: the layout and picture rules of the Makefile point TMPDIR at their own
 scratch folder, as they already did KLAYOUT_PATH and KLAYOUT_HOME.
+
+Fall of core_ok before the first decision not abandoned
+-------------------------------------------------------
+
+The abandon of sar_cal was guarded by a decision having been taken. A dip
+of vdda starting 0.5 us after the release of rst_n pulled core_ok low before
+the edge that takes the release, so the first decision edge saw core_ok
+unqualified with no decision taken, and the search waited instead. When
+core_ok came back, six decisions were taken on the recovery ramp and the
+search ended at code 30 with done set and cal_err clear (fourth round of
+the design review, tt). With that logic the logic bench now reports 17
+failed checks (`make logic`), all in the new case of a fall before the
+first qualified edge.
+
+Fix: a flop arms the abandon at the first clock edge after the release at
+which core_ok is qualified, which is the edge that takes the release when
+core_ok was already high. The mode_dip_release deck then ends with cal_err
+set, done clear and no decision on the ramp (`signoff sim
+signoff/mektrimbias.toml mode_dip_release --corner tt`, extracted core).
+
+Range alarm took the comparator at a second flop
+------------------------------------------------
+
+The range alarm of sar_cal was a flop loaded from the decided code at the
+sixth decision, so the asynchronous cmp_hi reached both trim[0] and the
+alarm. In gates a slowly resolving comparator could then give code 63 with
+cal_err clear (fourth round of the design review).
+
+Fix: the alarm is decoded from the held code and done, and a test of the
+synthesised gates checks that cmp_hi reaches the six trim flops and no
+other. A search ending at 62 passes 63 at the edge that sets done, so the
+decode can pulse there in gates. In Icarus the code is assigned ahead of
+done, and the logic bench counts every change of cal_err around searches
+to codes 0, 1, 62 and 63, zero-width pulses included. With done assigned
+first, Icarus shows such a pulse at code 62 and the bench fails.

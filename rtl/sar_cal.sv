@@ -23,9 +23,10 @@ module sar_cal (
     logic [QUALIFY_EDGES-1:0] core_samples;
     logic                     core_sync;
     logic                     qualified;
+    logic                     armed;
+    logic                     core_err;
     logic [5:0]               trial;
     logic [5:0]               decided;
-    logic                     confirming;
 
     // One synchronising stage each. A 5 us period leaves ample time to
     // resolve, so a second stage would only cost a cycle of calibration.
@@ -43,6 +44,14 @@ module sar_cal (
     assign core_sync = core_samples[0];
     assign qualified = &core_samples;
 
+    // Arm the abandon once core_ok is qualified
+    // armed follows qualified while rst_sync is low and holds after the
+    // release, so the edge that takes the release arms it when core_ok was
+    // already qualified, and a fall sampled at that edge is abandoned. Like
+    // the sample register it has no reset. It clears at the edge after done.
+    always_ff @(posedge clk)
+        armed <= ((rst_sync && armed) || qualified) && !done;
+
     // Take the trial bit as the lowest set bit of trim
     // Every lower bit stays clear until it becomes the trial bit.
     assign trial = trim & -trim;
@@ -51,32 +60,41 @@ module sar_cal (
     assign decided = (cmp_hi ? trim & ~trial : trim) | (trial >> 1);
 
     // Search trim from the top bit down
-    // Only a release of rst_n starts a search. cal_err without done marks
+    // Only a release of rst_n starts a search. core_err without done marks
     // an abandoned search, which waits for the next release.
     always_ff @(posedge clk or negedge rst_sync)
         if (!rst_sync) begin
-            trim       <= 6'b100000;
-            done       <= 1'b0;
-            cal_err    <= 1'b0;
-            confirming <= 1'b0;
+            trim     <= 6'b100000;
+            done     <= 1'b0;
+            core_err <= 1'b0;
         end else if (done) begin
             // The last decision was taken at the edge that sampled this
             // core_sync, so a low sample means the pad may have been collapsing.
-            if (confirming && !core_sync)
-                cal_err <= 1'b1;
-            confirming <= 1'b0;
-        end else if (!cal_err) begin
+            if (armed && !core_sync)
+                core_err <= 1'b1;
+        end else if (!core_err) begin
             if (qualified) begin
-                trim       <= decided;
-                done       <= trial[0];
-                cal_err    <= trial[0] && (decided == 6'd0 || decided == 6'd63);
-                confirming <= trial[0];
-            end else if (!trial[5]) begin
-                // Abandon a begun search once core_ok falls
-                trim    <= 6'b100000;
-                cal_err <= 1'b1;
+                // Assign trim ahead of done
+                // Icarus then updates the code first, and the decoded alarm
+                // shows no zero-width pulse at code 62.
+                trim <= decided;
+                done <= trial[0];
+            end else if (armed) begin
+                // Abandon an armed search once core_ok falls
+                trim     <= 6'b100000;
+                core_err <= 1'b1;
             end
         end
+
+    // Decode the range alarm from the held code
+    // At the sixth decision cmp_hi reaches trim[0] alone, and the alarm rises
+    // with done and always agrees with the held code. A registered alarm
+    // would have to take cmp_hi too, because codes 0 and 1, and 62 and 63,
+    // differ only in that decision. The decode has one hazard instead. A
+    // search ending at 62 takes trim[0] low at the edge that sets done, and
+    // in gates cal_err can pulse there for the skew between the two flops.
+    // It is read at a clock edge, like done.
+    assign cal_err = core_err || (done && (trim == 6'd0 || trim == 6'd63));
 
     // Hand over to the held code
     assign pad_en    = !done;

@@ -148,6 +148,45 @@ class DipSearch(unittest.TestCase):
         self.assertEqual(figures["done"], 1)
 
 
+class DipRelease(unittest.TestCase):
+    # rst_n is released at 62.5 us and the dip starts at 63 us, before the
+    # first decision at 70 us, so the ramp starts at 84 us
+
+    def test_abandoned_at_the_first_decision(self):
+        vdda = dip(63e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, record(200e-6, vdda, lambda t: 0b100000, lambda t: 0, lambda t: t > 70e-6,
+                                 lambda t: 10e-6))
+            status, figures, error = run(folder, "--dip-search")
+        self.assertEqual(status, 0, error)
+        self.assertEqual(figures["cal_err"], 1)
+        self.assertEqual(figures["done"], 0)
+        self.assertEqual(figures["decisions_on_ramp"], 0)
+
+    def test_search_on_the_ramp_counts(self):
+        # The fourth review's case: the fall was not abandoned, and six
+        # decisions on the recovery ramp ended at code 30 with done set
+        vdda = dip(63e-6)
+        steps = [(110e-6, 0b010000), (115e-6, 0b011000), (120e-6, 0b011100),
+                 (125e-6, 0b011110), (130e-6, 0b011111), (135e-6, 0b011110)]
+
+        def code(t):
+            value = 0b100000
+            for start, step in steps:
+                if t > start:
+                    value = step
+            return value
+
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, record(200e-6, vdda, code, lambda t: t > 135e-6, lambda t: 0, lambda t: 10e-6))
+            status, figures, error = run(folder, "--dip-search")
+        self.assertEqual(status, 0, error)
+        self.assertEqual(figures["cal_err"], 0)
+        self.assertEqual(figures["done"], 1)
+        self.assertEqual(figures["code"], 30)
+        self.assertEqual(figures["decisions_on_ramp"], 6)
+
+
 class Pad(unittest.TestCase):
     def test_end_of_range(self):
         supply = lambda t: min(3.3, t / 10e-6 * 3.3)  # noqa: E731

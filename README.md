@@ -211,8 +211,11 @@ the project's rule script for LU.b and the wide-metal spacing rules.
 | cal_err | output | vddd | Set with done when the held code is 0 or 63, and when a calibration is abandoned; cleared by rst_n |
 | trim_code[5:0] | output | vddd | Held code |
 
-rst_n must be held low until vddd is valid. sar_cal has no other power-on
-reset, so a release before vddd is good can leave it in any state. Release
+rst_n must be held low while vddd is below 1.08 V, at power-up and in any
+vddd brownout. sar_cal has no power-on reset, and a vddd below 1.08 V
+with rst_n high can leave it in any state, done included. The clock
+must run for at least one edge after done, because that edge checks
+core_ok once more (see below), and may stop after it. Release
 rst_n at least 2 us after vdda has stopped rising at 2.7 V or more, after a
 supply ramp of 10 us or slower. Calibration then ends within 8 cycles of
 clk. Decisions taken while vdda still rises are wrong: on a ramp of 33
@@ -229,7 +232,12 @@ the first clock edge.
 
 Only a release of rst_n starts a calibration. A search taken during a
 supply recovery would decide with the pad copy out of compliance, so
-sar_cal never searches on its own after a dip:
+sar_cal never searches on its own after a dip. The search is armed at the
+first clock edge after the release at which core_ok is qualified (sampled
+high at the two edges before it). When core_ok was already high, that is
+the first edge after the release, so from the clock period of the release
+until done a fall of core_ok abandons the search, also before the first
+decision:
 
 | Event | done | cal_err | Code and current |
 |---|---|---|---|
@@ -237,13 +245,21 @@ sar_cal never searches on its own after a dip:
 | Search ends at code 0 or 63 (pad open, pad shorted, or a current at an end of the trim range) | set | set | Held at the end code |
 | core_ok falls after done | stays set | stays clear | Held. The start-up block restarts the core and iout returns with the held code |
 | core_ok already sampled low at the edge of the last decision, seen at the edge after done | set | set | Held, but the last decision may have been taken on a collapsing pad |
-| core_ok falls after it was qualified and before done | clear | set | Reset code 100000, pad copy and comparator on, no further decision until the next release of rst_n |
+| core_ok falls after the search is armed and before done | clear | set | Reset code 100000, pad copy and comparator on, no further decision until the next release of rst_n |
+| core_ok falls while rst_n is low, a clock edge or more before the release | clear | clear | Reset code 100000, the search waits for core_ok to be qualified again |
 | rst_n low | clear | clear | Reset code 100000 |
 
 When cal_err is set, pulse rst_n low to calibrate again once the supplies
 are good. At code 0 or 63 the search cannot tell a current at an end of
 the range from one beyond it, so cal_err says that the code sits at an end
 of the range, not that the part is bad.
+
+The range part of cal_err is decoded from the held code and done, so it
+rises at the clock edge that sets done and always agrees with trim_code.
+Only the code's flops take cmp_hi. A search that ends at code 62 passes 63
+for an instant in the gates at that edge, and cal_err can pulse there for
+the skew between two flops. Read cal_err at a clock edge after done, like
+done itself.
 
 core_ok reads high once the core runs and vdda is above 2.10 to 2.52 V,
 depending on the corner and the code, which leaves at least 100 mV below
