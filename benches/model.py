@@ -2,6 +2,7 @@
 # Output current model against the transistors
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,19 +10,20 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from top_dc import RAMP_S, ROOT, START_MATCH, SWEEP_RELTOL, BenchError, TopBench, environment  # noqa: E402
+from top_dc import ROOT, START_MATCH, SWEEP_RELTOL, BenchError, TopBench, environment  # noqa: E402
 
 from measure import MeasureError, box_tc_ppm, read_wrdata  # noqa: E402
 from measure.cli import figure, run  # noqa: E402
 from measure.model import (  # noqa: E402
+    GATE_WIDTH_V,
     NEIGHBOURS,
     TEMP_REF_C,
-    core_ok_supply,
+    VDD_LOW,
     error_pct,
     fit_code_temperature,
     fit_code_term,
     fit_headroom,
-    fit_supply_term,
+    fit_supply_terms,
     fit_temperature_term,
     headroom_error_pct,
     model_current,
@@ -31,22 +33,19 @@ from measure.model import (  # noqa: E402
 MODULE = "mektrimbias_iout"
 OSDI = ROOT / "build" / f"{MODULE}.osdi"
 TEMP_SWEEP_C = (-20.0, 85.0, 1.0)
-SUPPLY_SWEEP_V = (2.7, 3.6, 0.01)
+SUPPLY_TOP_V = 3.6
+SUPPLY_STEP_V = 0.01
 CODES = (0, 63)
 CODE_TEMPS_C = (TEMP_REF_C, -20.0, 85.0)
 HEADROOM_STEP_V = 0.005
 
-# lines of the top bench's deck that the headroom and core_ok runs replace
-LOAD_LINE = "XMLOAD iout_load iout_load 0 0 sg13_hv_nmos w=2u l=2u"
-RAMP_LINE = f"VDDA vdda 0 pwl(0 0 {RAMP_S:g} {{vdd}})"
+# The supply sweeps run down past the collapse of the core. At tt the
+# current climbs from 10.4 uA at 2.0 V to 12.2 uA at 1.85 V and is back to
+# 9.2 uA at 1.5 V, so the sweep has left the band there at every corner.
+SUPPLY_FLOOR_V = 1.5
 
-# Slow supply ramp for the rise of core_ok. At 10 mV/us the rise read
-# 8 mV later than at 2 mV/us at tt, so the ramp runs at 2 mV/us from just
-# below the start-up kick to the lowest specified supply.
-SENSE_START_V = 1.8
-SENSE_END_V = 2.7
-SENSE_RATE_V_PER_S = 2e3
-SENSE_STEP_S = 0.5e-6
+# line of the top bench's deck that the headroom run replaces
+LOAD_LINE = "XMLOAD iout_load iout_load 0 0 sg13_hv_nmos w=2u l=2u"
 
 # no current, for the model's own check
 OFF_FRACTION = 1e-4
@@ -148,47 +147,74 @@ def headroom_sweep(bench, code):
     return load_volts, volts, current, values["iout"]
 
 
-def core_ok_ramp(bench, code):
-    """vdda at which core_ok rises, on a slow ramp at the corner temperature with the code held."""
-    end = RAMP_S + (SENSE_END_V - SENSE_START_V) / SENSE_RATE_V_PER_S
-    control = [
-        "set wr_vecnames",
-        "set wr_singlescale",
-        f"tran {SENSE_STEP_S:g} {end:g} 0 {SENSE_STEP_S:g}",
-        "wrdata model_core_ok.txt v(vdda) v(core_ok)",
-    ]
-    title = f"{bench.bench} slow supply ramp, code {code:06b} held"
-    deck = bench.deck(title, code, False, "\n".join(control), ramp=True)
-    supply = f"VDDA vdda 0 pwl(0 0 {RAMP_S:g} {SENSE_START_V:g} {end:g} {SENSE_END_V:g})"
-    deck = replace_line(deck, RAMP_LINE, supply, "model_core_ok")
-    (bench.folder / "model_core_ok.txt").unlink(missing_ok=True)
-    bench.simulate("model_core_ok", deck)
-    try:
-        data = read_wrdata(bench.folder / "model_core_ok.txt")
-        time = list(data.values())[0]
-        gate = core_ok_supply(time, data["v(vdda)"], data["v(core_ok)"], bench.settings["vddd"])
-    except MeasureError as error:
-        raise BenchError(f"model_core_ok: {error}") from None
+def supply_codes(held):
+    """The codes next to the held one, one each side, or the two nearest at an end of the range."""
+    if held == CODES[0]:
+        return [held + 1, held + 2]
+    if held == CODES[1]:
+        return [held - 2, held - 1]
+    return [held - 1, held + 1]
+
+
+def supply_sweep(bench, code, name):
+    """Current of a held code from the floor of the supply sweep up to its top, at 27 C."""
+    volts, current = bench.held_sweep(
+        name,
+        "VDDA",
+        bench.settings["vdd"],
+        SUPPLY_FLOOR_V,
+        SUPPLY_TOP_V,
+        SUPPLY_STEP_V,
+        code,
+        temp=TEMP_REF_C,
+        whole=False,
+    )
+    bench.check_current(name, current[volts >= VDD_LOW - 1e-9])
     print(
-        f"model: core_ok rises at {gate['vdd_ok']:.4f} V on a {SENSE_RATE_V_PER_S * 1e-3:g} mV/us ramp "
-        f"at {bench.settings['temp']:g} C",
+        f"model: code {code} over the supply, {np.interp(VDD_LOW, volts, current) * 1e6:.4f} uA at {VDD_LOW:g} V, "
+        f"{current.max() * 1e6:.4f} uA at most, {current[0] * 1e6:.4f} uA at {volts[0]:g} V",
         flush=True,
     )
-    return gate
+    return volts, current
 
 
-def model_card(parameters):
-    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    return f".model {MODULE}_fit {MODULE} {values}\n"
+def tree_commit():
+    """The commit of the tree the bench runs in, for the card's head."""
+    try:
+        commit = subprocess.run(
+            ["git", "-C", str(ROOT), "rev-parse", "HEAD"], capture_output=True, text=True, check=True
+        ).stdout.strip()
+        changes = subprocess.run(
+            ["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+            capture_output=True,
+            text=True,
+            check=True,
+        ).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    return f"commit {commit}" + (" with uncommitted changes" if changes else "")
+
+
+def model_card(parameters, corner, vdd, origin):
+    names = list(parameters)
+    lines = [
+        f"* {MODULE} model card, corner {corner}, fitted at {vdd:g} V",
+        f"* Generated by the model bench (signoff sim signoff/mektrimbias.toml model --corner {corner}) from {origin}.",
+        f".model {MODULE}_fit {MODULE}",
+    ]
+    # four parameters to a line
+    for first in range(0, len(names), 4):
+        lines.append("+ " + " ".join(f"{name}={parameters[name]:.9g}" for name in names[first : first + 4]))
+    return "\n".join(lines) + "\n"
 
 
 def run_model(bench, parameters, code, load_volts, headroom_start):
     """The Verilog-A model over temperature, iout voltage and supply, at the held code."""
     if not OSDI.exists():
         raise BenchError(f"{OSDI} is missing, build it with make model")
-    card = bench.folder / "model_card.spice"
-    card.write_text(f"* model parameters fitted at {bench.settings['corner']}\n" + model_card(parameters))
     vdd = bench.settings["vdd"]
+    card = bench.folder / "model_card.spice"
+    card.write_text(model_card(parameters, bench.settings["corner"], vdd, tree_commit()))
     start, stop, step = TEMP_SWEEP_C
     deck = f"""* mektrimbias output current model at code {code}
 
@@ -208,7 +234,7 @@ dc temp {start:g} {stop:g} {step:g}
 wrdata model_temp.txt i(viout)
 dc VLOAD {headroom_start:.6g} {vdd:g} {HEADROOM_STEP_V:g}
 wrdata model_iout.txt i(viout)
-dc VDDA 0 {vdd:g} 0.01
+dc VDDA 0 {SUPPLY_TOP_V:g} {SUPPLY_STEP_V:g}
 wrdata model_supply.txt i(viout)
 .endc
 
@@ -229,17 +255,33 @@ wrdata model_supply.txt i(viout)
 
 
 def check_gate(parameters, volts, current):
-    """Fail unless the compiled model is off up to the core_ok supply and on at the corner supply."""
+    """Fail unless the compiled model is off up to the collapse supply and on at the top of the sweep."""
     full = current[-1]
-    below = volts <= parameters["vdd_ok"]
+    below = volts <= parameters["vdd_collapse"]
     if not np.any(below) or full <= 0:
-        raise BenchError("model_supply: the supply sweep does not reach below vdd_ok and up to vdda")
+        raise BenchError("model_supply: the supply sweep does not reach below vdd_collapse and up to its top")
     largest = np.max(np.abs(current[below]))
     if largest > OFF_FRACTION * full:
         raise BenchError(
-            f"model_supply: the model gives {largest * 1e6:.4g} uA at or below vdd_ok {parameters['vdd_ok']:.3f} V"
+            f"model_supply: the model gives {largest * 1e6:.4g} uA at or below "
+            f"vdd_collapse {parameters['vdd_collapse']:.3f} V"
         )
-    print(f"model: the model gives at most {largest * 1e9:.3g} nA up to {parameters['vdd_ok']:.4f} V", flush=True)
+    print(
+        f"model: the model gives at most {largest * 1e9:.3g} nA up to {parameters['vdd_collapse']:.4f} V",
+        flush=True,
+    )
+
+
+def supply_error(volts, current, model_volts, model, low, high, what):
+    """error_pct over the points of the held code's supply sweep from low up to high."""
+    inside = (volts >= low - 1e-6) & (volts <= high + 1e-6)
+    chosen = (model_volts >= low - 1e-6) & (model_volts <= high + 1e-6)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"{what}: the held code's supply sweep has no points from {low:.3f} to {high:.3f} V")
+    try:
+        return error_pct(volts[inside], current[inside], model_volts[chosen], model[chosen], what)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def main(arguments):
@@ -256,28 +298,28 @@ def main(arguments):
     for temp in CODE_TEMPS_C:
         codes, by_temp[temp] = code_sweep(bench, code, temp)
 
-    # supply, output headroom and core_ok at the held code
-    start, stop, step = SUPPLY_SWEEP_V
-    volts, supply_current = bench.held_sweep(
-        "model_supply_sweep", "VDDA", vdd, start, stop, step, code, temp=TEMP_REF_C
-    )
-    load_volts, iout_volts, headroom_current, full = headroom_sweep(bench, code)
-    gate = core_ok_ramp(bench, code)
+    # supply at the codes next to the held one, for the fit
+    neighbours = supply_codes(code)
+    neighbour_sweeps = [supply_sweep(bench, each, f"model_supply_{each:06b}") for each in neighbours]
 
-    # fit the model's terms, none from the held code's temperature sweep
+    # output headroom at the held code
+    load_volts, iout_volts, headroom_current, full = headroom_sweep(bench, code)
+
+    # fit the model's terms, none from the held code's temperature or supply sweep
     code_term = fit_code_term(codes, by_temp[TEMP_REF_C])
     code_temperature = fit_code_temperature(codes, by_temp, code)
-    supply_term = fit_supply_term(volts, supply_current, vdd)
+    supply_terms = fit_supply_terms(neighbour_sweeps, vdd)
     headroom = fit_headroom((vdd - iout_volts)[::-1], headroom_current[::-1], full)
-    parameters = model_parameters(code, code_term, code_temperature, supply_term, headroom, gate, vdd)
+    parameters = model_parameters(code, code_term, code_temperature, supply_terms, headroom, vdd)
     for name, value in parameters.items():
         print(f"model: {name} = {value:.6g}", flush=True)
 
-    # the held code over temperature, for the comparison only
+    # the held code over temperature and supply, for the comparison only
     start, stop, step = TEMP_SWEEP_C
     temps, temp_current = bench.held_sweep(
         "model_temp_sweep", "temp", TEMP_REF_C, start, stop, step, code, temp=TEMP_REF_C
     )
+    volts, supply_current = supply_sweep(bench, code, "model_supply_sweep")
 
     # run the compiled model
     sweeps = run_model(bench, parameters, code, load_volts, iout_volts[0])
@@ -297,7 +339,23 @@ def main(arguments):
         f"within {headroom_error:.2f}% of full current",
         flush=True,
     )
-    check_gate(parameters, *sweeps["model_supply"])
+    model_volts, model_supply = sweeps["model_supply"]
+    check_gate(parameters, model_volts, model_supply)
+
+    # the held code's supply sweep, in the specified range and below it
+    supply_error_pct = supply_error(
+        volts, supply_current, model_volts, model_supply, VDD_LOW, SUPPLY_TOP_V, "model_supply"
+    )
+    opened = parameters["vdd_collapse"] + GATE_WIDTH_V
+    below = VDD_LOW - SUPPLY_STEP_V / 2
+    low_error_pct = supply_error(volts, supply_current, model_volts, model_supply, opened, below, "model_low_supply")
+    print(
+        f"model: the held code's supply sweep follows the model within {supply_error_pct:.3f}% "
+        f"from {VDD_LOW:g} to {SUPPLY_TOP_V:g} V, and within {low_error_pct:.3f}% from {opened:.3f} "
+        f"up to {VDD_LOW:g} V (collapse at {parameters['vdd_collapse']:.3f} V, "
+        f"pole at {parameters['vdd_pole']:.3f} V, fitted on codes {' and '.join(map(str, neighbours))})",
+        flush=True,
+    )
 
     # check the model's equation over every code swept at the three temperatures
     code_error = max(
@@ -323,9 +381,13 @@ def main(arguments):
     figure("step_pct", parameters["step"] * 100)
     figure("tc1_ppm", held_tc1 * 1e6)
     figure("tc_ppm", box_tc_ppm(model_temps, model_values, t_nominal=TEMP_REF_C))
+    figure("supply_error_pct", supply_error_pct)
+    figure("low_supply_error_pct", low_error_pct)
     figure("line_pct_per_v", parameters["line"] * 100)
+    figure("low_rise_pct", parameters["low_rise"] * 100)
+    figure("vdd_pole_v", parameters["vdd_pole"])
+    figure("vdd_collapse_v", parameters["vdd_collapse"])
     figure("vsat_mv", parameters["vsat"] * 1e3)
-    figure("vdd_ok_v", parameters["vdd_ok"])
 
 
 if __name__ == "__main__":

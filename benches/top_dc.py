@@ -449,11 +449,13 @@ set num_threads=1
                         f"so its shifter did not follow the code"
                     )
 
-    def held_sweep(self, name, variable, center, start, stop, step, code, temp=None):
+    def held_sweep(self, name, variable, center, start, stop, step, code, temp=None, whole=True):
         """Delivered current with the code held and the comparator off, swept from center out to both ends.
 
         variable is a source name or temp. The held operating point at center
-        is solved first, and each half of the sweep continues from it.
+        is solved first, and each half of the sweep continues from it. With
+        whole False the current may fall below MIN_CURRENT_A, for a sweep that
+        runs past the core's collapse, and the caller checks the part it uses.
         """
         values = self.operating_point(f"{name}_held", code, calibrating=False, temp=temp)
         print(f"{self.bench}: held code {code:06b} gives {values['iout'] * 1e6:.4f} uA", flush=True)
@@ -506,5 +508,6 @@ set num_threads=1
         axis, current = np.concatenate(axis), np.concatenate(current)
         order = np.argsort(axis)
         axis, current = axis[order], current[order]
-        self.check_current(name, current)
+        if whole:
+            self.check_current(name, current)
         return axis, current

@@ -3,7 +3,6 @@
 import numpy as np
 
 from .errors import MeasureError
-from .waveform import rising_crossings
 
 CODE_MID = 32
 CODE_TOP = 63
@@ -12,7 +11,15 @@ TEMP_REF_C = 27.0
 # codes each side of the held code that its temperature terms come from
 NEIGHBOURS = 2
 
-# The supply gate opens over this span above the rise of core_ok. It is a
+# lowest specified supply, where the low-supply term takes over from the line
+VDD_LOW = 2.7
+
+# The core has collapsed once its current leaves this band about its value
+# at VDD_LOW. Below that the current first climbs steeply and then falls
+# away, which no smooth term follows.
+COLLAPSE_BAND = 0.1
+
+# The supply gate opens over this span above the collapse supply. It is a
 # shape of the model, not a measured figure, and keeps the step smooth
 # enough for a simulator to ramp through.
 GATE_WIDTH_V = 0.02
@@ -71,7 +78,102 @@ def fit_supply_term(volts, current, vdd_ref):
     volts, current = _sweep(volts, current, "supply sweep", 2)
     _covers(volts, vdd_ref, vdd_ref, "supply sweep")
     slope, intercept = np.polyfit(volts - vdd_ref, current, 1)
-    return {"line": slope / intercept}
+    return {"line": slope / intercept, "i_ref": intercept}
+
+
+def collapse_supply(volts, current, vdd_low=VDD_LOW, band=COLLAPSE_BAND):
+    """Highest supply below vdd_low at which the current leaves the band about its value there."""
+    volts, current = _sweep(volts, current, "supply sweep", 3)
+    _covers(volts, vdd_low, vdd_low, "supply sweep")
+    relative = current / np.interp(vdd_low, volts, current) - 1
+
+    # walk down from vdd_low to the first point outside the band
+    below = np.flatnonzero(volts < vdd_low)[::-1]
+    outside = [index for index in below if abs(relative[index]) > band]
+    if not outside:
+        raise MeasureError(
+            f"supply sweep: the current stays within {band:.0%} of its value at {vdd_low:g} V "
+            f"down to {volts[0]:g} V, so the sweep does not reach the collapse"
+        )
+    index = outside[0]
+    edge = band if relative[index] > 0 else -band
+    fraction = (edge - relative[index + 1]) / (relative[index] - relative[index + 1])
+    return float(volts[index + 1] + fraction * (volts[index] - volts[index + 1]))
+
+
+def low_supply_shape(volts, vdd_low, vdd_pole):
+    """Rise of the current below vdd_low, per unit of low_rise."""
+    return np.maximum(vdd_low - volts, 0) / (volts - vdd_pole)
+
+
+def fit_low_supply(sweeps, vdd_ref, vdd_collapse, vdd_low=VDD_LOW):
+    """low_rise and vdd_pole of the term below vdd_low, fitted to every sweep at once.
+
+    Each sweep's current is taken relative to its own line from
+    fit_supply_term, over vdd_collapse to vdd_low, and the term
+    1 + low_rise*(vdd_low - v)/(v - vdd_pole) is fitted to it in relative
+    error. vdd_pole lies below vdd_collapse, so the term stays finite
+    wherever the model carries current.
+    """
+    volts, rises = [], []
+    for axis, current in sweeps:
+        axis, current = _sweep(axis, current, "supply sweep", 3)
+        _covers(axis, vdd_collapse, vdd_low, "supply sweep")
+        line = fit_supply_term(axis[axis >= vdd_low - 1e-9], current[axis >= vdd_low - 1e-9], vdd_ref)
+        inside = (axis >= vdd_collapse) & (axis < vdd_low - 1e-9)
+        if np.count_nonzero(inside) < 3:
+            raise MeasureError(f"supply sweep: fewer than 3 points from {vdd_collapse:.3f} to {vdd_low:g} V")
+        straight = line["i_ref"] * (1 + line["line"] * (axis[inside] - vdd_ref))
+        volts.append(axis[inside])
+        rises.append(current[inside] / straight - 1)
+    volts, rises = np.concatenate(volts), np.concatenate(rises)
+
+    def misfit(vdd_pole):
+        shape = low_supply_shape(volts, vdd_low, vdd_pole) / (1 + rises)
+        target = rises / (1 + rises)
+        rise = float(np.dot(shape, target) / np.dot(shape, shape))
+        return float(np.sum((rise * shape - target) ** 2)), rise
+
+    # coarse grid below the collapse, then golden section about its best point
+    grid = np.linspace(vdd_collapse - 2.0, vdd_collapse - 1e-3, 2000)
+    errors = [misfit(pole)[0] for pole in grid]
+    best = int(np.argmin(errors))
+    if best == 0:
+        raise MeasureError(f"supply sweep: the best pole {grid[0]:.3f} V lies at the end of the search")
+    low, high = grid[best - 1], grid[min(best + 1, len(grid) - 1)]
+    ratio = (np.sqrt(5) - 1) / 2
+    while high - low > 1e-9:
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if misfit(left)[0] < misfit(right)[0]:
+            high = right
+        else:
+            low = left
+    pole = (low + high) / 2
+    return {"low_rise": misfit(pole)[1], "vdd_pole": float(pole)}
+
+
+def fit_supply_terms(sweeps, vdd_ref, vdd_low=VDD_LOW):
+    """Both supply terms from supply sweeps at codes other than the held one.
+
+    line is the mean of each sweep's own line over vdd_low and up, and
+    vdd_collapse the mean of their collapse supplies. The term below
+    vdd_low is fitted from vdd_collapse up.
+    """
+    if len(sweeps) < 2:
+        raise MeasureError(f"{len(sweeps)} supply sweeps, at least 2 needed")
+    lines, collapses = [], []
+    for volts, current in sweeps:
+        volts, current = _sweep(volts, current, "supply sweep", 3)
+        upper = volts >= vdd_low - 1e-9
+        lines.append(fit_supply_term(volts[upper], current[upper], vdd_ref)["line"])
+        collapses.append(collapse_supply(volts, current, vdd_low))
+    vdd_collapse = float(np.mean(collapses))
+    return {
+        "line": float(np.mean(lines)),
+        "vdd_low": vdd_low,
+        **fit_low_supply(sweeps, vdd_ref, vdd_collapse, vdd_low),
+        "vdd_collapse": vdd_collapse,
+    }
 
 
 def code_temperature_terms(codes, by_temp, temp_ref=TEMP_REF_C):
@@ -182,37 +284,7 @@ def fit_headroom(headroom, current, full):
     return {"vsat": float(np.exp((low + high) / 2))}
 
 
-def core_ok_supply(time, vdda, core_ok, high):
-    """vdda at which core_ok rises for good on a supply ramp.
-
-    The last rise of core_ok through half its high level counts, and the
-    record must end with core_ok high.
-    """
-    time = np.asarray(time, dtype=float)
-    vdda = np.asarray(vdda, dtype=float)
-    core_ok = np.asarray(core_ok, dtype=float)
-    if time.ndim != 1 or time.shape != vdda.shape or time.shape != core_ok.shape:
-        raise MeasureError(
-            f"supply ramp: time, vdda and core_ok differ in shape, {time.shape}, {vdda.shape}, {core_ok.shape}"
-        )
-    if len(time) < 3:
-        raise MeasureError(f"supply ramp: {len(time)} points, at least 3 needed")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vdda)) and np.all(np.isfinite(core_ok))):
-        raise MeasureError("supply ramp: the record holds a value that is not a number")
-    if np.any(np.diff(vdda) < -1e-6):
-        raise MeasureError("supply ramp: vdda falls during the ramp")
-    if not high > 0:
-        raise MeasureError(f"supply ramp: high level {high:g} V is not positive")
-
-    rises = rising_crossings(time, core_ok, 0.5 * high)
-    if len(rises) == 0:
-        raise MeasureError(f"supply ramp: core_ok never rises, vdda reaches {vdda[-1]:.3f} V")
-    if core_ok[-1] < 0.5 * high:
-        raise MeasureError(f"supply ramp: core_ok falls again and ends at {core_ok[-1]:.3g} V")
-    return {"vdd_ok": float(np.interp(rises[-1], time, vdda))}
-
-
-def model_parameters(code, code_term, code_temperature, supply_term, headroom, supply_gate, vdd_ref, code_mid=CODE_MID):
+def model_parameters(code, code_term, code_temperature, supply_terms, headroom, vdd_ref, code_mid=CODE_MID):
     """Parameters of the model, with the temperature terms moved from the held code to mid code."""
     x = code - code_mid
     return {
@@ -226,10 +298,13 @@ def model_parameters(code, code_term, code_temperature, supply_term, headroom, s
         "tc1_per_code": code_temperature["tc1_per_code"],
         "tc2_per_code": code_temperature["tc2_per_code"],
         "vdd_ref": vdd_ref,
-        "line": supply_term["line"],
+        "line": supply_terms["line"],
+        "vdd_low": supply_terms["vdd_low"],
+        "low_rise": supply_terms["low_rise"],
+        "vdd_pole": supply_terms["vdd_pole"],
         "vsat": headroom["vsat"],
-        "vdd_ok": supply_gate["vdd_ok"],
-        "vdd_ok_width": GATE_WIDTH_V,
+        "vdd_collapse": supply_terms["vdd_collapse"],
+        "collapse_width": GATE_WIDTH_V,
     }
 
 
@@ -242,10 +317,11 @@ def model_current(parameters, code, temp, vdd, iout_volts=0.0):
     code_term = 1 + p["step"] * x + p["step_curvature"] * x * x
     temp_term = 1 + (p["tc1"] + p["tc1_per_code"] * x) * dt + (p["tc2"] + p["tc2_per_code"] * x) * dt * dt
     supply_term = 1 + p["line"] * (vdd - p["vdd_ref"])
+    low_term = 1 + p["low_rise"] * low_supply_shape(np.maximum(vdd, p["vdd_collapse"]), p["vdd_low"], p["vdd_pole"])
     headroom_term = np.tanh(np.maximum(vdd - np.asarray(iout_volts, dtype=float), 0) / p["vsat"])
-    opening = np.clip((vdd - p["vdd_ok"]) / p["vdd_ok_width"], 0, 1)
+    opening = np.clip((vdd - p["vdd_collapse"]) / p["collapse_width"], 0, 1)
     gate = opening * opening * (3 - 2 * opening)
-    return p["i_mid"] * code_term * temp_term * supply_term * headroom_term * gate
+    return p["i_mid"] * code_term * temp_term * supply_term * low_term * headroom_term * gate
 
 
 def error_pct(transistor_axis, transistors, model_axis, model, what="model"):

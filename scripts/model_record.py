@@ -23,7 +23,8 @@ TEMP_REF_C = 27.0
 
 def read_card(path):
     text = path.read_text()
-    match = re.search(rf"^\.model\s+(\S+)\s+{MODULE}\s+(.*)$", text, re.MULTILINE)
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.model\s+(\S+)\s+{MODULE}\s+(.*)$", joined, re.MULTILINE)
     if not match:
         raise MeasureError(f"{path}: no .model card of {MODULE}")
     parameters = dict(re.findall(r"(\w+)=(\S+)", match.group(2)))

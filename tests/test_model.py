@@ -6,13 +6,15 @@ import numpy as np
 
 from measure import MeasureError
 from measure.model import (
+    COLLAPSE_BAND,
     GATE_WIDTH_V,
-    core_ok_supply,
+    collapse_supply,
     error_pct,
     fit_code_temperature,
     fit_code_term,
     fit_headroom,
     fit_supply_term,
+    fit_supply_terms,
     fit_temperature_term,
     headroom_error_pct,
     model_current,
@@ -22,6 +24,7 @@ from measure.model import (
 CODES = np.arange(64.0)
 TEMPS = np.arange(-20.0, 86.0, 1.0)
 VOLTS = np.arange(2.7, 3.605, 0.01)
+LOW_VOLTS = np.arange(1.92, 3.6005, 0.001)
 HEADROOM = np.arange(0.0, 2.2501, 0.005)
 HELD = 29
 
@@ -38,14 +41,37 @@ KNOWN = {
     "tc2_per_code": 1e-8,
     "vdd_ref": 3.3,
     "line": 1.5e-3,
+    "vdd_low": 2.7,
+    "low_rise": 0.005,
+    "vdd_pole": 1.91,
     "vsat": 0.11,
-    "vdd_ok": 2.33,
-    "vdd_ok_width": GATE_WIDTH_V,
+    "vdd_collapse": 1.95,
+    "collapse_width": GATE_WIDTH_V,
 }
+
+# the same core without its gate, which keeps climbing below the collapse
+CLIMBING = dict(KNOWN, vdd_collapse=1.911)
 
 
 def known(code, temp, vdd, iout_volts=1.0):
     return model_current(KNOWN, code, temp, vdd, iout_volts)
+
+
+def climbing(code, vdd):
+    return model_current(CLIMBING, code, 27.0, vdd, 1.0)
+
+
+def band_edge(code=HELD):
+    # bisect for the supply where the climbing core leaves the band
+    at_low = climbing(code, 2.7)
+    low, high = 1.912, 2.7
+    for _ in range(60):
+        middle = (low + high) / 2
+        if climbing(code, middle) / at_low - 1 > COLLAPSE_BAND:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def without(codes, held):
@@ -57,12 +83,8 @@ def code_sweeps(held, temps=(27.0, -20.0, 85.0)):
     return codes, {temp: known(codes, temp, 3.3) for temp in temps}
 
 
-def ramp(rise_at, step=1e-3):
-    # vdda from 1.8 to 2.7 V, core_ok linear through half of 1.2 V at rise_at
-    vdda = np.arange(1.8, 2.7 + step / 2, step)
-    time = (vdda - 1.8) / 2e3
-    core_ok = np.clip(0.6 + (vdda - rise_at) * 300, 0, 1.2)
-    return time, vdda, core_ok
+def supply_sweeps(held):
+    return [(LOW_VOLTS, climbing(code, LOW_VOLTS)) for code in (held - 1, held + 1)]
 
 
 class Fit(unittest.TestCase):
@@ -73,14 +95,15 @@ class Fit(unittest.TestCase):
         codes, by_temp = code_sweeps(HELD)
         code_term = fit_code_term(codes, by_temp[27.0])
         code_temperature = fit_code_temperature(codes, by_temp, HELD)
-        supply_term = fit_supply_term(VOLTS, known(HELD, 27.0, VOLTS), 3.3)
+        supply_terms = fit_supply_terms(supply_sweeps(HELD), 3.3)
         headroom = fit_headroom(HEADROOM, known(HELD, 27.0, 3.3, 3.3 - HEADROOM), known(HELD, 27.0, 3.3))
-        gate = core_ok_supply(*ramp(2.33), 1.2)
-        fitted = model_parameters(HELD, code_term, code_temperature, supply_term, headroom, gate, 3.3)
+        fitted = model_parameters(HELD, code_term, code_temperature, supply_terms, headroom, 3.3)
 
-        # every term is exact in its own sweep
+        # every term is exact in its own sweep, the collapse to a tenth of the sweep's step
         for name, value in KNOWN.items():
-            self.assertAlmostEqual(fitted[name] / value, 1.0, places=6, msg=name)
+            if name != "vdd_collapse":
+                self.assertAlmostEqual(fitted[name] / value, 1.0, places=6, msg=name)
+        self.assertAlmostEqual(fitted["vdd_collapse"], band_edge(), delta=1e-4)
 
         # the fitted model follows the core at every code and temperature
         for each in (0, HELD, 63):
@@ -113,22 +136,30 @@ class Fit(unittest.TestCase):
             current = 1e-5 * np.tanh(HEADROOM / vsat)
             self.assertAlmostEqual(fit_headroom(HEADROOM, current, 1e-5)["vsat"] / vsat, 1.0, places=6)
 
-    def test_core_ok_rise(self):
-        for rise_at in (2.1, 2.3456, 2.52):
-            self.assertAlmostEqual(core_ok_supply(*ramp(rise_at), 1.2)["vdd_ok"], rise_at, places=9)
+    def test_collapse_where_current_leaves_band(self):
+        self.assertAlmostEqual(collapse_supply(LOW_VOLTS, climbing(HELD, LOW_VOLTS)), band_edge(), delta=1e-4)
 
-    def test_core_ok_last_rise_counts(self):
-        time, vdda, core_ok = ramp(2.4)
-        core_ok[(vdda > 2.0) & (vdda < 2.05)] = 1.2
-        self.assertAlmostEqual(core_ok_supply(time, vdda, core_ok, 1.2)["vdd_ok"], 2.4, places=9)
+        # a core that sags instead of climbing collapses at its lower band edge
+        sagging = 1e-5 * (1 - 0.2 * np.maximum(2.5 - LOW_VOLTS, 0))
+        self.assertAlmostEqual(collapse_supply(LOW_VOLTS, sagging), 2.0, places=9)
 
-    def test_no_current_below_core_ok_supply(self):
+    def test_low_supply_term_joins_line(self):
+        # iout at 0 V, so the headroom term is one to 1e-15
+        at_low = known(HELD, 27.0, 2.7, 0.0) / known(HELD, 27.0, 3.3, 0.0)
+        self.assertAlmostEqual(at_low, 1 + KNOWN["line"] * (2.7 - 3.3), places=12)
+        ratio = known(HELD, 27.0, 2.3, 0.0) / known(HELD, 27.0, 3.3, 0.0)
+        low_term = 1 + KNOWN["low_rise"] * 0.4 / (2.3 - KNOWN["vdd_pole"])
+        self.assertAlmostEqual(ratio, (1 + KNOWN["line"] * (2.3 - 3.3)) * low_term, places=12)
+
+    def test_no_current_below_collapse(self):
         self.assertEqual(known(HELD, 27.0, 0.0, 0.0), 0.0)
-        self.assertEqual(known(HELD, 27.0, KNOWN["vdd_ok"]), 0.0)
-        self.assertEqual(known(HELD, 27.0, KNOWN["vdd_ok"] - 0.5), 0.0)
-        opened = KNOWN["vdd_ok"] + GATE_WIDTH_V
-        ratio = known(HELD, 27.0, opened) / known(HELD, 27.0, 3.3)
-        self.assertAlmostEqual(ratio, 1 + KNOWN["line"] * (opened - 3.3), places=9)
+        self.assertEqual(known(HELD, 27.0, KNOWN["vdd_collapse"]), 0.0)
+        self.assertEqual(known(HELD, 27.0, KNOWN["vdd_pole"]), 0.0)
+        self.assertEqual(known(HELD, 27.0, KNOWN["vdd_pole"] - 0.5), 0.0)
+        opened = KNOWN["vdd_collapse"] + GATE_WIDTH_V
+        ratio = known(HELD, 27.0, opened, 0.0) / known(HELD, 27.0, 3.3, 0.0)
+        low_term = 1 + KNOWN["low_rise"] * (2.7 - opened) / (opened - KNOWN["vdd_pole"])
+        self.assertAlmostEqual(ratio, (1 + KNOWN["line"] * (opened - 3.3)) * low_term, places=9)
 
     def test_no_current_without_headroom(self):
         self.assertEqual(known(HELD, 27.0, 3.3, 3.3), 0.0)
@@ -192,10 +223,10 @@ class Garbled(unittest.TestCase):
         current[30] = np.nan
         with self.assertRaisesRegex(MeasureError, "not a number"):
             fit_headroom(HEADROOM, current, 1e-5)
-        time, vdda, core_ok = ramp(2.3)
-        core_ok[100] = np.inf
+        current = climbing(HELD, LOW_VOLTS)
+        current[100] = np.inf
         with self.assertRaisesRegex(MeasureError, "not a number"):
-            core_ok_supply(time, vdda, core_ok, 1.2)
+            fit_supply_terms([(LOW_VOLTS, current), (LOW_VOLTS, climbing(HELD + 1, LOW_VOLTS))], 3.3)
 
     def test_axis_out_of_order(self):
         with self.assertRaisesRegex(MeasureError, "does not rise"):
@@ -228,18 +259,16 @@ class Garbled(unittest.TestCase):
         with self.assertRaisesRegex(MeasureError, "end of the search"):
             fit_headroom(HEADROOM, np.where(HEADROOM > 0, 1e-5, 0.0), 1e-5)
 
-    def test_core_ok_never_rises(self):
-        time, vdda, core_ok = ramp(2.3)
-        with self.assertRaisesRegex(MeasureError, "never rises"):
-            core_ok_supply(time, vdda, np.zeros_like(core_ok), 1.2)
-        core_ok[vdda > 2.5] = 0.0
-        with self.assertRaisesRegex(MeasureError, "ends at"):
-            core_ok_supply(time, vdda, core_ok, 1.2)
+    def test_supply_sweep_misses_collapse(self):
+        high = LOW_VOLTS > 2.2
+        with self.assertRaisesRegex(MeasureError, "does not reach the collapse"):
+            collapse_supply(LOW_VOLTS[high], climbing(HELD, LOW_VOLTS[high]))
+        with self.assertRaisesRegex(MeasureError, "must cover 2.7"):
+            collapse_supply(LOW_VOLTS[LOW_VOLTS < 2.6], climbing(HELD, LOW_VOLTS[LOW_VOLTS < 2.6]))
 
-    def test_core_ok_supply_falls(self):
-        time, vdda, core_ok = ramp(2.3)
-        with self.assertRaisesRegex(MeasureError, "vdda falls"):
-            core_ok_supply(time, vdda[::-1], core_ok, 1.2)
+    def test_one_supply_sweep(self):
+        with self.assertRaisesRegex(MeasureError, "at least 2 needed"):
+            fit_supply_terms(supply_sweeps(HELD)[:1], 3.3)
 
     def test_zero_current(self):
         current = known(CODES, 27.0, 3.3)
@@ -252,9 +281,8 @@ class Garbled(unittest.TestCase):
             fit_code_term(CODES, known(CODES, 27.0, 3.3)[:-1])
         with self.assertRaisesRegex(MeasureError, "differ in shape"):
             fit_headroom(HEADROOM, 1e-5 * np.tanh(HEADROOM[:-1] / 0.1), 1e-5)
-        time, vdda, core_ok = ramp(2.3)
         with self.assertRaisesRegex(MeasureError, "differ in shape"):
-            core_ok_supply(time, vdda, core_ok[:-1], 1.2)
+            collapse_supply(LOW_VOLTS, climbing(HELD, LOW_VOLTS)[:-1])
 
     def test_model_on_other_points(self):
         with self.assertRaisesRegex(MeasureError, "same points"):

@@ -27,16 +27,23 @@ CARD = {
     "tc2_per_code": 0.0,
     "vdd_ref": 3.3,
     "line": 0.001,
+    "vdd_low": 2.7,
+    "low_rise": 0.01,
+    "vdd_pole": 1.9,
     "vsat": 0.1,
-    "vdd_ok": 2.34,
-    "vdd_ok_width": 0.02,
+    "vdd_collapse": 2.0,
+    "collapse_width": 0.02,
 }
 
 # case: code, vdda, v(iout) and the current worked out by hand
 CASES = {
     "off": (32, 0.0, 0.0, 0.0),
-    "gate": (32, 2.34, 1.0, 0.0),
-    "half": (32, 2.35, 1.0, 10e-6 * (1 + 0.001 * (2.35 - 3.3)) * 0.5),
+    "below": (32, 1.5, 0.0, 0.0),
+    "pole": (32, 1.9, 1.0, 0.0),
+    "gate": (32, 2.0, 1.0, 0.0),
+    "half": (32, 2.01, 1.0, 5.306782e-6),  # 10 uA * 0.99871 * (1 + 0.01 * 0.69 / 0.11) * 0.5
+    "sag": (32, 2.3, 1.0, 10.0899e-6),  # 10 uA * 0.999 * (1 + 0.01 * 0.4 / 0.4)
+    "steep": (32, 2.1, 1.0, 10.28764e-6),  # 10 uA * 0.9988 * (1 + 0.01 * 0.6 / 0.2)
     "full": (32, 3.3, 1.0, 10e-6),
     "low": (33, 2.7, 1.0, 10e-6 * 1.01 * (1 + 0.001 * (2.7 - 3.3))),
     "knee": (32, 3.3, 3.2, 10e-6 * math.tanh(1.0)),
@@ -104,8 +111,14 @@ class CompiledModel(unittest.TestCase):
         print(f"\n{self.id()}", flush=True)
 
     def test_no_current_without_supply(self):
-        self.assertLess(abs(self.currents["off"]), OFF_A)
-        self.assertLess(abs(self.currents["gate"]), OFF_A)
+        for name in ("off", "below", "pole", "gate"):
+            with self.subTest(case=name):
+                self.assertLess(abs(self.currents[name]), OFF_A)
+
+    def test_current_rises_below_lowest_supply(self):
+        self.assertGreater(self.currents["sag"], self.currents["low"] / 1.01)
+        self.assertGreater(self.currents["steep"], self.currents["sag"])
+        self.assertAlmostEqual(self.currents["steep"] / CASES["steep"][3], 1.0, delta=RELATIVE)
 
     def test_no_current_without_headroom(self):
         self.assertLess(abs(self.currents["top"]), OFF_A)

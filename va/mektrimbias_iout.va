@@ -26,14 +26,19 @@ module mektrimbias_iout(vdda, vss, iout);
     parameter real vdd_ref = 3.3;
     parameter real line = 0;
 
+    // rise below the lowest specified supply, towards a pole under the collapse
+    parameter real vdd_low = 2.7;
+    parameter real low_rise = 0;
+    parameter real vdd_pole = 1.8;
+
     // output headroom
     parameter real vsat = 0.1 from (0:inf);
 
-    // supply gate at the rise of core_ok
-    parameter real vdd_ok = 2.34;
-    parameter real vdd_ok_width = 0.02 from (0:inf);
+    // supply gate at the collapse of the core
+    parameter real vdd_collapse = 2.0;
+    parameter real collapse_width = 0.02 from (0:inf);
 
-    real held, x, dt, code_term, temp_term, supply_term, headroom_term, opening, gate;
+    real held, x, dt, supply, code_term, temp_term, supply_term, low_term, headroom_term, opening, gate;
 
     analog begin
         // Clamp here, because a ranged parameter out of range crashes ngspice
@@ -45,13 +50,18 @@ module mektrimbias_iout(vdda, vss, iout);
         temp_term = 1 + (tc1 + tc1_per_code * x) * dt + (tc2 + tc2_per_code * x) * dt * dt;
         supply_term = 1 + line * (V(vdda, vss) - vdd_ref);
 
+        // Hold the low term at its collapse value below vdd_collapse, where the
+        // gate is shut, so it never reaches the pole
+        supply = max(V(vdda, vss), vdd_collapse);
+        low_term = 1 + low_rise * max(vdd_low - supply, 0) / (supply - vdd_pole);
+
         // Clip the headroom at zero, so iout held above vdda draws no reverse current
         headroom_term = tanh(max(V(vdda, iout), 0) / vsat);
 
-        // supply gate, zero up to vdd_ok
-        opening = min(max((V(vdda, vss) - vdd_ok) / vdd_ok_width, 0), 1);
+        // supply gate, zero up to vdd_collapse
+        opening = min(max((V(vdda, vss) - vdd_collapse) / collapse_width, 0), 1);
         gate = opening * opening * (3 - 2 * opening);
 
-        I(vdda, iout) <+ i_mid * code_term * temp_term * supply_term * headroom_term * gate;
+        I(vdda, iout) <+ i_mid * code_term * temp_term * supply_term * low_term * headroom_term * gate;
     end
 endmodule
