@@ -339,38 +339,139 @@ Behavioural model
 
 va/mektrimbias_iout.va is a Verilog-A model of the output current for your
 system simulations. ``make model`` compiles it with OpenVAF into
-build/mektrimbias_iout.osdi, which ngspice loads with ``pre_osdi``. It
-sources the current from vdda into iout:
+build/mektrimbias_iout.osdi. It sources the current of a held code from
+vdda into iout:
 
 .. code-block:: text
 
-   x = code - code_mid,  dt = T - temp_ref
+   x = code - code_mid,  dt = T - temp_ref,  v = V(vdda)
    I = i_mid * (1 + step*x + step_curvature*x^2)
              * (1 + (tc1 + tc1_per_code*x)*dt + (tc2 + tc2_per_code*x)*dt^2)
-             * (1 + line*(V(vdda) - vdd_ref))
-             * tanh(max(V(vdda) - V(iout), 0)/vsat)
-             * g(V(vdda))
+             * (1 + line*(v - vdd_ref))
+             * (1 + low_rise*max(vdd_low - v, 0)/(v - vdd_pole))
+             * tanh(max(v - V(iout), 0)/vsat)
+             * g(v)
 
-g is a smooth step that is zero up to vdd_ok and one from vdd_ok + 20 mV,
-so the model carries no current with vdda at or below the supply at which
-core_ok rises, nor with iout at or above vdda. The 20 mV width is a choice
-of shape, not a fitted value.
+Over the specified supply range the current follows a straight line in
+vdda. Below vdd_low (2.7 V) the core's current climbs as the supply falls,
+ever faster as vdda nears vdd_pole, and the low-supply term follows it.
+The term is one at 2.7 V, so it joins the line without a step.
 
-The model bench fits these parameters at each corner from runs of the
+The core has collapsed once its current leaves a band of 10% about its
+value at 2.7 V, and that supply is vdd_collapse. Below it the current
+climbs to 15 to 30% above its value at 2.7 V within about 0.1 V and then
+falls away, which no smooth term follows. g is a smooth step that is zero
+up to vdd_collapse and one from vdd_collapse + 20 mV, so the model carries
+no current below the collapse, nor with iout at or above vdda. The 20 mV
+width is a choice of shape, not a fitted value, and vdd_pole always lies
+below vdd_collapse.
+
+Using the model
+---------------
+
+va/cards holds a model card for each corner. Include the card of your
+corner, load the compiled model, and place one instance with the code that
+the calibration holds:
+
+.. code-block:: text
+
+   .include va/cards/mektrimbias_iout_tt.spice
+
+   NBIAS vdda vss iout mektrimbias_iout_fit code=29
+
+   .control
+   pre_osdi build/mektrimbias_iout.osdi
+   .endc
+
+.. list-table:: Terminals and instance parameter of mektrimbias_iout
+   :header-rows: 1
+
+   * - Name
+     - Kind
+     - Description
+   * - vdda
+     - terminal
+     - Analog supply. The output current is drawn from it.
+   * - vss
+     - terminal
+     - Ground. It only sets the reference of the supply voltage and carries no current.
+   * - iout
+     - terminal
+     - Output. The current leaves the model here into your load.
+   * - code
+     - instance parameter
+     - Held trim code, 0 to 63 (clamped), which ``alter`` can change
+
+The temperature follows ``.temp``. The model gives the current after done
+and does not run the calibration itself, so take the code from a
+calibration at your corner (the calibrated codes at 27 C are in the table
+of fitted parameters).
+
+The model bench writes the card at its corner as model_card.spice in its
+run folder. ``make model-cards RUN=build/signoff/mektrimbias`` copies the
+cards of a signoff run from RUN/spec/model/CORNER/ into va/cards. The first
+lines of each card name the bench and its corner, the commit of the tree
+that ran it and the run folder. The cards in va/cards come from commit
+e2a3956, model bench (``signoff sim signoff/mektrimbias.toml model
+--corner CORNER``), core extracted.
+
+Fit and agreement
+-----------------
+
+The model bench fits the parameters at each corner from runs of the
 extracted core. The code term comes from a sweep of every code at 27 C
 with the calibrated code left out. The temperature terms at the calibrated
 code come from a straight line through the two codes on either side of it,
 fitted on sweeps at -20, 27 and 85 C. vsat is fitted to a sweep of the iout
 voltage from the column diode's voltage up to vdda at the calibrated code
-and 27 C, and vdd_ok is the vdda at which core_ok rises on a 2 mV/us ramp
-at the corner. The bench then runs the compiled model over -20 to 85 C at
-the calibrated code and compares it with the transistors' temperature
-sweep of that code, which the fit never sees (model_agreement). When the
-fit still included that sweep, the row read 0.092, 0.070 and 0.126 % at
-tt, slow_cold and fast_hot. The bench also fails if the compiled model
-gives any current at or below vdd_ok.
+and 27 C.
 
-.. list-table:: Fitted parameters, core extracted, from the model bench of ``signoff run signoff/mektrimbias.toml``
+Both supply terms come from held-code supply sweeps from 1.5 to 3.6 V at
+27 C, one at each code beside the calibrated one (the two nearest codes at
+code 0 or 63). line is the mean of their straight lines from 2.7 to 3.6 V,
+and vdd_collapse the mean of the supplies at which their currents leave
+the 10% band. low_rise and vdd_pole are fitted to both sweeps together, in
+relative error, from vdd_collapse up to 2.7 V.
+
+The bench then runs the compiled model and compares it with the
+transistors on two sweeps of the calibrated code that the fit never sees:
+its temperature sweep from -20 to 85 C (model_agreement) and its supply
+sweep from 2.7 to 3.6 V at 27 C (model_supply). The error below 2.7 V, from
+vdd_collapse + 20 mV up, is printed beside model_supply and has no row.
+When the temperature fit still included the calibrated code's own sweep,
+model_agreement read 0.092, 0.070 and 0.126 % at tt, slow_cold and
+fast_hot. The bench also fails if the compiled model gives any current at
+or below vdd_collapse.
+
+.. list-table:: Model against transistors over the supply, calibrated code at 27 C, core extracted, model bench at commit e2a3956
+   :header-rows: 1
+
+   * - Supply range
+     - Term
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - 2.7 to 3.6 V (model_supply, at most 1 %)
+     - line
+     - 0.052
+     - 0.086
+     - 0.078
+     - %
+   * - vdd_collapse + 20 mV up to 2.7 V
+     - low_rise, vdd_pole
+     - 0.120
+     - 0.634
+     - 0.419
+     - %
+   * - Below vdd_collapse
+     - none, the model gives no current
+     - 1.953
+     - 2.029
+     - 1.830
+     - V
+
+.. list-table:: Fitted parameters, core extracted, model bench at commit e2a3956
    :header-rows: 1
 
    * - Parameter
@@ -423,11 +524,26 @@ gives any current at or below vdd_ok.
      - 2.7
      - 3.6
      - V
-   * - line
-     - -0.170
-     - -0.125
-     - -0.153
+   * - line, from 2.7 to 3.6 V
+     - -0.191
+     - -0.212
+     - -0.193
      - %/V
+   * - low_rise, below 2.7 V
+     - 0.596
+     - 0.716
+     - 0.662
+     - %
+   * - vdd_pole
+     - 1.910
+     - 1.983
+     - 1.774
+     - V
+   * - vdd_collapse, where the current leaves 10% of its value at 2.7 V
+     - 1.953
+     - 2.029
+     - 1.830
+     - V
    * - vsat, headroom of the output
      - 110.8
      - 112.5
@@ -438,11 +554,6 @@ gives any current at or below vdd_ok.
      - 2.1
      - 2.1
      - % of full current
-   * - vdd_ok, supply at which core_ok rises
-     - 2.323
-     - 2.480
-     - 2.153
-     - V
    * - Model against transistors at the calibrated code, -20 to 85 C
      - 0.115
      - 0.094

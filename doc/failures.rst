@@ -619,3 +619,22 @@ before it, with the same sources, had passed.
 
 Fix: the layout and picture rules of the Makefile point TMPDIR at their own
 scratch folder, as they already did KLAYOUT_PATH and KLAYOUT_HOME.
+
+Model gave no current below the core_ok supply
+----------------------------------------------
+
+The model's supply gate sat at the rise of core_ok, 2.323 V at tt, so the
+model gave no current below it. The extracted core at the calibrated code
+still delivers 10.05 uA at 2.3 V and 10.47 uA at 2.0 V, and climbs to
+12.24 uA at 1.84 V before it falls away (held supply sweep of code 29 at
+27 C, model bench at tt, commit e2a3956, extracted core). The design
+review's fourth round (finding 31) found that a single line down to 2.0 V
+would err by about 1.7% inside the specified range.
+
+Fix: the line stays over 2.7 to 3.6 V, and a second term takes over below
+2.7 V, rising as (2.7 V - vdda)/(vdda - vdd_pole). The model's gate moves
+to the collapse supply, where the current leaves a 10% band about its
+value at 2.7 V. Both terms are fitted on the codes beside the calibrated
+one. At tt the compiled model then follows the calibrated code within
+0.052% from 2.7 to 3.6 V and within 0.120% from 1.973 V up to 2.7 V, with
+the collapse at 1.953 V (same run).

@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 import subprocess
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -12,6 +13,8 @@ from measure.model import model_current
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "mektrimbias_iout.osdi"
 DECK = ROOT / "tests" / "cases" / "model_check.spice"
+CARDS = ROOT / "va" / "cards"
+CORNERS = ("tt", "slow_cold", "fast_hot")
 FULL_A = 10e-6
 
 # the card of the deck, for the Python form of the equation
@@ -139,6 +142,62 @@ class CompiledModel(unittest.TestCase):
             with self.subTest(case=name):
                 expected = float(model_current(CARD, code, 27.0, vdda, iout))
                 self.assertAlmostEqual(self.currents[name], expected, delta=max(RELATIVE * abs(expected), 1e-15))
+
+
+class CommittedCards(unittest.TestCase):
+    def setUp(self):
+        print(f"\n{self.id()}", flush=True)
+
+    def test_cards_name_their_run(self):
+        for corner in CORNERS:
+            with self.subTest(corner=corner):
+                lines = (CARDS / f"mektrimbias_iout_{corner}.spice").read_text().splitlines()
+                self.assertTrue(lines[0].startswith(f"* mektrimbias_iout model card, corner {corner},"))
+                self.assertIn(f"model bench (signoff sim signoff/mektrimbias.toml model --corner {corner})", lines[1])
+                self.assertRegex(lines[1], r"from commit [0-9a-f]{40}\.$")
+                self.assertTrue(lines[2].startswith("* Copied by make model-cards RUN="))
+
+    def test_cards_give_mid_current(self):
+        # at code_mid, temp_ref and vdd_ref every term but i_mid is one
+        if not OSDI.exists():
+            raise AssertionError(f"{OSDI} is missing, build it with make model")
+        for corner in CORNERS:
+            with self.subTest(corner=corner):
+                card = CARDS / f"mektrimbias_iout_{corner}.spice"
+                text = re.sub(r"\n\+", " ", card.read_text())
+                model = re.search(r"^\.model\s+mektrimbias_iout_fit\s+mektrimbias_iout\s+(.*)$", text, re.MULTILINE)
+                self.assertIsNotNone(model, f"{card.name} holds no .model card of mektrimbias_iout")
+                parameters = dict(re.findall(r"(\w+)=(\S+)", model.group(1)))
+                self.assertEqual(set(parameters), set(CARD))
+                deck = f"""* committed card at {corner}
+
+.include {card}
+
+VDDA vdda 0 {parameters['vdd_ref']}
+VIOUT iout 0 0
+NBIAS vdda 0 iout mektrimbias_iout_fit code={parameters['code_mid']}
+
+.control
+pre_osdi {OSDI}
+set num_threads=1
+op
+let result = i(viout)
+echo "result $&result"
+.endc
+
+.end
+"""
+                with tempfile.TemporaryDirectory() as folder:
+                    (Path(folder) / "card.spice").write_text(deck)
+                    result = subprocess.run(
+                        ["ngspice", "-b", "card.spice"], cwd=folder, capture_output=True, text=True, timeout=60
+                    )
+                words = [line.split() for line in result.stdout.splitlines() if line.startswith("result")]
+                if result.returncode != 0 or len(words) != 1:
+                    raise AssertionError(f"ngspice failed on the {corner} card:\n{result.stdout}{result.stderr}")
+                current = float(words[0][1])
+                print(f"  {corner:10s} {current * 1e6:10.5f} uA", flush=True)
+                self.assertAlmostEqual(current / float(parameters["i_mid"]), 1.0, delta=RELATIVE)
 
 
 if __name__ == "__main__":

@@ -255,7 +255,7 @@ the lowest supply.
 |---|---|
 | spice/ | One hand-written subcircuit per block, and the analog top |
 | rtl/ | sar_cal and its d_cosim wrapper |
-| va/ | Verilog-A model of the output current (`make model`) |
+| va/ | Verilog-A model of the output current (`make model`), and in va/cards its card at each corner (`make model-cards`) |
 | flow/ | Settings, constraints and script of the stock OpenROAD flow of sar_cal (`make flow`) |
 | benches/ | ngspice decks and their post-processing scripts |
 | measure/ | Measurement package used by every bench |
