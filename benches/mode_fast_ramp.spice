@@ -22,8 +22,8 @@ RCLK clk_src clk 1k
 
 * release 2 us after vdda stops rising, the least time of the port rules
 * At slow_cold the ramp ends at 2.7 V. A release 2 us after vdda passes 2.7 V
-* at tt puts the first decisions on a ramp of 33 mV/us, where the core
-* delivers about 4% less and the code comes out 9 steps high.
+* at tt puts the first two decisions on a ramp of 33 mV/us, where the trim
+* gates follow vdda and pull the pad copy about 1% low.
 .param release={100u+2u}
 VRST rst_src 0 pwl(0 0 {release-5n} 0 {release+5n} {vddd})
 RRST rst_src rst_n 1k

@@ -188,8 +188,9 @@ the sixth.
 
 The least time from vdda reaching its final value to the release of rst_n is
 2 us, which the mode_fast_ramp bench holds on a 100 us ramp. Decisions taken
-while vdda still rises are wrong. On a ramp of 33 mV/us the core delivers
-about 4% less current than when settled, and the code comes out 9 steps high.
+while vdda still rises are wrong. On a ramp of 33 mV/us the pad copy
+delivers about 1% less current than when settled, and the code comes out 2
+steps high (mode_slew_search at tt).
 
 The delivered current after done sits half a trim step above the
 calibrated one, so the quantisation error is plus or minus half a step.
@@ -333,6 +334,37 @@ tt``. ngspice has no periodic noise analysis, so the clocked parts are not
 included, which is fair after done, when the clock no longer moves the core.
 Flicker noise of MN_FB makes up 72% of the noise power at 1 kHz. At 100 kHz
 MN_FB still gives 26% of it, and no other device more than 6%.
+
+Supply rejection
+================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - tt
+     - Unit
+   * - DC
+     - 0.092
+     - %/V
+   * - 1 kHz
+     - 0.21
+     - %/V
+   * - 100 kHz
+     - 18.0
+     - %/V
+   * - 1 MHz
+     - 54.4
+     - %/V
+
+These are the change of iout per volt of vdda, from an ac run at the held
+operating point (code 29, half step inserted, tt, core extracted), from
+``signoff sim signoff/mektrimbias.toml supply_rejection --corner tt``. The
+current falls as vdda rises. Above about 300 Hz the rejection worsens by
+20 dB a decade, largely because the trim switch gates follow vdda and
+couple its slope into the divider. A fast supply step therefore moves iout
+by far more than the line sensitivity says (3.4% for 100 mV in 100 ns at
+tt).
 
 Behavioural model
 =================

@@ -619,3 +619,147 @@ before it, with the same sources, had passed.
 
 Fix: the layout and picture rules of the Makefile point TMPDIR at their own
 scratch folder, as they already did KLAYOUT_PATH and KLAYOUT_HOME.
+
+Supply steps and slews during the search
+----------------------------------------
+
+The supply-step decks failed on the design as it stood (`signoff sim
+signoff/mektrimbias.toml BENCH --corner CORNER`, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Code
+     - iout
+     - Error or move
+   * - mode_step_search
+     - tt
+     - 23
+     - 9.565 uA
+     - 4.35%
+   * - mode_step_search
+     - slow_cold
+     - 40
+     - 10.065 uA
+     - 0.65%
+   * - mode_slew_search
+     - tt
+     - 31
+     - 10.119 uA
+     - 1.19%
+   * - mode_slew_search
+     - slow_cold
+     - 41
+     - 10.128 uA
+     - 1.28%
+   * - mode_step_held
+     - tt
+     - 29
+     - 9.980 uA
+     - 3.41% peak
+
+The main run ends at code 29 at tt. With the fall from 3.3 to 2.7 V ending
+0.4 us before the third decision, the pad read 1043 mV at trial code 20, so
+bit 3 was cleared and the search ended six codes low with done set and
+cal_err clear. After done, the 100 mV fall moved iout by 3.41% and it
+settled to 0.1% in 2.4 us after each edge. The rows step_search_error and
+step_search_goal at tt, slew_search_goal at both corners and
+step_held_peak miss. The next entry finds most of the fast path in the
+drive of the trim gates.
+
+Slew error of the search in the trim gate drive
+-----------------------------------------------
+
+The fourth review recorded that decisions taken on a 33 mV/us ramp ended
+about nine codes high, while the core moved only about 0.9% at 30 mV/us.
+The error was split by block in lab copies of mode_slew_search at tt on the
+extracted core, with code 32 held, the pad copy and comparator on, and
+vdda rising from 2.7 V at 33 mV/us. Each block was moved to a steady 3.3 V
+supply in turn, with a shifter of its own for every enable that crosses
+between supplies. The pad copy current is compared with the static line
+between its settled values at 2.7 and 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supplies
+     - Pad copy current against static
+   * - Every block on vdda
+     - -1.02%
+   * - Comparator and its shifters steady
+     - -1.02%
+   * - Half-step shifter steady
+     - -0.67%
+   * - Trim and half-step shifters steady
+     - +0.03%
+
+The pad node stays within 0.2 mV (0.02%) of the pad copy current times
+100 kOhm. The comparator alone, from an ideal 2 uA bias (schematic), trips
+at +0.47 and -0.66 mV with the pad crossing vref at 1 mV/us while its
+supply slews at 33 mV/us, and at +0.46 to +0.51 and -0.53 to -0.76 mV on a
+steady 2.7 or 3.6 V, so the slew moves its trip by less than 0.1 mV, a
+hundredth of a code. vref stays within 2 uV of 1.0 V at every decision
+edge. With the trim shifters steady the pad copy follows its static line
+within 0.03%, so its cascode stays in compliance on the slew. Neither the
+pad node, the comparator, vref, the comparator's shifters nor the pad
+copy's cascode adds a measurable error.
+
+The whole slew error lies in the trim gate drive. Every closed trim switch
+and every dummy of an inserted segment has its gate pulled to vdda by its
+level shifter, and its channel lies on the divider. A moving vdda pushes
+the gate capacitance times dV/dt into the string and lifts the FB tap, so
+MN_FB takes more of the feed and the loop lowers the current. On the slew
+the tap rises by 0.26% against its share of V_TOP, and by 0.02% with the
+trim shifters steady. At code 32 during calibration 197 um of gate width
+sits on the string. The core's own benches feed the trim switches through
+the same shifters, so the core-alone figure of 0.9% already holds this
+path.
+
+The nine codes belonged to the design before the trim units were
+lengthened by 1.45 and the switches shrunk, whose 100 us ramp deck was
+written then. Rerun with rst_n released 2 us after vdda passes 2.7 V at tt
+(schematic), that design ends at code 40 (10.43 uA) against its settled
+code 31. At trial code 32 on the ramp its pad read 958.0 mV, 4.4% low,
+so the first decision kept bit 5. With its trim and half-step shifters
+on a steady supply the same run reads 1002.5 mV there and ends at code 31
+(9.98 uA). It had 852 um of gate width on the string at code 32, 4.3 times
+today's, which matches 4.4% against 1.02%. The current design, with the
+same release on the extracted core, ends at code 29 (9.98 uA) as the main
+run does, with the comparator on vdda or on a steady supply, because only
+the first two decisions fall on the ramp and the pad copy is then about
+0.9% low at trial code 32.
+
+The same path carries most of the step errors of the previous entry (lab
+copies at tt, extracted core, trim and half-step shifters on a steady 3.3 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Every block on vdda
+     - Trim shifters steady
+   * - mode_step_search, final code
+     - 23
+     - 29
+   * - mode_slew_search, final code
+     - 31
+     - 29
+   * - mode_step_held, peak move of iout
+     - 3.41%
+     - 1.42%
+   * - mode_step_held, peak move of V_TOP
+     - 1.42%
+     - 0.40%
+
+The supply rejection shows the path as a derivative. At tt (supply_rejection
+bench, extracted core) it is 0.092 %/V at DC and rises by 20 dB a decade
+from about 300 Hz, through 0.21 %/V at 1 kHz and 1.84 %/V at 10 kHz to
+18.0 %/V at 100 kHz, with the current falling as vdda rises. A derivative
+of 1.84 %/V at 10 kHz gives 0.97% at 33 mV/us.
+
+Fix: open. A step or slew during the search is corrected only when the
+trim gates stop following vdda, for example when the shifters' output
+stages run from a rail that holds still against vss. What remains after
+done (1.42% for the 100 mV step) lies in the core's own path.
