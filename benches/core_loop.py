@@ -6,6 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy as np  # noqa: E402
+
 from measure import MeasureError, read_named_row, read_wrdata, self_bias_margins  # noqa: E402
 from measure.cli import figure, run, run_folder  # noqa: E402
 
@@ -15,6 +17,9 @@ KICK_OFF_V = 0.1
 
 # the operating point must be the one the kick starts the core into
 MATCH = 0.02
+
+# frequency at which the FB tap's share of V_TOP is judged
+TAP_FREQUENCY_HZ = 3e6
 
 
 def check_newton(log, start, end):
@@ -63,6 +68,15 @@ def main(arguments):
     figure("gain_db", margins["gain_db"])
     figure("pm_deg", margins["pm_deg"])
     figure("t_dc", margins["t_dc"])
+
+    # the FB tap's share of V_TOP at high frequency, against its share at DC
+    tap = read_wrdata(folder / "core_loop_tap.txt", ["tap"])
+    frequency, ratio = tap["frequency"], np.abs(tap["tap"])
+    if not frequency[0] < TAP_FREQUENCY_HZ < frequency[-1]:
+        raise MeasureError(f"the ac run from {frequency[0]:g} to {frequency[-1]:g} Hz misses {TAP_FREQUENCY_HZ:g} Hz")
+    high = np.interp(np.log10(TAP_FREQUENCY_HZ), np.log10(frequency), ratio)
+    print(f"core_loop: FB tap at {ratio[0]:.4f} of V_TOP at {frequency[0]:g} Hz, {high:.4f} at {TAP_FREQUENCY_HZ:g} Hz", flush=True)
+    figure("tap_ratio_hf", high / ratio[0])
 
 
 if __name__ == "__main__":

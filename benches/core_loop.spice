@@ -79,8 +79,11 @@ set wr_vecnames
 set wr_singlescale
 
 * start from zero with the kick
+* The operating point at time zero, with vdda at 0 V, is the zero state.
+* With uic instead, ngspice found no first step once the 6 pF gate hold
+* capacitor sat between vdda and the mirror gate.
 echo "core_loop: start"
-tran 0.1u 100u uic
+tran 0.1u 100u
 let start_iout = i(VIOUT)
 let start_kick = v(kick)
 wrdata core_loop_start.txt start_iout start_kick
@@ -108,6 +111,10 @@ echo "$&op_top $&op_iout $&op_kick" >> core_loop_op.txt
 ac dec 20 10 1g
 let ratio = i(VPROBE)/(1+i(VPROBE))
 wrdata core_loop_ac.txt ratio
+
+* FB tap against V_TOP, which the speed-up capacitor holds at high frequency
+let tap = v(xcore.fb)/v(top)
+wrdata core_loop_tap.txt tap
 echo "core_loop: done"
 .endc
 

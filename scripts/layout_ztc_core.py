@@ -645,8 +645,12 @@ def mirror_roles(sch, vdda):
     return gate, units, fractions, cascodes, small
 
 
-def pmos_band(kit, sch, vdda):
-    """Mirror row above its cascode row in common-centroid order, the small PMOS beside, in an ntap ring."""
+def pmos_band(kit, sch, vdda, hold=None):
+    """Mirror row above its cascode row in common-centroid order, the small PMOS beside, in an ntap ring.
+
+    hold names a MIM capacitor from the mirror gate to vdda, drawn over both
+    rows to the right of the gate's drop.
+    """
     band = Band()
     d = band.d
     gate_net, units, fractions, cascode_of, small = mirror_roles(sch, vdda)
@@ -764,6 +768,12 @@ def pmos_band(kit, sch, vdda):
         x = m.x1 + MOS_GAP + 1.0
     right_edge = x - MOS_GAP + 1.2
 
+    # draw the gate's hold capacitor over the band, rising above it as far as it needs
+    top = y_rail + 1.0
+    if hold is not None:
+        top = max(top, hold_over_rows(kit, sch, d, hold, gate_net, vdda, px, bar_y,
+                                      mirrors[1].x1 + 3.6, right_edge - 3.0, y_c, y_rail))
+
     # draw the well, implant and thick oxide over the band
     x1 = x - MOS_GAP - 1.0
     ntap_ring(band, kit, 0.0, 0.0, right_edge, y_rail + 1.0, vdda)
@@ -772,8 +782,45 @@ def pmos_band(kit, sch, vdda):
     d.box("ThickGateOx", mirrors[0].x0 - 0.7, y_c - 0.75, x1 + 0.7, y_m + mirror_wf + 0.65)
     d.label(vdda, "Metal1", right_edge / 2, y_rail + 0.5)
     band.width = right_edge
-    band.height = y_rail + 1.0
+    band.height = top
     return band
+
+
+
+def hold_over_rows(kit, sch, d, name, gate_net, vdda, px, bar_y, x0, x1, y0, y_rail):
+    """The mirror gate's hold capacitor over the PMOS band, from x0 to x1 and up from y0.
+
+    Its bottom plate leaves on a Metal5 tab to the right onto the vdda rail,
+    and its top plate over TopMetal2 to the gate's drop at (px, bar_y). Only
+    vdda-referred nets run under it, so its bottom plate adds no coupling to
+    the divider. Returns the upper edge that the band must reach.
+    """
+    w, l = sch.size(name, "w"), sch.size(name, "l")
+    top_net, bottom_net = sch.nodes(name)[:2]
+    if (top_net, bottom_net) != (gate_net, vdda):
+        raise SystemExit(f"{name} must run from {gate_net} to {vdda}, not {top_net} to {bottom_net}")
+    if w > x1 - x0 - 1.2:
+        raise SystemExit(f"{name} is {w} um wide, and the band leaves {x1 - x0 - 1.2:.2f} um")
+    cx, cy = snap(x0 + 0.6), snap(y0)
+    if cy + l < y_rail + 2.0:
+        raise SystemExit(f"{name} must reach past the vdda rail, at least {y_rail + 2.0 - cy:.2f} um long")
+    d.place(kit.cell("cmim", w=w, l=l), cx, cy)
+    d.drawn.append(name)
+
+    # take the bottom plate right onto the rail
+    bx, by = snap(x1 + 1.5), snap(y_rail + 0.5)
+    d.box("Metal5", cx + w, by - 0.4, bx + PAD / 2, by + 0.4, vdda)
+    d.stack(1, 5, bx, by, vdda)
+
+    # take the top plate over TopMetal2 to the gate's drop
+    tx, ty = snap(cx + 2.0), snap(cy + 2.0)
+    d.place(kit.cell("via_stack", b_layer="TopMetal1", t_layer="TopMetal2", vn_columns=2, vn_rows=2), tx, ty)
+    d.box("TopMetal2", px - 1.0, ty - 1.0, tx + 1.0, ty + 1.0)
+    d.box("TopMetal2", px - 1.0, bar_y - 1.0, px + 1.0, ty + 1.0)
+    d.place(kit.cell("via_stack", b_layer="Metal4", t_layer="TopMetal2", vn_columns=2, vn_rows=2,
+                     vt1_columns=2, vt1_rows=2, vt2_columns=1, vt2_rows=1), px, bar_y)
+    d.via(3, px, bar_y, gate_net)
+    return cy + l + 0.8
 
 
 def nmos_row(kit, sch, names, vss):
@@ -960,15 +1007,18 @@ def build(schematic_path, workdir):
     trim_band = resistor_band(kit, trim, "bottom", vss)
     divider_band = resistor_band(kit, divider, "top", vss)
     caps = sch.of_model("cap_cmim")
-    if len(caps) != 1:
-        raise SystemExit(f"the floorplan holds one MIM capacitor, not {caps}")
-    cap_band = mim(kit, sch, caps[0])
+    gate_net = mirror_roles(sch, vdda)[0]
+    holds = [c for c in caps if set(sch.nodes(c)[:2]) == {gate_net, vdda}]
+    others = [c for c in caps if c not in holds]
+    if len(holds) > 1 or len(others) != 1:
+        raise SystemExit(f"the floorplan holds one speed-up capacitor and at most one gate hold capacitor, not {caps}")
+    cap_band = mim(kit, sch, others[0])
     switch_names = {n for names in switch_order(sch) for n in names}
     preferred = ["XMNB1", "XMNB2", "XMNCD", "XMCAS", "XMLO", "XMHI", "XMFB"]
     nmos = [n for n in sch.of_model("sg13_hv_nmos") if n not in switch_names]
     nmos = [n for n in preferred if n in nmos] + [n for n in nmos if n not in preferred]
     nmos_band = nmos_row(kit, sch, nmos, vss)
-    pmos = pmos_band(kit, sch, vdda)
+    pmos = pmos_band(kit, sch, vdda, holds[0] if holds else None)
 
     # set the bands' x, with a corridor on the left for the spines
     x_switch = CORRIDOR

@@ -56,14 +56,49 @@ XMUD vlow vdda vdda vdda sg13_hv_pmos w=4u l=0.45u     $ wide and short for leak
 XMVP vok vlow vdda vdda sg13_hv_pmos w=0.5u l=2u      $ long, vlow passes its threshold slowly
 XMVN vok vlow vss vss sg13_hv_nmos w=0.5u l=2u
 
-* core_ok_a = vok and not kick
+* core_ok_a = vok and not kick and steady
 * Long devices keep the crowbar current small while vok passes its threshold.
 XMAP1 ok_n vok vdda vdda sg13_hv_pmos w=0.5u l=2u
 XMAP2 ok_n kick_n vdda vdda sg13_hv_pmos w=0.5u l=2u
+XMAP3 ok_n steady vdda vdda sg13_hv_pmos w=0.5u l=2u
 XMAN1 ok_n vok nand vss sg13_hv_nmos w=0.5u l=2u
-XMAN2 nand kick_n vss vss sg13_hv_nmos w=0.5u l=2u
+XMAN2 nand kick_n nand2 vss sg13_hv_nmos w=0.5u l=2u
+XMAN3 nand2 steady vss vss sg13_hv_nmos w=0.5u l=2u
 XMOP core_ok_a ok_n vdda vdda sg13_hv_pmos w=0.5u l=2u
 XMON core_ok_a ok_n vss vss sg13_hv_nmos w=0.5u l=2u
+
+* supply slew sense
+* The trim switch gates follow vdda, and their channels couple a slew of
+* vdda onto the FB tap, so the pad copy reads several percent off for a
+* few microseconds after an in-range step. A slew above about 50 mV/us in
+* either direction pulls core_ok_a low, and it stays low for about 4 us
+* after the slew ends, so sar_cal abandons an armed search. The capacitor
+* current adds to a 150 nA rest current in one diode, and two copies of
+* that current are held against 250 nA and 50 nA.
+XCWS vdda sense_d cap_cmim w=36.7u l=36.7u                 $ 2 pF, 100 nA at 50 mV/us
+XMWB sense_d pg vdda vdda sg13_hv_pmos w=0.6u l=4u         $ 150 nA rest current
+XMWD sense_d sense_d vss vss sg13_hv_nmos w=1u l=4u
+XMWR rising_n sense_d vss vss sg13_hv_nmos w=1u l=4u
+XMWRL rising_n pg vdda vdda sg13_hv_pmos w=1u l=4u         $ 250 nA, low on a rise
+XMWF falling sense_d vss vss sg13_hv_nmos w=1u l=4u
+XMWFL falling pg vdda vdda sg13_hv_pmos w=0.4u l=8u      $ 50 nA, high on a fall
+
+* slewing = not rising_n or falling
+XMFIP falling_n falling vdda vdda sg13_hv_pmos w=0.5u l=2u
+XMFIN falling_n falling vss vss sg13_hv_nmos w=0.5u l=2u
+XMSLP1 slewing rising_n vdda vdda sg13_hv_pmos w=0.5u l=2u
+XMSLP2 slewing falling_n vdda vdda sg13_hv_pmos w=0.5u l=2u
+XMSLN1 slewing rising_n slew_s vss sg13_hv_nmos w=0.5u l=2u
+XMSLN2 slew_s falling_n vss vss sg13_hv_nmos w=0.5u l=2u
+
+* hold the slew for about 4 us
+XMHD hold slewing vss vss sg13_hv_nmos w=0.5u l=8u         $ empties the capacitor in about 0.3 us
+XMHC hold pg vdda vdda sg13_hv_pmos w=0.4u l=4u            $ 100 nA
+XCHD hold vss cap_cmim w=13u l=13u                         $ 0.25 pF, 4 us to half of vdda
+XMHIP hold_n hold vdda vdda sg13_hv_pmos w=0.5u l=2u
+XMHIN hold_n hold vss vss sg13_hv_nmos w=0.5u l=2u
+XMSTP steady hold_n vdda vdda sg13_hv_pmos w=0.5u l=2u
+XMSTN steady hold_n vss vss sg13_hv_nmos w=0.5u l=2u
 
 * wire loads
 XCLW low vss cparasitic c=10f

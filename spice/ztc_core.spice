@@ -117,6 +117,13 @@ XMFB top fb vss vss sg13_hv_nmos w=1.67u l=2u       $ ZTC at L 2 um is 1.09 V an
 * overcompensates them, and the pad then settles slowly at slow_cold.
 XCFF top fb cap_cmim w=41u l=41u                    $ 2.5 pF
 
+* mirror gate hold
+* A fast fall of vdda leaves the mirror gate behind by the share of its
+* capacitance that goes to vss (about 190 fF of 6.5 pF, mostly wiring and
+* MN_CAS), and every copy loses current for a few hundred ns. This
+* capacitor is drawn over the mirror rows.
+XCPG pg vdda cap_cmim w=123u l=32u                  $ 6 pF, holds the gate to vdda within about 0.7 mV in a 100 mV step
+
 * PMOS mirror, master
 * Every copy has the same pair of sizes, so copies match as repeated units.
 XMPM pm pg vdda vdda sg13_hv_pmos w=40u l=4u         $ 1 uA per square, gm/ID 7, VSG 0.92 V, VDSAT 0.2 V, large area for 0.36% sigma between copies

@@ -26,8 +26,13 @@ core_loop: done
 """
 
 
-def write_run(folder, ratio, iout=10e-6, kick=0.0, started=10e-6, log=LOG, op=None):
-    """A run folder as the deck leaves it, with the return ratio given over 10 Hz to 1 GHz."""
+def held_tap(freq):
+    # 0.75 at DC, held at 0.7 above 1 MHz
+    return 0.75 - 0.05 * (1j * freq / 1e6) / (1 + 1j * freq / 1e6)
+
+
+def write_run(folder, ratio, iout=10e-6, kick=0.0, started=10e-6, log=LOG, op=None, tap=held_tap):
+    """A run folder as the deck leaves it, with the return ratio and the FB tap given over 10 Hz to 1 GHz."""
     folder = Path(folder)
     (folder / "run.log").write_text(log)
     times = np.linspace(0, 100e-6, 11)
@@ -38,6 +43,10 @@ def write_run(folder, ratio, iout=10e-6, kick=0.0, started=10e-6, log=LOG, op=No
     values = ratio(freq)
     rows = ["frequency ratio ratio"] + [f"{f:.6e} {v.real:.6e} {v.imag:.6e}" for f, v in zip(freq, values)]
     (folder / "core_loop_ac.txt").write_text("\n".join(rows) + "\n")
+    if tap is not None:
+        values = tap(freq)
+        rows = ["frequency tap tap"] + [f"{f:.6e} {v.real:.6e} {v.imag:.6e}" for f, v in zip(freq, values)]
+        (folder / "core_loop_tap.txt").write_text("\n".join(rows) + "\n")
 
 
 def figures(folder):
@@ -65,6 +74,26 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(found["gain_db"], 20 * np.log10(0.5), places=3)
         self.assertEqual(found["pm_deg"], 180)
         self.assertAlmostEqual(found["t_dc"], 0.5, places=4)
+
+    def test_tap_held(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, single_pole(0.5, 1e5))
+            found = figures(folder)
+        expected = abs(held_tap(np.array([3e6]))[0]) / 0.75
+        self.assertAlmostEqual(found["tap_ratio_hf"], expected, delta=0.002)
+
+    def test_tap_lost(self):
+        # FB behind a 1 MHz pole, as with the speed-up capacitor returned to vss
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, single_pole(0.5, 1e5), tap=lambda freq: 0.75 / (1 + 1j * freq / 1e6))
+            found = figures(folder)
+        self.assertAlmostEqual(found["tap_ratio_hf"], 1 / np.sqrt(10), delta=0.005)
+
+    def test_missing_tap(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_run(folder, single_pole(0.5, 1e5), tap=None)
+            with self.assertRaises((MeasureError, FileNotFoundError, OSError)):
+                figures(folder)
 
     def test_gain_above_unity(self):
         # two poles at 1 kHz and a DC gain of 4 cross unity where the phase lags by 2 atan(sqrt(3))
