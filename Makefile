@@ -11,7 +11,7 @@ CONFIG := signoff/mektrimbias.toml
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all cosim model venv gmid test tt corners crossings rules clean layout extraction plots help
+.PHONY: all cosim model venv gmid test tt crossings rules clean layout extraction plots help model-cards
 
 all: cosim model venv
 
@@ -20,7 +20,7 @@ help:
 	@echo "make all          compile sar_cal for d_cosim and the Verilog-A model, set up the venv (about 10 s)"
 	@echo "make layout       draw ztc_core into build/gds and its picture doc/ztc_core.png"
 	@echo "make extraction   extract the drawn core with Magic into build/extracted"
-	@echo "make tt           whole circuit at the typical corner, prints the delivered current (about 1 min)"
+	@echo "make tt           whole circuit at the typical corner, prints the delivered current (about 2 min, draws and extracts the core first)"
 	@echo "make test         unit tests of the measurements, scripts and compiled model (about 1 min)"
 	@echo "make logic        self-checking bench of sar_cal in Icarus"
 	@echo "make flow         route sar_cal through the kit's stock OpenROAD flow and time it"
@@ -59,13 +59,14 @@ gmid: venv
 	$(PYTHON) scripts/gmid.py $(BUILD)/gmid
 
 # run the measurement tests
-test: venv
+# The model check loads the compiled model, so it is built first.
+test: venv model
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # whole circuit at the typical corner
 # signoff sim fails on any missed row, the open rows of the project's own
 # included, so the summary reads its row lines and exits on function_typical.
-tt: cosim model
+tt: cosim model extraction
 	signoff sim $(CONFIG) main --corner tt 2>&1 | tee $(BUILD)/tt.log
 	python3 scripts/tt_report.py $(BUILD)/tt.log
 

@@ -20,11 +20,11 @@ VD vddd 0 {vddd}
 VCLK clk_src 0 pulse(0 {vddd} 0 10n 10n 2.49u 5u)
 RCLK clk_src clk 1k
 
-* release 2 us after vdda stops rising, the least time of the port rules
-* At slow_cold the ramp ends at 2.7 V. A release 2 us after vdda passes 2.7 V
-* at tt puts the first two decisions on a ramp of 33 mV/us, where the trim
-* gates follow vdda and pull the pad copy about 1% low.
-.param release={100u+2u}
+* release 10 us after vdda stops rising, the least time of the port rules
+* A ramp of 33 mV/us trips the supply slew sense, which holds core_ok low
+* for 3 to 6 us after the ramp ends (slow_cold to fast_hot). At slow_cold
+* the ramp ends at 2.7 V.
+.param release={100u+10u}
 VRST rst_src 0 pwl(0 0 {release-5n} 0 {release+5n} {vddd})
 RRST rst_src rst_n 1k
 

@@ -180,7 +180,7 @@ that edge checks core_ok once more, and may stop after it.
      - 11.7 us at most
    * - 4
      - Release of rst_n, counted from vdda at its final value
-     - 2 us at least
+     - 10 us at least
    * - 5
      - Six decisions, at clock edges 2 to 7 after the release
      - within 35 us of the release at 200 kHz
@@ -189,10 +189,16 @@ that edge checks core_ok once more, and may stop after it.
      - edge 7 (edge 8 if core_ok rises just before the release)
 
 The least time from vdda reaching its final value to the release of rst_n is
-2 us, which the mode_fast_ramp bench holds on a 100 us ramp. Decisions taken
-while vdda still rises are wrong. On a ramp of 33 mV/us the pad copy
-delivers about 1% less current than when settled, and the code comes out 2
-steps high (mode_slew_search at tt).
+10 us, which the mode_fast_ramp bench holds on a 100 us ramp. A slew of
+vdda faster than about 20 mV/us, the power-up ramp included, pulls core_ok
+low while it lasts and for about 4 us after it ends, and on a 10 us ramp
+core_ok rises 5 to 8 us after the ramp (slow_cold to fast_hot). A release
+before then still calibrates, but the decisions move to later clock edges.
+
+A slew of that size during the search abandons it with cal_err set, as a
+supply dip does, because the trim switch gates follow vdda and couple its
+slope into the divider (about 0.036% of current for each mV/us at tt). A
+slower slew moves the calibrated current by less than about 0.7%.
 
 The delivered current after done sits half a trim step above the
 calibrated one, so the quantisation error is plus or minus half a step.

@@ -320,3 +320,105 @@ blocks, and are not built yet.
        the dip after done at tt and slow_cold.
      - Wall and CPU time of the clean-clone CI run (README, Getting
        started).
+
+Fourth review: supply steps, the dip before the first decision and the model
+------------------------------------------------------------------------------
+
+The fourth review read the landed design with its held code, abandoned
+search, cal_err and model fit, simulated single cases on the extracted core
+at tt, and tried the project from a fresh clone. It also read the plan of
+the new modes. Findings 34 and 35 belong to power-down and code load, and
+finding 38 to the output unit, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - vdda falls from 3.3 to 2.7 V in 2 us, ending 0.4 us before the third
+       decision, and the search ends at code 23 against 29 with done set
+       and cal_err clear. A 100 mV step after done moves iout by 3.4%.
+     - wrong current delivered
+     - The path is the trim gates, held at vdda by their shifters
+       (design failures, fast supply path of the core). A supply slew
+       sense abandons a search on a slew above about 20 mV/us, the trim
+       drivers run from a filtered supply once the code is held, and a
+       6 pF capacitor holds the mirror gate to vdda.
+     - mode_step_search (tt, slow_cold), rows step_search_error and
+       step_search_goal. mode_step_held (tt), row step_held_peak. The
+       supply_rejection bench.
+   * - 30
+     - A fall of core_ok between the release and the first decision is
+       not abandoned, and the search runs on the recovery ramp.
+     - breaks the alarm's contract
+     - A flop set at the first qualified edge after a release arms the
+       abandon.
+     - mode_dip_release (tt), rows dip_release_alarm, dip_release_done
+       and dip_release_no_search. The logic bench's cases of a fall at the
+       first qualified edge and before the first decision.
+   * - 31
+     - The model gives no current below the core_ok supply, where the
+       transistors still deliver.
+     - misleading model
+     - The linear supply term stays over 2.7 to 3.6 V, and a second term
+       covers the supply down to the collapse.
+     - Row model_supply (model bench, three corners), the error below
+       2.7 V printed beside it, and the known answers below 2.7 V in
+       tests/test_model_check.py.
+   * - 32
+     - At the sixth decision both trim[0] and the range alarm take the
+       asynchronous cmp_hi.
+     - minor
+     - The range alarm is decoded from the held code and done.
+     - The logic bench's searches ending at 0, 1, 62 and 63, and
+       tests/test_sar_cal_fanout.py (cmp_hi reaches the trim flops only).
+       mode_pad_open and mode_pad_short.
+   * - 33
+     - sar_cal has no power-on reset, so a vddd brownout with rst_n high
+       can leave a wrong state.
+     - minor
+     - The README's Ports section states that rst_n is held low while
+       vddd is below 1.08 V.
+     - None, a stated condition of use.
+   * - 36
+     - A supply-step detector cannot tell an in-range step from the end of
+       a power-up ramp, and decisions on a 33 mV/us ramp ended codes high.
+     - wrong current delivered
+     - The slew error of the search lies in the trim gate drive (design
+       failures). The slew sense acts only through core_ok, so it never
+       raises cal_err before the search is armed. On a power-up ramp it
+       holds core_ok low for 3 to 8 us after the ramp ends, and the least
+       release time of rst_n is 10 us after vdda stops rising.
+     - mode_slew_search (tt, slow_cold), rows slew_search_error and
+       slew_search_goal. mode_fast_ramp released at the least time (tt,
+       slow_cold), row mode_fast_ramp_cycles. mode_early_reset.
+   * - 37
+     - In a fresh clone `make tt` failed before `make extraction` and `make
+       test` before `make model`, there was no model card, and several
+       figures were stale.
+     - moderate
+     - `make tt` draws and extracts the core and `make test` builds the
+       model first. Model cards are committed with `make model-cards`, and
+       the README names the run of its figures.
+     - `make help` then `make tt` in a fresh clone. The clean-clone CI run
+       (README, Getting started).
+   * - 34
+     - Power-down would leave core_ok high.
+     - wrong current delivered
+     - Not built yet.
+     - None yet.
+   * - 35
+     - A loaded code of 0 or 63 would give no alarm.
+     - wrong current delivered
+     - Not built yet.
+     - None yet.
+   * - 38
+     - The half step is 0.463 of a step.
+     - minor
+     - Not built yet, with the output unit.
+     - None yet.

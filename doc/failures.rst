@@ -813,7 +813,101 @@ from about 300 Hz, through 0.21 %/V at 1 kHz and 1.84 %/V at 10 kHz to
 18.0 %/V at 100 kHz, with the current falling as vdda rises. A derivative
 of 1.84 %/V at 10 kHz gives 0.97% at 33 mV/us.
 
-Fix: open. A step or slew during the search is corrected only when the
-trim gates stop following vdda, for example when the shifters' output
-stages run from a rail that holds still against vss. What remains after
-done (1.42% for the 100 mV step) lies in the core's own path.
+Fix: the next entry. The trim gates cannot stop following vdda during the
+search, so a slew that would move the current by more than about 0.7% now
+abandons the search, and after done the trim drivers run from a filtered
+supply.
+
+Fast supply path of the core
+----------------------------
+
+The core was split by supply in lab ac runs at tt (the analog top with
+code 011101 held, the start-up block, the schematic core with every PMOS
+source, PMOS well and shifter supply on a source of its own, each given
+the ac unit in turn, and the pad copy current read). At 100 kHz the whole
+circuit moves the pad copy by 18.6 %/V. The trim and half-step shifters
+give 13.3 and 6.6 %/V, in proportion to the 131 um and 66 um of closed
+gate width that they hold at vdda, with the current falling as vdda rises.
+The PMOS mirror gives 2.7 %/V of the opposite sign, the start-up block 0.5
+%/V and the cascode bias and enable shifters almost nothing. A capacitor of
+100 fF from vdda onto the FB tap moves the current by 4.3 %/V, onto the
+pair's taps or V_TOP by 1.2 to 1.4 %/V of the opposite sign, and onto the
+cascode gates by almost nothing, so the step of 200 mV in 100 ns that moved
+the pad copy by 4.3% came through the trim gates. In the held state the
+same split leaves 1.5 %/V at 100 kHz once the trim drivers are steady, and
+a step of 100 mV in 100 ns then moves iout by -1.3% within 0.1 us. With
+the mirror gate tied to vdda by 100 pF that dip falls to -0.28%: the gate
+lags vdda by the share of its capacitance that goes to vss, about 190 fF
+of 6.5 pF in the extraction, mostly the wiring beside slo and t6 and
+MN_CAS.
+
+Remedies tried in the lab (schematic core unless named):
+
+* A 10 pF speed-up capacitor with 3.3 pF from the FB tap to vss, in place
+  of 2.5 pF. The held step fell from 3.6% to 1.75% and the pad error 0.4
+  us after the 0.6 V step from 7.9% to 4.7%. Below 30 kHz nothing changed,
+  because there the coupled current meets the divider's resistance. Not
+  taken.
+* Capacitors from vdda onto V_TOP, the LO tap or the HI tap, sized to
+  cancel the trim gates. 1.5 pF onto V_TOP cut the rejection at 10 kHz
+  from 1.9 to 0.2 %/V and raised it at 1 MHz from 55 to 104 %/V. Not
+  taken.
+* A trim gate supply clamped against vss. The closed switches sit at 1.05
+  to 1.3 V, and at ss and -20 C their channels need about 2.4 V of gate,
+  so the gates need the whole of a 2.7 V supply there. A clamp fed from a
+  mirror copy needs 0.2 V of headroom, and a stack of three NMOS diodes
+  spreads from 2.1 to 3.0 V over the corners. Not taken.
+* A supply for the trim drivers through 2 MOhm with 5 pF. The held step
+  fell to 1.2% (extracted core, 0.27% of it from the trim gates). During
+  a search the filter cannot serve: a release 2 us after a 10 us ramp
+  finds the filtered supply 1.4 V low and still slewing, and each trim
+  edge draws its gate charge from the capacitor. With the filter shorted
+  by a 4 um PMOS during the search, the main run's dip of V_TOP at a trim
+  edge rose from 4.97% to 5.42%. With the bypass gate on pad_on_n and 80
+  um wide, the pad copy's cascode switches parted at done, pcas was
+  pulled to vdda and V_TOP fell to 0.36 V.
+
+Fix: three parts.
+
+* XCPG in spice/ztc_core.spice, 6 pF from the mirror gate to vdda, drawn
+  over the PMOS band where only vdda-referred nets run below its bottom
+  plate. The core grows from 26,840 to 28,747 um2.
+* spice/trim_rail.spice: the trim and half-step drivers run from a rail
+  fed through 2 MOhm with 5 pF, shorted to vdda by a 160 um PMOS while
+  pad_on is set, with an inverter of its own. The main run's dip at a trim
+  edge reads 4.98%. mode_step_held moves iout by 0.94% at tt (3.41%
+  before).
+* A supply slew sense in spice/startup.spice. A 5 pF capacitor from vdda
+  adds its current to a 150 nA rest current in an NMOS diode, and copies
+  held against 250 nA and 50 nA trip above about 20 mV/us of either sign.
+  The trip pulls core_ok_a low and is held for about 4 us, so sar_cal
+  abandons an armed search. Slower slews move the current by less than
+  about 0.7% at tt. mode_step_search and mode_slew_search end with cal_err
+  set and done clear at tt and slow_cold. On a power-up ramp the sense
+  holds core_ok low for 3 to 8 us after the ramp ends (10 us and 100 us
+  ramps, slow_cold to fast_hot), so the least release time of rst_n is
+  10 us after vdda stops rising, and mode_fast_ramp releases there.
+
+Start-up transient of core_loop with uic
+----------------------------------------
+
+With the 6 pF gate hold capacitor in the extraction, the core_loop deck's
+start-up transient with uic found no first step (time step too small at 1
+ns, at tt and fast_hot). The same deck without the capacitor ran.
+
+Fix: the transient starts from the operating point at time zero, where
+vdda is 0 V and every node sits at 0 V, the same zero state.
+
+Loop gain no longer showed a lost speed-up capacitor
+----------------------------------------------------
+
+The planted fault that returns the speed-up capacitor to vss was caught by
+core_loop_gain. With the gate hold capacitor the loop is damped, and the
+core's loop gain with the fault reads -1.36, -0.96 and -0.89 dB at tt,
+slow_cold and fast_hot (`signoff run signoff/ztc_core.toml`, fault run), so
+no row caught it.
+
+Fix: the row tap_ratio_hf judges what the capacitor is for, the FB tap's
+share of V_TOP at 3 MHz against its share at DC. It reads 0.86 to 0.93 on
+the design and 0.27 with the fault (lab run at tt).
+

@@ -70,12 +70,13 @@ XMON core_ok_a ok_n vss vss sg13_hv_nmos w=0.5u l=2u
 * supply slew sense
 * The trim switch gates follow vdda, and their channels couple a slew of
 * vdda onto the FB tap, so the pad copy reads several percent off for a
-* few microseconds after an in-range step. A slew above about 50 mV/us in
-* either direction pulls core_ok_a low, and it stays low for about 4 us
-* after the slew ends, so sar_cal abandons an armed search. The capacitor
-* current adds to a 150 nA rest current in one diode, and two copies of
-* that current are held against 250 nA and 50 nA.
-XCWS vdda sense_d cap_cmim w=36.7u l=36.7u                 $ 2 pF, 100 nA at 50 mV/us
+* few microseconds after an in-range step, about 0.036% for each mV/us of
+* slew at tt. A slew above about 20 mV/us in either direction pulls
+* core_ok_a low, and it stays low for about 4 us after the slew ends, so
+* sar_cal abandons an armed search. A slower slew moves the current by
+* less than 1%. The capacitor current adds to a 150 nA rest current in one
+* diode, and two copies of that current are held against 250 nA and 50 nA.
+XCWS vdda sense_d cap_cmim w=57.9u l=57.9u                 $ 5 pF, 100 nA at 20 mV/us
 XMWB sense_d pg vdda vdda sg13_hv_pmos w=0.6u l=4u         $ 150 nA rest current
 XMWD sense_d sense_d vss vss sg13_hv_nmos w=1u l=4u
 XMWR rising_n sense_d vss vss sg13_hv_nmos w=1u l=4u

@@ -32,24 +32,38 @@ sits at the reference. The comparator then powers down and the code holds.
    +----------------------------------------|----------- sar_cal (Icarus, vddd)
                                             |                   |
                                  level_up x9 <-- trim[5:0], half_step, pad_en, cmp_en
+                                 (trim and half-step drivers on trim_rail, filtered once done)
 ```
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT` (the Makefile and CI take
-/opt/pdk when it is not set), ngspice 45 with its Icarus bridge (ivlng),
-Icarus Verilog, OpenVAF-reloaded (`openvaf`), the OpenROAD flow scripts
-under `$FLOW_HOME` with Yosys and OpenROAD, Magic and Netgen, Python 3.11
-or later with NumPy, KLayout's Python module in `$PYTHON_EXE` (gdstk is
-installed into a venv under build/ by `make`, and matplotlib by
-`make plots`), and the sign-off command `signoff`. `make help` lists every
-target.
+You need the IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT` (the Makefile and CI
+take /opt/pdk when it is not set) and these tools, at the versions with
+which the project is signed off:
 
-Build the logic and the model, draw and extract the core (about 10 s):
+| Tool | Version |
+|---|---|
+| ngspice, with its Icarus bridge (ivlng) | 45 |
+| Icarus Verilog | 13.0 |
+| OpenVAF-reloaded (`openvaf`) | as installed, it prints no version |
+| Yosys | 0.69 |
+| OpenROAD, with the flow scripts under `$FLOW_HOME` | 26Q2 |
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| KLayout and its Python module | 0.30.8 |
+| Python, with NumPy | 3.11.7 |
+| signoff | 1.6c |
 
-    make all layout extraction
+KLayout's Python module is taken from `$PYTHON_EXE`, which defaults to
+/opt/eda/bin/python3. `make` installs gdstk 1.0.3 into a venv under build/
+that sees that Python's packages, and `make plots` adds matplotlib 3.9.2.
+The limits of the specification are locked in ../shared/lock/signoff, beside
+the project's root, and `signoff lock` compares the copies in signoff/ with
+them. `make help` lists every target.
 
-Run the whole circuit at the typical corner (about a minute). The run powers
+Run the whole circuit at the typical corner as your first command after
+`make help` (about 2 minutes). It builds the logic and the model and draws
+and extracts the core first. The run powers
 up, calibrates and prints the delivered current, the code and the rows
 that the main bench holds, each marked met, open (listed in
 signoff/pending) or out of reach (with its recorded attempts). It exits 0
@@ -188,8 +202,11 @@ spice/ztc_core.spice. The picture is generated from that GDS by
 scripts/layout_png.py. The PMOS mirror and its cascodes sit at the top left
 in common-centroid order with a dummy at each end, and the other NMOS
 devices (the pair, MN_CAS, MN_FB and the bias stack) beside them at the top
-right. The divider segments fill the middle, interleaved about one
-centroid with dummy segments at both ends, beside the 2.5 pF MIM capacitor.
+right. The 6 pF MIM capacitor that holds the mirror gate to vdda through
+a supply step lies over the PMOS band and rises above it, so that only
+vdda-referred nets run under its bottom plate. The divider segments fill
+the middle, interleaved about one centroid with dummy segments at both
+ends, beside the 2.5 pF speed-up capacitor.
 The trim segments sit above their switches and dummies at the bottom left.
 A substrate tie ring surrounds the block. `signoff run signoff/ztc_core.toml` runs the kit's DRC,
 LVS against the schematic, the extraction, the core's own loop bench and
@@ -216,11 +233,15 @@ vddd brownout. sar_cal has no power-on reset, and a vddd below 1.08 V
 with rst_n high can leave it in any state, done included. The clock
 must run for at least one edge after done, because that edge checks
 core_ok once more (see below), and may stop after it. Release
-rst_n at least 2 us after vdda has stopped rising at 2.7 V or more, after a
+rst_n at least 10 us after vdda has stopped rising at 2.7 V or more, after a
 supply ramp of 10 us or slower. Calibration then ends within 8 cycles of
-clk. Decisions taken while vdda still rises are wrong: on a ramp of 33
-mV/us the core delivers about 4% less current and the code comes out 9
-steps high, so rst_n must not be released before the ramp ends.
+clk. A slew of vdda faster than about 20 mV/us, the power-up ramp
+included, holds core_ok low while it lasts and for about 4 us after it,
+and on a 10 us ramp core_ok rises 5 to 8 us after the ramp ends. A slew of
+that size during the search abandons it with cal_err set, because the trim
+switch gates follow vdda and a slewing supply moves the pad copy by about
+0.036% for each mV/us at tt. A slower slew moves the calibrated current by
+less than about 0.7%.
 
 Calibration starts at the first clock edge after the synchronised rst_n is
 high and core_ok has been high at the last two clock edges. Six decisions
