@@ -22,7 +22,7 @@ RCLK clk_src clk 1k
 
 * release 10 us after vdda stops rising, the least time of the port rules
 * A ramp of 33 mV/us trips the supply slew sense, which holds core_ok low
-* for 3 to 6 us after the ramp ends (slow_cold to fast_hot). At slow_cold
+* for 4.1 to 4.7 us after this ramp ends (three corners). At slow_cold
 * the ramp ends at 2.7 V.
 .param release={100u+10u}
 VRST rst_src 0 pwl(0 0 {release-5n} 0 {release+5n} {vddd})

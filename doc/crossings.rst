@@ -12,12 +12,16 @@ each bench and crossing on the nominal sample, with ztc_core extracted as
 in the sign-off and the other blocks as schematics. vddd is 1.08 V at
 every crossing, the weakest drive for level_up.
 
-The table below was run on 2026-12-25 from 11:28 (machine clock), on the
-design as committed with this document. 26 of its 35 runs met every row
-they hold. The nine others miss only rows that stand open in
-signoff/pending at the sign-off corners too: loop_damping in every loop
-run, trim_knock in four main runs, and pad_settling at ss_hot_low and
-ff_wcs_hot_high.
+The table below was run on 2026-12-26 from 02:24 (machine clock), on a
+clean clone of commit a9f23e2, the design with the mirror gate hold
+capacitor, the filtered trim drivers and the supply slew sense. The hold
+of the slew sense was changed after this run (design failures, slew sense
+hold), which moves only the time at which core_ok rises after power-up,
+long before the release in the main run. 29 of its
+35 runs met every row they hold. The six others miss loop_damping in every
+loop run, which is out of reach at the sign-off corners too, and trim_knock
+in the main run at ff_wcs_hot_high (5.43%), the dip whose mismatch samples
+already reach 6.77% at fast_hot (trim_knock_samples, out of reach).
 
 .. list-table::
    :header-rows: 1
@@ -47,46 +51,46 @@ ff_wcs_hot_high.
      - ss_bcs_cold_low
      - ff_wcs_hot_high
    * - Largest loop gain, dB (loop)
-     - -2.44
-     - -2.28
-     - -2.02
-     - -2.34
-     - -2.41
-   * - Smallest distance from +1 (open) (loop)
-     - 0.272
-     - 0.263
-     - 0.245
-     - 0.267
-     - 0.271
+     - -3.34
+     - -3.44
+     - -3.16
+     - -3.47
+     - -3.37
+   * - Smallest distance from +1 (out of reach) (loop)
+     - 0.325
+     - 0.351
+     - 0.322
+     - 0.353
+     - 0.329
    * - Start-up threshold above the lower crossing, mV (loop)
      - 190
      - 332
      - 85
-     - 416
-     - 157
+     - 417
+     - 158
    * - Start-up threshold below the wanted crossing, mV (loop)
-     - 499
-     - 248
-     - 596
-     - 222
+     - 501
+     - 249
+     - 597
+     - 224
      - 468
    * - Largest trim step, % (trim)
-     - 0.826
-     - 0.856
-     - 0.818
-     - 0.866
-     - 0.803
+     - 0.933
+     - 0.852
+     - 0.878
+     - 0.956
+     - 0.819
    * - Smallest trim step, % (trim)
-     - 0.550
-     - 0.592
-     - 0.498
-     - 0.591
-     - 0.529
+     - 0.494
+     - 0.577
+     - 0.462
+     - 0.534
+     - 0.532
    * - Current at code 0, uA (trim)
-     - 7.50
+     - 7.51
      - 8.54
-     - 8.64
-     - 9.48
+     - 8.65
+     - 9.49
      - 6.70
    * - Current at code 63, uA (trim)
      - 11.44
@@ -95,11 +99,11 @@ ff_wcs_hot_high.
      - 14.78
      - 10.12
    * - Start-up settling, us (startup)
-     - 14.0
-     - 13.0
-     - 13.6
+     - 12.5
+     - 11.5
+     - 11.7
+     - 11.4
      - 12.8
-     - 15.1
    * - Comparator offset, nominal, mV (comparator)
      - 0.095
      - -0.055
@@ -125,10 +129,10 @@ ff_wcs_hot_high.
      - 5.0
      - 4.5
    * - Delivered current, uA (main)
-     - 10.00
+     - 10.01
      - 10.01
      - 9.98
-     - 9.97
+     - 9.98
      - 10.01
    * - Calibrated code (main)
      - 40
@@ -143,23 +147,23 @@ ff_wcs_hot_high.
      - 7
      - 7
    * - Supply current, uA (main)
-     - 32.4
-     - 32.5
-     - 32.3
-     - 32.4
-     - 32.6
-   * - Undershoot of V_TOP after a trim edge (open), % (main)
-     - 6.4
-     - 8.7
-     - 6.0
-     - 4.6
-     - 10.4
-   * - Pad change before a decision (open), mV (main)
-     - 0.62
-     - 0.34
-     - 0.48
-     - 0.18
-     - 1.16
+     - 32.8
+     - 33.0
+     - 32.7
+     - 32.8
+     - 33.0
+   * - Dip of V_TOP after a trim edge, % (main)
+     - 2.7
+     - 4.2
+     - 3.5
+     - 2.9
+     - 5.4
+   * - Pad change before a decision, mV (main)
+     - 0.38
+     - 0.01
+     - 0.02
+     - 0.02
+     - 0.31
 
 The start-up bench's row is judged here on a row of the crossings' own
 (settling within 50 us on the nominal sample), because the locked row is
@@ -168,6 +172,11 @@ judged on mismatch samples only.
 Mended after earlier runs of this table
 ---------------------------------------
 
+#. The pad moved 1.16 mV at ff_wcs_hot_high and 0.62 mV at ss_hot_low in
+   the last 0.5 us before a decision, against 0.5 mV, in the run of
+   2026-12-25 on the design before the trim switches were sized for an
+   equal share of the step error and before the mirror gate hold
+   capacitor. It now moves 0.31 and 0.38 mV.
 #. The trim range did not reach 10 uA at ff MOS with wcs passives (code 63
    gave 9.51 uA) and had no margin at ss MOS with bcs passives. The trim
    units are now 1.45 times longer and the window 2 kOhm higher, and the
@@ -179,9 +188,6 @@ Mended after earlier runs of this table
 Still open
 ----------
 
-#. The pad moves 1.16 mV at ff_wcs_hot_high and 0.62 mV at ss_hot_low in
-   the last 0.5 us before a decision, against 0.5 mV (crossing_pad_settling
-   in signoff/pending).
 #. ff_wcs_hot_high ends at code 61 and ss_bcs_cold_low at code 6, so a
    mismatch sample at those crossings can run out of range. No mismatch
    run was made at the crossings (crossing_trim_margin in signoff/pending).

@@ -192,7 +192,7 @@ The least time from vdda reaching its final value to the release of rst_n is
 10 us, which the mode_fast_ramp bench holds on a 100 us ramp. A slew of
 vdda faster than about 20 mV/us, the power-up ramp included, pulls core_ok
 low while it lasts and for about 4 us after it ends, and on a 10 us ramp
-core_ok rises 5 to 8 us after the ramp (slow_cold to fast_hot). A release
+core_ok rises 6.5 to 7.2 us after the ramp (three corners). A release
 before then still calibrates, but the decisions move to later clock edges.
 
 A slew of that size during the search abandons it with cal_err set, as a

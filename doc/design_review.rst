@@ -392,7 +392,7 @@ finding 38 to the output unit, which are not built yet.
      - The slew error of the search lies in the trim gate drive (design
        failures). The slew sense acts only through core_ok, so it never
        raises cal_err before the search is armed. On a power-up ramp it
-       holds core_ok low for 3 to 8 us after the ramp ends, and the least
+       holds core_ok low for 4 to 7.2 us after the ramp ends, and the least
        release time of rst_n is 10 us after vdda stops rising.
      - mode_slew_search (tt, slow_cold), rows slew_search_error and
        slew_search_goal. mode_fast_ramp released at the least time (tt,

@@ -884,7 +884,7 @@ Fix: three parts.
   abandons an armed search. Slower slews move the current by less than
   about 0.7% at tt. mode_step_search and mode_slew_search end with cal_err
   set and done clear at tt and slow_cold. On a power-up ramp the sense
-  holds core_ok low for 3 to 8 us after the ramp ends (10 us and 100 us
+  holds core_ok low for 4 to 7.2 us after the ramp ends (10 us and 100 us
   ramps, slow_cold to fast_hot), so the least release time of rst_n is
   10 us after vdda stops rising, and mode_fast_ramp releases there.
 
@@ -910,4 +910,19 @@ no row caught it.
 Fix: the row tap_ratio_hf judges what the capacitor is for, the FB tap's
 share of V_TOP at 3 MHz against its share at DC. It reads 0.86 to 0.93 on
 the design and 0.27 with the fault (lab run at tt).
+
+Slew sense hold slowed every operating point
+--------------------------------------------
+
+The first hold of the slew sense charged its 0.25 pF capacitor from a 100
+nA copy of the mirror. Its node then had nothing but that copy and an off
+NMOS at DC, and Newton needed dynamic gmin stepping to place it: one loop
+bench run took 240 s of CPU against 46 s without the sense (lab copy of
+the CI run's loop deck at tt), and the CI run of commit a9f23e2 was stopped
+after 40 minutes with the loop bench's mismatch samples still running.
+
+Fix: the capacitor is 2 pF, charged through a 0.3 by 30 um PMOS with its
+gate on vss, a resistor of about 2 MOhm, so the node has a conductance to
+vdda at DC. The same loop run takes 57 s. core_ok now rises 6.5 to 7.2 us
+after the end of a 10 us ramp and 4.1 to 4.7 us after a 100 us ramp.
 

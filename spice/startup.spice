@@ -94,8 +94,8 @@ XMSLN2 slew_s falling_n vss vss sg13_hv_nmos w=0.5u l=2u
 
 * hold the slew for about 4 us
 XMHD hold slewing vss vss sg13_hv_nmos w=0.5u l=8u         $ empties the capacitor in about 0.3 us
-XMHC hold pg vdda vdda sg13_hv_pmos w=0.4u l=4u            $ 100 nA
-XCHD hold vss cap_cmim w=13u l=13u                         $ 0.25 pF, 4 us to half of vdda
+XMHC hold vss vdda vdda sg13_hv_pmos w=0.3u l=30u          $ about 2 MOhm, a resistor rather than a mirror copy, so Newton finds the node at once
+XCHD hold vss cap_cmim w=36.7u l=36.7u                     $ 2 pF
 XMHIP hold_n hold vdda vdda sg13_hv_pmos w=0.5u l=2u
 XMHIN hold_n hold vss vss sg13_hv_nmos w=0.5u l=2u
 XMSTP steady hold_n vdda vdda sg13_hv_pmos w=0.5u l=2u

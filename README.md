@@ -105,9 +105,9 @@ signoff/, and prints signoff/pending.
 ztc_core is drawn (below), and every figure in the table comes from a run
 with ztc_core extracted from that layout and the other blocks as
 schematics, unless its row says schematic. The extraction is Magic's, with
-the couplings below 0.1 fF moved to ground at both ends (31 fF of 1.8 pF,
-`make extraction`), because the full set made each ngspice run ten times
-slower. The figures come from one `signoff run signoff/mektrimbias.toml`
+the 1,152 couplings below 0.1 fF moved to ground at both ends (31 fF of
+the 800 fF between nets, in 1.63 pF of wiring capacitance, `make
+extraction`), because the full set made each ngspice run ten times slower. The figures come from one `signoff run signoff/mektrimbias.toml`
 (spec/values.csv of the CI run on a clean clone, 2026-12-25), and the core's own rows from `signoff run
 signoff/ztc_core.toml`, which simulates Magic's netlist as it is.
 
@@ -237,7 +237,7 @@ rst_n at least 10 us after vdda has stopped rising at 2.7 V or more, after a
 supply ramp of 10 us or slower. Calibration then ends within 8 cycles of
 clk. A slew of vdda faster than about 20 mV/us, the power-up ramp
 included, holds core_ok low while it lasts and for about 4 us after it,
-and on a 10 us ramp core_ok rises 5 to 8 us after the ramp ends. A slew of
+and on a 10 us ramp core_ok rises 6.5 to 7.2 us after the ramp ends. A slew of
 that size during the search abandons it with cal_err set, because the trim
 switch gates follow vdda and a slewing supply moves the pad copy by about
 0.036% for each mV/us at tt. A slower slew moves the calibrated current by
