@@ -18,7 +18,7 @@ from measure import (  # noqa: E402
 )
 from measure.cli import figure, run, run_folder  # noqa: E402
 
-WINDOW = (55e-6, 70e-6)
+WINDOW = (65e-6, 80e-6)
 DECISIONS = 6
 SAMPLE_BEFORE_EDGE = 20e-9
 TRIM = [f"v(trim{bit})" for bit in range(5, -1, -1)]

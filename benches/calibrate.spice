@@ -22,8 +22,8 @@ VD vddd 0 {vddd}
 VCLK clk_src 0 pulse(0 {vddd} 0 10n 10n 2.49u 5u)
 RCLK clk_src clk 1k
 
-* release once vdda is up
-VRST rst_src 0 pwl(0 0 12.495u 0 12.505u {vddd})
+* release at the least time, 10 us after vdda stops rising
+VRST rst_src 0 pwl(0 0 19.995u 0 20.005u {vddd})
 RRST rst_src rst_n 1k
 
 * reference
@@ -49,7 +49,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(pad) v(vref) v(vddd) i(VIOUT) v(xdut.top) v(cal_err)
-tran 20n 70u
+tran 20n 80u
 wrdata calibrate.txt v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(pad) v(vref) v(vddd) i(VIOUT) v(xdut.top) v(cal_err)
 .endc
 

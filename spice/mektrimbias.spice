@@ -16,18 +16,15 @@ xcmp vdda vss pad vref cmpb cmp_on cmp_on_n cmp_out comparator
 * trim and enables up to vdda
 * A clear bit leaves out_n high, which closes its switch and shorts the
 * segment, so a set bit inserts it. out drives the switch's dummies.
-xup5 rail vddd vss trim5 keep5 short5 level_up
-xup4 rail vddd vss trim4 keep4 short4 level_up
-xup3 rail vddd vss trim3 keep3 short3 level_up
-xup2 rail vddd vss trim2 keep2 short2 level_up
-xup1 rail vddd vss trim1 keep1 short1 level_up
-xup0 rail vddd vss trim0 keep0 short0 level_up
-xuph rail vddd vss half_step keep_half short_half level_up
+xup5 vdda vddd vss trim5 keep5 short5 level_up
+xup4 vdda vddd vss trim4 keep4 short4 level_up
+xup3 vdda vddd vss trim3 keep3 short3 level_up
+xup2 vdda vddd vss trim2 keep2 short2 level_up
+xup1 vdda vddd vss trim1 keep1 short1 level_up
+xup0 vdda vddd vss trim0 keep0 short0 level_up
+xuph vdda vddd vss half_step keep_half short_half level_up
 xupp vdda vddd vss pad_en pad_on pad_on_n level_up
 xupc vdda vddd vss cmp_en cmp_on cmp_on_n level_up
-
-* trim drivers' supply, filtered once the code is held
-xrail vdda vss pad_on rail trim_rail
 
 * comparator and core_ok down to vddd
 xdnc vdda vddd vss cmp_out cmp_hi level_down
