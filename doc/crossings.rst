@@ -14,10 +14,14 @@ every crossing, the weakest drive for level_up.
 
 The table below was run on 2026-12-26 from 02:24 (machine clock), on a
 clean clone of commit a9f23e2, the design with the mirror gate hold
-capacitor, the filtered trim drivers and the supply slew sense. The hold
-of the slew sense was changed after this run (design failures, slew sense
-hold), which moves only the time at which core_ok rises after power-up,
-long before the release in the main run. 29 of its
+capacitor and the supply slew sense. Two changes came after this run.
+The hold of the slew sense was changed (design failures, slew sense hold),
+which moves only the time at which core_ok rises after power-up, long
+before the release in the main run. The main runs also had the trim
+drivers on a filtered supply after done, which was taken out (design
+failures, trim drivers on a filtered supply), so their figures were not
+made on today's whole circuit. The other benches drive the trim switches
+from vdda, as the design does now. 29 of its
 35 runs met every row they hold. The six others miss loop_damping in every
 loop run, which is out of reach at the sign-off corners too, and trim_knock
 in the main run at ff_wcs_hot_high (5.43%), the dip whose mismatch samples

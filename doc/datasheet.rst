@@ -374,23 +374,25 @@ Supply rejection
      - 0.092
      - %/V
    * - 1 kHz
-     - 0.21
+     - 0.20
      - %/V
    * - 100 kHz
-     - 18.0
+     - 17.3
      - %/V
    * - 1 MHz
-     - 54.4
+     - 31.2
      - %/V
 
 These are the change of iout per volt of vdda, from an ac run at the held
 operating point (code 29, half step inserted, tt, core extracted), from
-``signoff sim signoff/mektrimbias.toml supply_rejection --corner tt``. The
-current falls as vdda rises. Above about 300 Hz the rejection worsens by
-20 dB a decade, largely because the trim switch gates follow vdda and
-couple its slope into the divider. A fast supply step therefore moves iout
-by far more than the line sensitivity says (3.4% for 100 mV in 100 ns at
-tt).
+``signoff sim signoff/mektrimbias.toml supply_rejection --corner tt`` at
+commit 09074e0. The current falls as vdda rises. Above about 300 Hz the
+rejection worsens by 20 dB a decade, because the closed trim switch gates
+follow vdda and couple its slope into the divider. A fast supply step
+therefore moves iout by far more than the line sensitivity says: 2.40% for
+a fall of 100 mV in 100 ns at tt (mode_step_held), which is above the 1%
+the design aims at. The 6 pF capacitor that holds the mirror gate to vdda
+halved the rejection at 1 MHz (54.4 %/V without it).
 
 Behavioural model
 =================

@@ -346,9 +346,9 @@ finding 38 to the output unit, which are not built yet.
      - wrong current delivered
      - The path is the trim gates, held at vdda by their shifters
        (design failures, fast supply path of the core). A supply slew
-       sense abandons a search on a slew above about 20 mV/us, the trim
-       drivers run from a filtered supply once the code is held, and a
-       6 pF capacitor holds the mirror gate to vdda.
+       sense abandons a search on a slew above about 20 mV/us, and a 6 pF
+       capacitor holds the mirror gate to vdda. The held step still moves
+       iout by 2.40%, open in signoff/pending.
      - mode_step_search (tt, slow_cold), rows step_search_error and
        step_search_goal. mode_step_held (tt), row step_held_peak. The
        supply_rejection bench.

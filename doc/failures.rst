@@ -815,8 +815,7 @@ of 1.84 %/V at 10 kHz gives 0.97% at 33 mV/us.
 
 Fix: the next entry. The trim gates cannot stop following vdda during the
 search, so a slew that would move the current by more than about 0.7% now
-abandons the search, and after done the trim drivers run from a filtered
-supply.
+abandons the search.
 
 Fast supply path of the core
 ----------------------------
@@ -867,16 +866,13 @@ Remedies tried in the lab (schematic core unless named):
   um wide, the pad copy's cascode switches parted at done, pcas was
   pulled to vdda and V_TOP fell to 0.36 V.
 
-Fix: three parts.
+Fix: two parts, and one that was taken out again.
 
 * XCPG in spice/ztc_core.spice, 6 pF from the mirror gate to vdda, drawn
   over the PMOS band where only vdda-referred nets run below its bottom
-  plate. The core grows from 26,840 to 28,747 um2.
-* spice/trim_rail.spice: the trim and half-step drivers run from a rail
-  fed through 2 MOhm with 5 pF, shorted to vdda by a 160 um PMOS while
-  pad_on is set, with an inverter of its own. The main run's dip at a trim
-  edge reads 4.98%. mode_step_held moves iout by 0.94% at tt (3.41%
-  before).
+  plate. The core grows from 26,840 to 28,747 um2. mode_step_held moves
+  iout by 2.40% at tt (3.41% before), the rest coming through the trim
+  gates.
 * A supply slew sense in spice/startup.spice. A 5 pF capacitor from vdda
   adds its current to a 150 nA rest current in an NMOS diode, and copies
   held against 250 nA and 50 nA trip above about 20 mV/us of either sign.
@@ -886,7 +882,12 @@ Fix: three parts.
   set and done clear at tt and slow_cold. On a power-up ramp the sense
   holds core_ok low for 4 to 7.2 us after the ramp ends (10 us and 100 us
   ramps, slow_cold to fast_hot), so the least release time of rst_n is
-  10 us after vdda stops rising, and mode_fast_ramp releases there.
+  10 us after vdda stops rising, and mode_fast_ramp and calibrate release
+  there.
+* The trim and half-step drivers on a supply of their own, fed through 2
+  MOhm with 5 pF and shorted to vdda by a 160 um PMOS while pad_on is set.
+  mode_step_held then moved iout by 0.94%, and the main run's dip at a
+  trim edge read 4.98%. It was taken out again (trim drivers on a filtered supply, below).
 
 Start-up transient of core_loop with uic
 ----------------------------------------
@@ -925,4 +926,22 @@ Fix: the capacitor is 2 pF, charged through a 0.3 by 30 um PMOS with its
 gate on vss, a resistor of about 2 MOhm, so the node has a conductance to
 vdda at DC. The same loop run takes 57 s. core_ok now rises 6.5 to 7.2 us
 after the end of a 10 us ramp and 4.1 to 4.7 us after a 100 us ramp.
+
+Trim drivers on a filtered supply
+---------------------------------
+
+With the trim and half-step drivers fed through 2 MOhm, every DC analysis
+of the whole circuit in the held state became hard for Newton. A code
+sweep of the model bench converged only through the transient fallback
+and took minutes instead of 2 s (lab copy of the CI run's deck at tt with
+the resistor as 20 kOhm, 200 kOhm and 2 MOhm, and with a PMOS diode across
+it), and the model bench of the CI run of commit 32f72b9 outran its 30
+minutes at all three corners. Feeding only the output drivers from the
+filtered supply and the latch from vdda still took 107 s for one sweep.
+The trim bench, which walks the codes with the half step inserted, also
+read its largest step as 0.925% instead of 0.848%, because each edge drew
+its gate charge from the 5 pF.
+
+Fix: none yet. The supply was taken out, and step_held_peak stands open
+in signoff/pending at 2.40%.
 

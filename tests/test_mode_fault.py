@@ -1,12 +1,12 @@
 # Supply dip and pad fault bench tests
 
-import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 import numpy as np
+
+from tests.bench_script import run_script, write_table
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "mode_fault.py"
@@ -31,21 +31,11 @@ def record(stop, vdda, code, done, cal_err, iout):
 
 
 def write(folder, rows):
-    lines = [" ".join(f"{name:>16}" for name in ["time", *NAMES])]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in rows]
-    (Path(folder) / "mode.txt").write_text("\n".join(lines) + "\n")
+    write_table(Path(folder) / "mode.txt", NAMES, rows)
 
 
 def run(folder, mode):
-    result = subprocess.run(
-        [sys.executable, str(SCRIPT), mode, str(folder)], capture_output=True, text=True, check=False
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, mode, folder)
 
 
 def dip(start, floor=2.0, top=3.3):

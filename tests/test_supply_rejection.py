@@ -1,12 +1,12 @@
 # Supply rejection bench tests
 
-import subprocess
-import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 import numpy as np
+
+from tests.bench_script import run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "supply_rejection.py"
@@ -27,13 +27,7 @@ def write(folder, response, iout=IOUT, kick=1e-9, log=LOG, start=1.0):
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True, check=False)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, folder)
 
 
 def falling_with_zero(point):

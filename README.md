@@ -32,7 +32,6 @@ sits at the reference. The comparator then powers down and the code holds.
    +----------------------------------------|----------- sar_cal (Icarus, vddd)
                                             |                   |
                                  level_up x9 <-- trim[5:0], half_step, pad_en, cmp_en
-                                 (trim and half-step drivers on trim_rail, filtered once done)
 ```
 
 ## Getting started
