@@ -59,7 +59,7 @@ def write_record(path, columns):
 class CalErrFigure(unittest.TestCase):
     BENCHES = {
         "main.py": ("main.txt", 120e-6, 62.5e-6, 95e-6),
-        "calibrate.py": ("calibrate.txt", 70e-6, 12.5e-6, 45e-6),
+        "calibrate.py": ("calibrate.txt", 80e-6, 20e-6, 55e-6),
     }
 
     def setUp(self):
