@@ -97,6 +97,16 @@ VVN_K vn_k 0 0.7
 + v(xin.xuph.phase_a)={vdd} v(xin.xuph.phase_b)=0 v(pad_on)={vdd} v(pad_on_n)=0 v(xin.xupp.held)={vdd}
 + v(xin.xupp.held_n)=0 v(xin.xupp.phase_a)=0 v(xin.xupp.phase_b)={vdd} v(cmp_on)={vdd} v(cmp_on_n)=0
 + v(xin.xupc.held)={vdd} v(xin.xupc.held_n)=0 v(xin.xupc.phase_a)=0 v(xin.xupc.phase_b)={vdd}
+* The slew sense of both start-up blocks at rest, and the start-up copy
+* alone with V_TOP held at 0.5 V, so its kick is on. Without these, Newton
+* fails at slow_cold and in most of its mismatch samples, and dynamic gmin
+* stepping takes some 45 s at each of the three operating points
+* (doc/failures.rst, loop bench slow at slow_cold).
+.nodeset v(xstart.hold)={vdd} v(xstart.hold_n)=0 v(xstart.steady)={vdd} v(xstart.slewing)=0
++ v(xstart.falling)=0 v(xstart.falling_n)={vdd} v(xstart.rising_n)={vdd} v(xstart.sense_d)=0.75
+.nodeset v(xkick.kick)={vdd} v(xkick.kick_n)=0 v(xkick.low)={vdd} v(xkick.ok_n)={vdd}
++ v(xkick.hold)={vdd} v(xkick.hold_n)=0 v(xkick.steady)={vdd} v(xkick.slewing)=0
++ v(xkick.falling)=0 v(xkick.falling_n)={vdd} v(xkick.rising_n)={vdd} v(xkick.sense_d)=0.7
 
 .control
 set num_threads=1

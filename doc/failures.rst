@@ -945,3 +945,26 @@ its gate charge from the 5 pF.
 Fix: none yet. The supply was taken out, and step_held_peak stands open
 in signoff/pending at 2.40%.
 
+
+Loop bench slow at slow_cold
+----------------------------
+
+The CI run of commit cbf2be4 on a clean clone took 23 minutes of wall time
+and 157 CPU minutes, over the 150 that CI may take. Its loop bench alone
+held 43 minutes of run time (the run folders' times, summed): the nominal
+slow_cold run and all ten of its mismatch samples took 190 to 207 s each,
+against 40 to 50 s at the other corners. Each needed dynamic gmin stepping
+at all three of its operating points (the op, and those of the ac and
+transient analyses), some 45 s each (lab copy of the CI run's deck with
+rusage after each analysis). The cause is the start-up copy that the loop
+deck runs alone with V_TOP held at 0.5 V, whose kick is on: it had no
+nodesets, and at -20 C Newton did not find its state. With nodesets for
+that copy, four slow_cold samples still fell to gmin stepping, on the
+slew sense of the start-up block in the loop, which had none either.
+
+Fix: nodesets for the start-up copy's kick state and for the slew sense
+at rest in both start-up blocks. Every loop figure at every corner and
+sample is the same to the printed digits, no run needs gmin stepping, and
+the loop bench takes 17 CPU minutes for its 33 runs instead of about 43
+(`signoff sim signoff/mektrimbias.toml loop`, on the CI clone of commit
+cbf2be4 with the new deck).
