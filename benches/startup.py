@@ -6,13 +6,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, read_named_row, read_wrdata, settle_time  # noqa: E402
+from measure import MeasureError, read_named_row, read_wrdata, rising_crossings, settle_time  # noqa: E402
 from measure.cli import figure, run, run_folder  # noqa: E402
+
+
+# the end of the supply ramp in benches/startup.spice
+RAMP_END_S = 10e-6
 
 
 def main(arguments):
     folder = run_folder(arguments)
-    data = read_wrdata(folder / "startup_tran.txt", ["v(top)", "i(viout)", "v(xstart.kick)", "v(vdda)"])
+    data = read_wrdata(
+        folder / "startup_tran.txt", ["v(top)", "i(viout)", "v(xstart.kick)", "v(vdda)", "v(core_ok_a)"]
+    )
     wanted, wanted_top = read_named_row(folder / "startup_op.txt", ["wanted_iout", "wanted_top"])
 
     # the wanted point must come from Newton, not from a transient
@@ -38,6 +44,15 @@ def main(arguments):
     figure("final_error_pct", (final / wanted - 1) * 100)
     figure("settle_us", settle_time(time, data["i(viout)"], wanted, tol=0.01) * 1e6)
     figure("kick_end_v", kick)
+
+    # core_ok, on vdda, after the end of the deck's 10 us ramp; no row judges it
+    ok = data["v(core_ok_a)"]
+    if ok[-1] < 0.5 * vdda:
+        raise MeasureError(f"core_ok is low at the end, {ok[-1]:.3f} V")
+    rises = rising_crossings(time, ok, 0.5 * vdda)
+    if len(rises) == 0:
+        raise MeasureError("core_ok is high at the end but never rose through half of vdda")
+    figure("core_ok_rise_us", (rises[-1] - RAMP_END_S) * 1e6)
 
 
 if __name__ == "__main__":

@@ -71,9 +71,9 @@ set wr_vecnames
 set wr_singlescale
 
 * power up
-save v(top) i(VIOUT) v(xstart.kick) v(vdda)
+save v(top) i(VIOUT) v(xstart.kick) v(vdda) v(core_ok_a)
 tran 20n 100u
-wrdata startup_tran.txt v(top) i(VIOUT) v(xstart.kick) v(vdda)
+wrdata startup_tran.txt v(top) i(VIOUT) v(xstart.kick) v(vdda) v(core_ok_a)
 
 * the wanted point of this sample at the same code, supply held
 let supply = v(vdda)[length(v(vdda))-1]
