@@ -25,7 +25,8 @@ from vdda, as the design does now. 29 of its
 35 runs met every row they hold. The six others miss loop_damping in every
 loop run, which is out of reach at the sign-off corners too, and trim_knock
 in the main run at ff_wcs_hot_high (5.43%), the dip whose mismatch samples
-already reach 6.77% at fast_hot (trim_knock_samples, out of reach).
+reach 6.75% at fast_hot in the CI run of commit 8a66d3d
+(trim_knock_samples, out of reach).
 
 .. list-table::
    :header-rows: 1

@@ -157,8 +157,9 @@ Power-up and calibration
 You must hold rst_n low while vddd is below 1.08 V, at power-up and in any
 vddd brownout, because sar_cal has no power-on reset. A vddd below 1.08 V
 with rst_n high can leave it in any state, done included. Then ramp vdda. The start-up circuit brings the core to its
-operating point and raises core_ok once vdda is above 2.10 to 2.52 V
-(depending on the corner and the code). Release rst_n once vdda has stopped
+operating point and raises core_ok once vdda is above 2.07 to 2.55 V
+(depending on the corner and the code; sense bench of the CI run of
+commit 8a66d3d). Release rst_n once vdda has stopped
 rising. sar_cal takes one decision at each clock edge and sets done after
 the sixth. The clock must run for at least one edge after done, because
 that edge checks core_ok once more, and may stop after it.
@@ -177,7 +178,8 @@ that edge checks core_ok once more, and may stop after it.
      - 10 us or slower
    * - 3
      - Core settled within 1% after the start of the ramp
-     - 11.7 us at most
+     - 12.2 us at most (12.01 to 12.14 us over 10 mismatch samples at
+       slow_cold, startup bench of the CI run of commit 8a66d3d)
    * - 4
      - Release of rst_n, counted from vdda at its final value
      - 10 us at least
@@ -191,14 +193,19 @@ that edge checks core_ok once more, and may stop after it.
 The least time from vdda reaching its final value to the release of rst_n is
 10 us, which the mode_fast_ramp bench holds on a 100 us ramp. A slew of
 vdda faster than about 20 mV/us, the power-up ramp included, pulls core_ok
-low while it lasts and for about 4 us after it ends, and on a 10 us ramp
-core_ok rises 6.5 to 7.2 us after the ramp (three corners). A release
-before then still calibrates, but the decisions move to later clock edges.
+low while it lasts and for some microseconds after it ends. On a 10 us
+ramp core_ok rises 6.0 to 7.5 us after the ramp at the three corners, and
+7.3 to 8.3 us after it in 10 mismatch samples at slow_cold (startup bench,
+``signoff sim signoff/mektrimbias.toml startup``, with ``--samples 0``
+for the corners, at commit 683c1da). A release before then still
+calibrates, but the decisions move to later clock edges.
 
 A slew of that size during the search abandons it with cal_err set, as a
 supply dip does, because the trim switch gates follow vdda and couple its
-slope into the divider (about 0.036% of current for each mV/us at tt). A
-slower slew moves the calibrated current by less than about 0.7%.
+slope into the divider: about 0.028% of current for each mV/us at tt,
+the supply rejection at 100 kHz below divided by 2 pi times 100 kHz. A
+slower slew, below the sense's trip at about 20 mV/us, so moves the
+calibrated current by less than about 0.6%.
 
 The delivered current after done sits half a trim step above the
 calibrated one, so the quantisation error is plus or minus half a step.
@@ -272,7 +279,8 @@ done itself.
 
 The mode decks of ``signoff run signoff/mektrimbias.toml`` show these
 cases on the whole circuit, ztc_core extracted and the other blocks as
-schematics.
+schematics. The table is that of the CI run of commit 8a66d3d on a clean
+clone.
 
 .. list-table::
    :header-rows: 1
@@ -304,6 +312,47 @@ schematics.
      - 0
      - 1
      - 10.16 uA (pad copy on, half step shorted)
+   * - The same dip from 0.5 us after the release of rst_n, before the first
+       decision (mode_dip_release)
+     - tt
+     - 32, the reset code, no decision on the ramp
+     - 0
+     - 1
+     - 10.16 uA
+   * - vdda down by 0.6 V in 2 us, ending 0.4 us before the third decision
+       (mode_step_search)
+     - tt
+     - 32, the search abandoned
+     - 0
+     - 1
+     - 10.16 uA
+   * - The same step up from 2.7 V
+     - slow_cold
+     - 32, the search abandoned
+     - 0
+     - 1
+     - 9.52 uA
+   * - vdda from 2.7 to 3.6 V over 27 us across the second to sixth
+       decisions (mode_slew_search)
+     - tt
+     - 32, the search abandoned
+     - 0
+     - 1
+     - 10.16 uA
+   * - The same
+     - slow_cold
+     - 32, the search abandoned
+     - 0
+     - 1
+     - 9.52 uA
+   * - vdda down by 100 mV in 100 ns after done, back 20 us later
+       (mode_step_held)
+     - tt
+     - not read by the bench
+     - 1 before the step
+     - not read by the bench
+     - moves by 2.40% at most (open item), and settles within 0.1% in
+       3.0 us after each edge
    * - Pad resistor 1 GOhm (mode_pad_open)
      - tt
      - 0
@@ -348,15 +397,15 @@ Output noise
      - 34.1
      - pA/sqrt(Hz)
    * - Current noise density at 100 kHz
-     - 6.46
+     - 6.30
      - pA/sqrt(Hz)
    * - Integrated current noise, 1 Hz to 1 MHz
-     - 6.04
+     - 5.31
      - nA rms
 
 These are estimates from ``.noise`` at the held operating point (code 29, tt,
 core extracted), from ``signoff sim signoff/mektrimbias.toml noise --corner
-tt``. ngspice has no periodic noise analysis, so the clocked parts are not
+tt`` at commit 8a66d3d. ngspice has no periodic noise analysis, so the clocked parts are not
 included, which is fair after done, when the clock no longer moves the core.
 Flicker noise of MN_FB makes up 72% of the noise power at 1 kHz. At 100 kHz
 MN_FB still gives 26% of it, and no other device more than 6%.
@@ -386,13 +435,14 @@ Supply rejection
 These are the change of iout per volt of vdda, from an ac run at the held
 operating point (code 29, half step inserted, tt, core extracted), from
 ``signoff sim signoff/mektrimbias.toml supply_rejection --corner tt`` at
-commit 09074e0. The current falls as vdda rises. Above about 300 Hz the
+commit 8a66d3d. The current falls as vdda rises. Above about 300 Hz the
 rejection worsens by 20 dB a decade, because the closed trim switch gates
 follow vdda and couple its slope into the divider. A fast supply step
 therefore moves iout by far more than the line sensitivity says: 2.40% for
-a fall of 100 mV in 100 ns at tt (mode_step_held), which is above the 1%
-the design aims at. The 6 pF capacitor that holds the mirror gate to vdda
-halved the rejection at 1 MHz (54.4 %/V without it).
+a fall of 100 mV in 100 ns at tt (mode_step_held, CI run of commit
+8a66d3d), above the 1% of the row step_held_peak, which stands open. The 6 pF capacitor that holds the mirror gate to vdda
+halved the rejection at 1 MHz: the same bench read 54.4 %/V there on the
+design of commit 05342ef, before the capacitor.
 
 Behavioural model
 =================
@@ -471,9 +521,8 @@ The model bench writes the card at its corner as model_card.spice in its
 run folder. ``make model-cards RUN=build/signoff/mektrimbias`` copies the
 cards of a signoff run from RUN/spec/model/CORNER/ into va/cards. The first
 lines of each card name the bench and its corner, the commit of the tree
-that ran it and the run folder. The cards in va/cards come from commit
-e2a3956, model bench (``signoff sim signoff/mektrimbias.toml model
---corner CORNER``), core extracted.
+that ran it and the run folder. The cards in va/cards come from the model
+bench of the CI run of commit 8a66d3d on a clean clone, core extracted.
 
 Fit and agreement
 -----------------
@@ -500,10 +549,11 @@ sweep from 2.7 to 3.6 V at 27 C (model_supply). The error below 2.7 V, from
 vdd_collapse + 20 mV up, is printed beside model_supply and has no row.
 When the temperature fit still included the calibrated code's own sweep,
 model_agreement read 0.092, 0.070 and 0.126 % at tt, slow_cold and
-fast_hot. The bench also fails if the compiled model gives any current at
+fast_hot (the CI run of 2026-12-25, 13:19 UTC, tabulated at commit
+bcc576f). The bench also fails if the compiled model gives any current at
 or below vdd_collapse.
 
-.. list-table:: Model against transistors over the supply, calibrated code at 27 C, core extracted, model bench at commit e2a3956
+.. list-table:: Model against transistors over the supply, calibrated code at 27 C, core extracted, model bench of the CI run of commit 8a66d3d
    :header-rows: 1
 
    * - Supply range
@@ -531,7 +581,7 @@ or below vdd_collapse.
      - 1.830
      - V
 
-.. list-table:: Fitted parameters, core extracted, model bench at commit e2a3956
+.. list-table:: Fitted parameters, core extracted, model bench of the CI run of commit 8a66d3d
    :header-rows: 1
 
    * - Parameter
@@ -632,10 +682,14 @@ calibrated one.
 
 ``make model-record`` runs the model bench at the three corners and then the
 fitted model over every code from -20 to 85 C (build/model_record/record.csv).
-It is too long for CI. With the code held, drift grows towards code 63 at
-every corner:
+It is too long for CI. Its second step alone, ``python3
+scripts/model_record.py CARDS --out build/model_record`` with
+CARDS/CORNER/model_card.spice for each corner, runs the fitted model from
+cards already made, and the table below is that step on the
+three cards of the CI run of commit 8a66d3d. With the code held, drift
+grows towards code 63 at every corner:
 
-.. list-table:: Model record, ``make model-record`` (model fitted on the extracted core)
+.. list-table:: Model record, scripts/model_record.py on the cards of the CI run of commit 8a66d3d (model fitted on the extracted core)
    :header-rows: 1
 
    * - Corner
@@ -675,7 +729,8 @@ Plots
 Each plot is drawn by scripts/datasheet_plots.py (``make plots``) from the
 benches' own outputs in the run folders of ``signoff run
 signoff/mektrimbias.toml``, and its caption names the bench, the corners
-and the view.
+and the view. The plots below are drawn from the CI run of commit 8a66d3d
+on a clean clone.
 
 .. figure:: datasheet_drift.png
 
@@ -708,9 +763,10 @@ and the view.
 Open items
 ==========
 
-Two rows of the project's own are not met. Each stands in signoff/pending
-as out of reach, with its recorded attempts in doc/failures.rst and in its
-row's out_of_reach list.
+Three rows of the project's own are not met. Each stands in
+signoff/pending, two of them as out of reach with their recorded attempts
+in doc/failures.rst and in their rows' out_of_reach lists. The figures are
+those of the CI run of commit 8a66d3d on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -721,21 +777,35 @@ row's out_of_reach list.
      - Why it is open
    * - Dip of V_TOP after a trim edge, every calibrate sample (trim_knock_samples)
      - 5 %
-     - 2.68 to 5.63, 1.63 to 2.92 and 2.78 to 6.77 % at tt, slow_cold and
+     - 2.60 to 5.84, 1.54 to 2.83 and 2.67 to 6.75 % at tt, slow_cold and
        fast_hot, 10 samples each
-     - The specification's trim puts the switches in series with the divider
-       current, so they are wide and hold charge, and a switch gives up its
-       charge before its dummies take theirs back
+     - Out of reach. The specification's trim puts the switches in series
+       with the divider current, so they are wide and hold charge, and a
+       switch gives up its charge before its dummies take theirs back
    * - Distance of the return ratio from +1 (loop_damping)
      - 0.5
-     - 0.327, 0.361, 0.304 at tt, slow_cold, fast_hot
-     - Needs a loop gain below 0.5 at DC, which the pair and MN_FB near their
-       ZTC points do not allow. The row loop_margin (1 - T at DC at least
-       0.2) is met
+     - 0.342, 0.372, 0.321 at tt, slow_cold, fast_hot
+     - Out of reach. Needs a loop gain below 0.5 at DC, which the pair and
+       MN_FB near their ZTC points do not allow. The row loop_margin
+       (1 - T at DC at least 0.2) is met
+   * - Move of iout on a 100 mV fall of vdda in 100 ns after done
+       (step_held_peak)
+     - 1 %
+     - 2.40 % at tt
+     - Open. The closed trim switch gates follow vdda and couple its slope
+       into the divider. A filtered supply for the trim drivers met the row
+       at 0.94 %, but stalled every held-code DC analysis of the whole
+       circuit, so it was taken out (design failures, trim drivers on a
+       filtered supply)
 
-The dip does not reach the start-up threshold or the lower crossing, and
-every calibrated current still lies within 9.7 to 10.3 uA. The dips
-happen only at the trim edges of the search and at done, so use iout once
-done is set.
-The corner crossings table (doc/crossings.rst) lists two further open items
-of the project's own, outside the specification's corners.
+The dip at a trim edge does not reach the start-up threshold or the lower
+crossing, and every calibrated current still lies within 9.7 to 10.3 uA.
+The dips happen only at the trim edges of the search and at done, so use
+iout once done is set.
+
+The corner crossings table (doc/crossings.rst) lists one further open item
+of the project's own, outside the specification's corners
+(crossing_trim_margin). The start-up block, the comparator and both level
+shifters are not drawn yet, so every figure here has them as schematics,
+and their locked rows (startup_drawn, comparator_drawn, level_up_drawn,
+level_down_drawn) stand in signoff/pending as not built.

@@ -61,7 +61,8 @@ the project's root, and `signoff lock` compares the copies in signoff/ with
 them. `make help` lists every target.
 
 Run the whole circuit at the typical corner as your first command after
-`make help` (about 2 minutes). It builds the logic and the model and draws
+`make help` (1.5 minutes on a fresh clone with an empty HOME at commit
+683c1da). It builds the logic and the model and draws
 and extracts the core first. The run powers
 up, calibrates and prints the delivered current, the code and the rows
 that the main bench holds, each marked met, open (listed in
@@ -70,32 +71,35 @@ whenever the row function_typical holds:
 
     make tt
 
-It ends like this today:
+At commit 683c1da it ends like this:
 
     delivered current at tt: 9.98 uA (code 29)
       calibration_cycles       met: 7 cycles (at most 8) at tt
       ...
-      trim_knock               met: 4.97156 % (at most 5) at tt
-      pad_settling             met: 0.0209172 mV (at most 0.5) at tt
+      trim_knock               met: 4.95978 % (at most 5) at tt
+      pad_settling             met: 0.00866604 mV (at most 0.5) at tt
       alarm_quiet_main         met: 0 flag (at most 0) at tt
     tt: function_typical holds. This is a look at one corner, not a sign-off.
 
 Run the unit tests of the measurement package, the bench scripts and the
-compiled model (about 30 s on 8 cores):
+compiled model (340 tests, under a minute):
 
     make test
 
-Sign off every configuration as CI does (the whole CI run takes about
-15 minutes of wall time and 95 CPU minutes on 8 cores):
+Sign off every configuration as CI does (the CI run of commit 8a66d3d on a
+clean clone took 19 minutes of wall time and 125 CPU minutes on 8 cores):
 
     signoff run signoff/ztc_core.toml
     signoff run signoff/mektrimbias.toml
 
 Only a run whose last line reads SIGNOFF PASS is signed off. Today
-ztc_core ends SIGNOFF PASS, and mektrimbias ends SIGNOFF OPEN, because two
-rows of the project's own (trim_knock_samples and loop_damping) are out of
-reach after their recorded attempts and stand in signoff/pending, and
-every other check passes. `.ci/run` installs what it needs, builds everything from
+ztc_core ends SIGNOFF PASS, and mektrimbias ends SIGNOFF OPEN: two rows of
+the project's own (trim_knock_samples and loop_damping) are out of reach
+after their recorded attempts, the row step_held_peak is open, and all
+three stand in signoff/pending with every other check passing. The
+pending list also names what is not built yet: the four leaf blocks that
+are still schematics (start-up, comparator and both level shifters) and
+their locked rows, and one open item of the corner crossings. `.ci/run` installs what it needs, builds everything from
 source, runs the tests and then `signoff run` on every configuration in
 signoff/, and prints signoff/pending.
 
@@ -103,46 +107,54 @@ signoff/, and prints signoff/pending.
 
 ztc_core is drawn (below), and every figure in the table comes from a run
 with ztc_core extracted from that layout and the other blocks as
-schematics, unless its row says schematic. The extraction is Magic's, with
-the 1,152 couplings below 0.1 fF moved to ground at both ends (31 fF of
-the 800 fF between nets, in 1.63 pF of wiring capacitance, `make
-extraction`), because the full set made each ngspice run ten times slower. The figures come from one `signoff run signoff/mektrimbias.toml`
-(spec/values.csv of the CI run on a clean clone, 2026-12-25), and the core's own rows from `signoff run
-signoff/ztc_core.toml`, which simulates Magic's netlist as it is.
+schematics. The extraction is Magic's, with the 1,152 couplings below
+0.1 fF moved to ground at both ends (31 fF of the 800 fF between nets, in
+1.63 pF of wiring capacitance, `make extraction`), because the full set
+made each ngspice run ten times slower. The figures are those of the CI
+run of commit 8a66d3d on a clean clone, 2026-12-26: spec/values.csv of its
+`signoff run signoff/mektrimbias.toml`, and for the core's own rows (core
+alone, Magic's netlist as it is) that of its `signoff run
+signoff/ztc_core.toml`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
 | Delivered current, whole circuit from power-up | 9.7 to 10.3 uA | 9.98 | 9.99 | 9.98 | main |
-| Calibrated current, 10 mismatch samples a corner | 9.7 to 10.3 uA | 9.87 to 10.07 | 9.90 to 10.11 | 9.89 to 10.05 | calibrate |
+| Calibrated current, 10 mismatch samples a corner | 9.7 to 10.3 uA | 9.93 to 10.05 | 9.90 to 10.06 | 9.94 to 10.07 | calibrate |
 | Drift, calibrated at 27 C, -20 to 85 C, box method | 350 ppm/C | 45.8 | 62.6 | 98.2 | drift |
 | Line sensitivity, 2.7 to 3.6 V | 1 %/V | 0.185 | 0.134 | 0.090 | line |
-| Start-up settling, 10 mismatch samples | 50 us | | 11.6 to 11.7 | | startup |
+| Start-up settling, 10 mismatch samples | 50 us | | 12.0 to 12.1 | | startup |
 | Calibration cycles | 8 | 7 | 7 | 7 | main |
-| Supply current after calibration | 60 uA | 32.5 | | | main |
+| Supply current after calibration | 60 uA | 32.9 | | | main |
 | Largest trim step | 1 % | 0.848 | 0.860 | 0.821 | trim |
 | Smallest trim step | above 0 % | 0.582 | 0.551 | 0.504 | trim |
-| Largest loop gain at the wanted point | 0 dB | -3.15 | -3.69 | -2.78 | loop |
+| Largest loop gain at the wanted point | 0 dB | -3.42 | -3.90 | -3.11 | loop |
 | Phase margin (no unity crossing) | 45 deg | 180 | 180 | 180 | loop |
-| Largest loop gain of the core alone, Magic's full extraction | 0 dB | -3.11 | -3.68 | -2.71 | core_loop |
-| 1 - T at DC, 10 mismatch samples a corner | 0.2 | 0.334 to 0.356 | 0.365 to 0.385 | 0.310 to 0.340 | loop |
-| Smallest distance of the return ratio from +1 (out of reach) | 0.5 | 0.327 | 0.361 | 0.304 | loop |
-| Start-up threshold against the lower and wanted crossings | 50 mV each | 312, 315 mV | 439, 154 mV | 131, 550 mV | loop |
-| Dip of V_TOP below its settled levels at a trim edge | 5 % | 4.97 | 1.63 | 4.80 | main |
-| The same, 10 mismatch samples a corner (out of reach) | 5 % | 2.68 to 5.63 | 1.63 to 2.92 | 2.78 to 6.77 | calibrate |
-| Pad change in the last 0.5 us before a decision | 0.5 mV | 0.021 | 0.133 | 0.024 | main |
+| Largest loop gain of the core alone, Magic's full extraction | 0 dB | -3.42 | -3.90 | -3.10 | core_loop |
+| FB tap's share of V_TOP at 3 MHz against DC, core alone | at least 0.8 | 0.896 | 0.929 | 0.862 | core_loop |
+| 1 - T at DC, 10 mismatch samples a corner | 0.2 | 0.334 to 0.353 | 0.365 to 0.382 | 0.311 to 0.337 | loop |
+| Smallest distance of the return ratio from +1 (out of reach) | 0.5 | 0.342 | 0.372 | 0.321 | loop |
+| Start-up threshold against the lower and wanted crossings | 50 mV each | 313, 315 mV | 439, 154 mV | 132, 551 mV | loop |
+| Dip of V_TOP below its settled levels at a trim edge | 5 % | 4.96 | 1.62 | 4.79 | main |
+| The same, 10 mismatch samples a corner (out of reach) | 5 % | 2.60 to 5.84 | 1.54 to 2.83 | 2.67 to 6.75 | calibrate |
+| Pad change in the last 0.5 us before a decision | 0.5 mV | 0.009 | 0.208 | 0.029 | main |
 | cal_err after a good calibration, main and 10 calibrate samples | 0 | 0 | 0 | 0 | main, calibrate |
 | vdda dip to 2.0 V after done: code change, done, recovery from 2.7 V | 0, 1, 50 us | 0, 1, 0 us | 0, 1, 0 us | | mode_dip_after_done |
 | vdda dip during the search: cal_err, done, decisions on the ramp | 1, 0, 0 | 1, 0, 0 | | | mode_dip_search |
+| vdda dip before the first decision: cal_err, done, decisions on the ramp | 1, 0, 0 | 1, 0, 0 | | | mode_dip_release |
+| vdda step of 0.6 V in 2 us during the search (down at tt, up at slow_cold): error of iout left without cal_err | 3 % (goal 1 %) | 0 (abandoned: cal_err 1, done 0) | 0 (abandoned) | | mode_step_search |
+| vdda slew from 2.7 to 3.6 V over 27 us across the decisions: the same | 3 % (goal 1 %) | 0 (abandoned) | 0 (abandoned) | | mode_slew_search |
+| vdda fall of 100 mV in 100 ns after done: largest move of iout (open) | 1 % | 2.40 | | | mode_step_held |
 | Pad open (1 GOhm): cal_err, done | 1, 1 | 1, 1 (code 0) | | | mode_pad_open |
 | Pad shorted (10 Ohm): cal_err, done | 1, 1 | 1, 1 (code 63) | | | mode_pad_short |
 | vdda sense margin below 2.7 V, codes 0 and 63 | 100 mV | 269 | 151 | 404 | sense |
 | core_ok high before start-up on a 10 ms ramp | 0 us | 0 | | | mode_slow_start |
-| 100 us ramp, rst_n 2 us after the ramp: current, cycles | 9.7 to 10.3 uA, 8 | 9.98, 7 | 9.99, 7 | | mode_fast_ramp |
+| 100 us ramp, rst_n 10 us after the ramp: current, cycles | 9.7 to 10.3 uA, 8 | 9.98, 7 | 9.99, 8 | | mode_fast_ramp |
 | Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | logic |
 | Own rule script: LU.b and wide-metal spacing violations | 0 | 0, 0 | | | rules |
-| Drawn core area | 0.04 mm2 | 26,860 um2 | | | ztc_core |
+| Drawn core area | 0.04 mm2 | 28,747 um2 | | | ztc_core |
 | Model against transistors, -20 to 85 C at the calibrated code | 1 % | 0.115 | 0.094 | 0.157 | model |
-| Worst setup and hold slack of sar_cal, slow and fast stdcell corners, 5% derate | 0 ns | 999, 0.154 | | | flow |
+| Model against transistors, 2.7 to 3.6 V at the calibrated code and 27 C | 1 % | 0.052 | 0.086 | 0.078 | model |
+| Worst setup and hold slack of sar_cal, slow and fast stdcell corners, 5% derate | 0 ns | 998, 0.140 | | | flow |
 | Routing violations of sar_cal | 0 | 0 | | | flow |
 
 The setup slack of sar_cal is what the port budgets leave (80% of the
@@ -157,32 +169,36 @@ each with its recorded attempts (doc/attempts/, and the design failures
 in doc/failures.rst). The stretch row (drift of 120 ppm/C or less at
 typical) is met at 45.8 ppm/C. The comparator's offset is included in the
 calibrated current. Two more mismatch draws of the calibrate bench
-(`signoff sim signoff/mektrimbias.toml calibrate --seed 2`, and `--seed 3`)
-ran without a simulator stop and gave 9.88 to 10.06 uA and 9.94 to 10.10
-uA over their 30 samples each. Those draws ran before the trim switches
-were sized for an equal share of the step error (design failures, trim
-knock, sixth attempt) and have not been run again since.
+(`signoff sim signoff/mektrimbias.toml calibrate --seed 2`, and `--seed 3`,
+at commit 8a66d3d) ran without a simulator stop and gave 9.94 to 10.10 uA
+in both, with cal_err clear, over their 30 samples each. Their dips of
+V_TOP at a trim edge reach 6.75% and 6.85%, at fast_hot, as in the CI
+draw (trim_knock_samples, out of reach).
 
 The model row compares the model with the transistors on the temperature
 sweep of the calibrated code, a sweep that its fit leaves out (code sweeps
 at -20, 27 and 85 C without the calibrated code). Before that change, when
-the fit included the sweep, the row read 0.092, 0.070 and 0.126%.
+the fit included the sweep, the row read 0.092, 0.070 and 0.126% (the CI
+run of 2026-12-25, 13:19 UTC, tabulated at commit bcc576f).
 
 Extraction against schematic, the latter from the same benches run with
 `signoff sim signoff/mektrimbias.toml calibrate drift line --schematic`
 and `signoff sim signoff/mektrimbias.toml loop --schematic --samples 0`
-(no wire loads in the core's schematic):
+(no wire loads in the core's schematic), both at commit 8a66d3d, and the
+former from the CI run of that commit:
 
 | Figure | View | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Calibrated current, uA | extracted | 9.87 to 10.07 | 9.90 to 10.11 | 9.89 to 10.05 |
-| | schematic | 9.91 to 10.09 | 9.92 to 10.10 | 9.94 to 10.05 |
+| Calibrated current, uA | extracted | 9.93 to 10.05 | 9.90 to 10.06 | 9.94 to 10.07 |
+| | schematic | 9.88 to 10.08 | 9.91 to 10.08 | 9.89 to 10.09 |
+| Dip of V_TOP at a trim edge, calibrate samples, % | extracted | 2.60 to 5.84 | 1.54 to 2.83 | 2.67 to 6.75 |
+| | schematic | 3.62 to 6.78 | 2.27 to 4.14 | 4.51 to 8.09 |
 | Drift, ppm/C | extracted | 45.8 | 62.6 | 98.2 |
 | | schematic | 44.9 | 61.8 | 99.0 |
 | Line sensitivity, %/V | extracted | 0.185 | 0.134 | 0.090 |
 | | schematic | 0.236 | 0.190 | 0.131 |
-| Largest loop gain, dB | extracted | -3.15 | -3.69 | -2.78 |
-| | schematic | -3.38 | -3.92 | -2.99 |
+| Largest loop gain, dB | extracted | -3.42 | -3.90 | -3.11 |
+| | schematic | -3.57 | -4.03 | -3.27 |
 
 The datasheet, doc/datasheet.rst, gives the pins, the operating
 conditions, the power-up sequence, every key parameter with its min, typ
@@ -235,12 +251,18 @@ core_ok once more (see below), and may stop after it. Release
 rst_n at least 10 us after vdda has stopped rising at 2.7 V or more, after a
 supply ramp of 10 us or slower. Calibration then ends within 8 cycles of
 clk. A slew of vdda faster than about 20 mV/us, the power-up ramp
-included, holds core_ok low while it lasts and for about 4 us after it,
-and on a 10 us ramp core_ok rises 6.5 to 7.2 us after the ramp ends. A slew of
+included, holds core_ok low while it lasts and for some microseconds after it: on a
+10 us ramp core_ok rises 6.0 to 7.5 us after the ramp ends at the three
+corners, and 7.3 to 8.3 us after it in 10 mismatch samples at slow_cold
+(`signoff sim signoff/mektrimbias.toml startup`, with `--samples 0` for
+the corners, at commit 683c1da). A slew of
 that size during the search abandons it with cal_err set, because the trim
 switch gates follow vdda and a slewing supply moves the pad copy by about
-0.036% for each mV/us at tt. A slower slew moves the calibrated current by
-less than about 0.7%.
+0.028% for each mV/us at tt (the supply rejection of 17.3 %/V at 100 kHz
+divided by 2 pi times 100 kHz, from `signoff sim signoff/mektrimbias.toml
+supply_rejection --corner tt` at commit 8a66d3d). A slower slew, below
+the sense's trip at about 20 mV/us, so moves the calibrated current by
+less than about 0.6%.
 
 Calibration starts at the first clock edge after the synchronised rst_n is
 high and core_ok has been high at the last two clock edges. Six decisions
@@ -281,9 +303,10 @@ for an instant in the gates at that edge, and cal_err can pulse there for
 the skew between two flops. Read cal_err at a clock edge after done, like
 done itself.
 
-core_ok reads high once the core runs and vdda is above 2.10 to 2.52 V,
+core_ok reads high once the core runs and vdda is above 2.07 to 2.55 V,
 depending on the corner and the code, which leaves at least 100 mV below
-the lowest supply.
+the lowest supply (sense bench of the CI run of commit 8a66d3d, codes 0 and 63
+at the three corners, vdda falling and rising).
 
 ## Layout of the repository
 
