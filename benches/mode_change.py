@@ -8,7 +8,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, calibration_cycles, code_from_bits, read_wrdata, window_mean  # noqa: E402
+from measure import (  # noqa: E402
+    MeasureError,
+    calibration_cycles,
+    code_from_bits,
+    last_rise,
+    ramp_end,
+    read_wrdata,
+    window_mean,
+)
 from measure.cli import figure, run, run_folder  # noqa: E402
 
 WINDOW_LENGTH = 15e-6
@@ -17,12 +25,16 @@ VECTORS = ["v(done)", *TRIM, "v(vdda)", "v(vddd)", "i(viout)"]
 
 
 def main(arguments):
-    # --cycles also counts the clock edges from release to done
+    # --cycles also counts the clock edges from release to done, and
+    # --core-ok times the last rise of core_ok after vdda stops rising
     cycles = "--cycles" in arguments
-    arguments = [argument for argument in arguments if argument != "--cycles"]
+    core_ok = "--core-ok" in arguments
+    arguments = [argument for argument in arguments if argument not in ("--cycles", "--core-ok")]
     path = run_folder(arguments) / "mode.txt"
     print(f"mode_change: reading {path}", flush=True)
-    data = read_wrdata(path, VECTORS + (["v(clk)", "v(rst_n)"] if cycles else []))
+    data = read_wrdata(
+        path, VECTORS + (["v(clk)", "v(rst_n)"] if cycles else []) + (["v(core_ok)"] if core_ok else [])
+    )
     time = data["time"]
     threshold = 0.5 * data["v(vddd)"][-1]
 
@@ -46,6 +58,9 @@ def main(arguments):
     figure("code", code_from_bits(levels, threshold))
     if cycles:
         figure("cal_cycles", calibration_cycles(time, data["v(clk)"], data["v(rst_n)"], data["v(done)"], threshold))
+    if core_ok:
+        rise = last_rise(time, data["v(core_ok)"], threshold)
+        figure("core_ok_rise_us", (rise - ramp_end(time, data["v(vdda)"])) * 1e6)
 
 
 if __name__ == "__main__":

@@ -22,8 +22,10 @@ RCLK clk_src clk 1k
 
 * release 10 us after vdda stops rising, the least time of the port rules
 * A ramp of 33 mV/us trips the supply slew sense, which holds core_ok low
-* for 4.1 to 4.7 us after this ramp ends (three corners). At slow_cold
-* the ramp ends at 2.7 V.
+* after this ramp ends: core_ok_rise_us, printed by this deck, read 4.1 us
+* at tt and 5.0 us at slow_cold at commit 091db14. At slow_cold core_ok
+* thus rises just after the edge at 105 us, and the search takes edges 3
+* to 8 after the release. At slow_cold the ramp ends at 2.7 V.
 .param release={100u+10u}
 VRST rst_src 0 pwl(0 0 {release-5n} 0 {release+5n} {vddd})
 RRST rst_src rst_n 1k
@@ -50,9 +52,9 @@ XMLOAD diode diode 0 0 sg13_hv_nmos w=2u l=2u
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd) i(VIOUT)
+save v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd) i(VIOUT) v(core_ok)
 tran 20n 180u
-wrdata mode.txt v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd) i(VIOUT)
+wrdata mode.txt v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(vddd) i(VIOUT) v(core_ok)
 .endc
 
 .end

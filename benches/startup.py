@@ -6,12 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import MeasureError, read_named_row, read_wrdata, rising_crossings, settle_time  # noqa: E402
+from measure import MeasureError, last_rise, ramp_end, read_named_row, read_wrdata, settle_time  # noqa: E402
 from measure.cli import figure, run, run_folder  # noqa: E402
-
-
-# the end of the supply ramp in benches/startup.spice
-RAMP_END_S = 10e-6
 
 
 def main(arguments):
@@ -45,14 +41,9 @@ def main(arguments):
     figure("settle_us", settle_time(time, data["i(viout)"], wanted, tol=0.01) * 1e6)
     figure("kick_end_v", kick)
 
-    # core_ok, on vdda, after the end of the deck's 10 us ramp; no row judges it
-    ok = data["v(core_ok_a)"]
-    if ok[-1] < 0.5 * vdda:
-        raise MeasureError(f"core_ok is low at the end, {ok[-1]:.3f} V")
-    rises = rising_crossings(time, ok, 0.5 * vdda)
-    if len(rises) == 0:
-        raise MeasureError("core_ok is high at the end but never rose through half of vdda")
-    figure("core_ok_rise_us", (rises[-1] - RAMP_END_S) * 1e6)
+    # core_ok, on vdda, after vdda reaches its final value; no row judges it
+    rise = last_rise(time, data["v(core_ok_a)"], 0.5 * vdda)
+    figure("core_ok_rise_us", (rise - ramp_end(time, data["v(vdda)"])) * 1e6)
 
 
 if __name__ == "__main__":

@@ -89,6 +89,31 @@ def rising_crossings(t, y, threshold):
     return t0 + (threshold - y0) * (t1 - t0) / (y1 - y0)
 
 
+def ramp_end(t, v, tol=1e-4):
+    """Time from which a supply v stays within tol of its value at the end."""
+    v = real_vector("v", v)
+    return settle_time(t, v, v[-1], tol=tol)
+
+
+def last_rise(t, y, threshold):
+    """Time of the last rise of y through threshold, which y must end above.
+
+    A record that ends below the threshold, or ends above it without ever
+    rising through it, raises MeasureError, so a flag that never rose or
+    started high is never read as a rise.
+    """
+    t = time_axis("t", t)
+    y = real_vector("y", y)
+    same_length(t=t, y=y)
+    threshold = real_scalar("threshold", threshold)
+    if y[-1] < threshold:
+        raise MeasureError(f"the record ends at {y[-1]:g}, below the threshold {threshold:g}")
+    rises = rising_crossings(t, y, threshold)
+    if rises.size == 0:
+        raise MeasureError(f"the record ends above {threshold:g} but never rises through it")
+    return float(rises[-1])
+
+
 def calibration_cycles(t, clk, rst_n, done, threshold, slack=1e-9):
     """Clock edges from the release of rst_n up to the edge that sets done.
 

@@ -10,6 +10,8 @@ from measure import (
     calibration_cycles,
     code_from_bits,
     highest_while_low,
+    last_rise,
+    ramp_end,
     rising_crossings,
     settle_time,
     swing_before,
@@ -125,6 +127,33 @@ class SettleTime(unittest.TestCase):
             with self.subTest(pattern=pattern):
                 with self.assertRaisesRegex(MeasureError, pattern):
                     settle_time(self.t, y, **keywords)
+
+
+class RampEnd(unittest.TestCase):
+    def test_end_of_a_ramp(self):
+        t = np.linspace(0, 20e-6, 2001)
+        v = np.minimum(t / 10e-6, 1.0) * 3.3
+        self.assertAlmostEqual(ramp_end(t, v) * 1e6, 10.0, delta=0.002)
+
+    def test_after_a_dip(self):
+        t = [0.0, 10.0, 20.0, 21.0, 30.0, 40.0]
+        v = [0.0, 3.3, 3.3, 2.0, 3.3, 3.3]
+        self.assertAlmostEqual(ramp_end(t, v), 30.0 - 9.0 * 3.3e-4 / 1.3, places=6)
+
+
+class LastRise(unittest.TestCase):
+    def test_last_of_several_rises(self):
+        t = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+        y = [0.0, 1.0, 0.0, 0.0, 1.0, 1.0]
+        self.assertAlmostEqual(last_rise(t, y, 0.5), 3.5)
+
+    def test_ends_low(self):
+        with self.assertRaisesRegex(MeasureError, "below the threshold"):
+            last_rise([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.5)
+
+    def test_high_throughout(self):
+        with self.assertRaisesRegex(MeasureError, "never rises"):
+            last_rise([0.0, 1.0], [1.0, 1.0], 0.5)
 
 
 class RisingCrossings(unittest.TestCase):
