@@ -16,8 +16,12 @@ The table below was run on 2026-12-26 from 02:24 (machine clock), on a
 clean clone of commit a9f23e2, the design with the mirror gate hold
 capacitor and the supply slew sense. Two changes came after this run.
 The hold of the slew sense was changed (design failures, slew sense hold),
-which moves only the time at which core_ok rises after power-up, long
-before the release in the main run. The main runs also had the trim
+which moves the time at which core_ok rises after power-up. At the
+sign-off corners it still rises before a release 10 us after a 10 us ramp
+(6.0 to 8.3 us after the ramp, startup bench at commit 683c1da), but at
+ss_hot_low it rises close to that release and can rise after it, and
+calibration then takes one cycle more (README, Ports). The table's
+calibration cycles were made before this change. The main runs also had the trim
 drivers on a filtered supply after done, which was taken out (design
 failures, trim drivers on a filtered supply), so their figures were not
 made on today's whole circuit. The other benches drive the trim switches
@@ -193,6 +197,9 @@ Mended after earlier runs of this table
 Still open
 ----------
 
-#. ff_wcs_hot_high ends at code 61 and ss_bcs_cold_low at code 6, so a
-   mismatch sample at those crossings can run out of range. No mismatch
-   run was made at the crossings (crossing_trim_margin in signoff/pending).
+#. On the nominal sample ff_wcs_hot_high ends at code 61 and
+   ss_bcs_cold_low at code 6. Mismatch samples at both crossings were
+   seen to end the search at an end code with cal_err set, at code 63 at ff_wcs_hot_high,
+   where some of them deliver less than the 9.7 uA limit, and at code 0
+   at ss_bcs_cold_low. The crossed passives lie outside the
+   specification's corners (crossing_trim_margin in signoff/pending).

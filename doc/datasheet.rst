@@ -184,11 +184,14 @@ that edge checks core_ok once more, and may stop after it.
      - Release of rst_n, counted from vdda at its final value
      - 10 us at least
    * - 5
-     - Six decisions, at clock edges 2 to 7 after the release
-     - within 35 us of the release at 200 kHz
+     - Six decisions, at clock edges 2 to 7 after the release, later when
+       core_ok rises late (step 6)
+     - within 35 us of the release at 200 kHz, one or two periods more
+       when core_ok rises late
    * - 6
      - done set, pad copy and comparator off, half-step segment inserted
-     - edge 7 (edge 8 if core_ok rises just before the release)
+     - edge 7 (edge 8 if core_ok rises just before the release, edge 9 if
+       it rises just after the first clock edge after the release)
 
 The least time from vdda reaching its final value to the release of rst_n is
 10 us, which the mode_fast_ramp bench holds on a 100 us ramp. A slew of
@@ -198,7 +201,11 @@ ramp core_ok rises 6.0 to 7.5 us after the ramp at the three corners, and
 7.3 to 8.3 us after it in 10 mismatch samples at slow_cold (startup bench,
 ``signoff sim signoff/mektrimbias.toml startup``, with ``--samples 0``
 for the corners, at commit 683c1da). A release before then still
-calibrates, but the decisions move to later clock edges.
+calibrates, but the decisions move to later clock edges. So calibration
+ends within 8 cycles of clk at the three sign-off corners, but at ss MOS
+with wcs passives, 85 C and 2.7 V core_ok can still be low when rst_n is
+released 10 us after a 10 us ramp, and calibration then takes one cycle
+more.
 
 A slew of that size during the search abandons it with cal_err set, as a
 supply dip does, because the trim switch gates follow vdda and couple its
@@ -799,13 +806,17 @@ those of the CI run of commit 8a66d3d on a clean clone.
        filtered supply)
 
 The dip at a trim edge does not reach the start-up threshold or the lower
-crossing, and every calibrated current still lies within 9.7 to 10.3 uA.
+crossing, and at the sign-off corners every calibrated current still lies
+within 9.7 to 10.3 uA.
 The dips happen only at the trim edges of the search and at done, so use
 iout once done is set.
 
 The corner crossings table (doc/crossings.rst) lists one further open item
 of the project's own, outside the specification's corners
-(crossing_trim_margin). The start-up block, the comparator and both level
+(crossing_trim_margin): mismatch samples at ff MOS with wcs passives and
+at ss MOS with bcs passives were seen to end the search at code 63 or 0
+with cal_err set, and at ff MOS with wcs passives some of them below
+9.7 uA. The start-up block, the comparator and both level
 shifters are not drawn yet, so every figure here has them as schematics,
 and their locked rows (startup_drawn, comparator_drawn, level_up_drawn,
 level_down_drawn) stand in signoff/pending as not built.

@@ -392,8 +392,8 @@ finding 38 to the output unit, which are not built yet.
      - The slew error of the search lies in the trim gate drive (design
        failures). The slew sense acts only through core_ok, so it never
        raises cal_err before the search is armed. On a power-up ramp it
-       holds core_ok low for 4 to 7.2 us after the ramp ends, and the least
-       release time of rst_n is 10 us after vdda stops rising.
+       holds core_ok low for some microseconds after the ramp ends, and the
+       least release time of rst_n is 10 us after vdda stops rising.
      - mode_slew_search (tt, slow_cold), rows slew_search_error and
        slew_search_goal. mode_fast_ramp released at the least time (tt,
        slow_cold), row mode_fast_ramp_cycles. mode_early_reset.
@@ -407,6 +407,12 @@ finding 38 to the output unit, which are not built yet.
        the README names the run of its figures.
      - `make help` then `make tt` in a fresh clone. The clean-clone CI run
        (README, Getting started).
+   * - 39
+     - At ss MOS, wcs passives, 85 C and 2.7 V core_ok can rise after a
+       release 10 us after a 10 us ramp, and calibration takes a ninth cycle.
+     - misleading
+     - The 8-cycle promise is bound to the sign-off corners.
+     - None.
    * - 34
      - Power-down would leave core_ok high.
      - wrong current delivered

@@ -250,8 +250,10 @@ must run for at least one edge after done, because that edge checks
 core_ok once more (see below), and may stop after it. Release
 rst_n at least 10 us after vdda has stopped rising at 2.7 V or more, after a
 supply ramp of 10 us or slower. Calibration then ends within 8 cycles of
-clk. A slew of vdda faster than about 20 mV/us, the power-up ramp
-included, holds core_ok low while it lasts and for some microseconds after it: on a
+clk at the three sign-off corners. At ss MOS with wcs passives, 85 C and
+2.7 V core_ok can still be low when rst_n is released 10 us after a 10 us
+ramp, and calibration then takes one cycle more. A slew of vdda faster
+than about 20 mV/us, the power-up ramp included, holds core_ok low while it lasts and for some microseconds after it: on a
 10 us ramp core_ok rises 6.0 to 7.5 us after the ramp ends at the three
 corners, and 7.3 to 8.3 us after it in 10 mismatch samples at slow_cold
 (`signoff sim signoff/mektrimbias.toml startup`, with `--samples 0` for
@@ -267,7 +269,10 @@ less than about 0.6%.
 Calibration starts at the first clock edge after the synchronised rst_n is
 high and core_ok has been high at the last two clock edges. Six decisions
 take clock edges 2 to 7 after release when core_ok was already high before
-release, and edges 3 to 8 when core_ok rises just before it. The two
+release, edges 3 to 8 when core_ok rises just before it, and edges 4 to 9
+when core_ok rises just after the first clock edge after the release. In
+general the first decision comes at the third clock edge after core_ok
+rises, and not before the second edge after the release. The two
 core_ok samples have no reset, so whatever state they wake in, unknown
 included, is shifted out in two clock edges, and core_ok may be high from
 the first clock edge.
