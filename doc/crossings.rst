@@ -16,13 +16,17 @@ The table below was run on 2026-12-26 from 02:24 (machine clock), on a
 clean clone of commit a9f23e2, the design with the mirror gate hold
 capacitor and the supply slew sense. Two changes came after this run.
 The hold of the slew sense was changed (design failures, slew sense hold),
-which moves the time at which core_ok rises after power-up. At the
-sign-off corners it still rises before a release 10 us after a 10 us ramp
-(6.0 to 8.3 us after the ramp, startup bench at commit 683c1da), but at
-ss_hot_low it rises close to that release and can rise after it, and
-calibration then takes one cycle more (README, Ports). The table's
-calibration cycles were made before this change. The main runs also had the trim
-drivers on a filtered supply after done, which was taken out (design
+which moves the time at which core_ok rises after power-up. The main
+run releases rst_n 52.5 us after its 10 us ramp, so core_ok still rises
+long before the release: at ss_hot_low it rises 9.86 us after the ramp,
+and the main run there gives code 40 in 7 cycles, as in the table (both
+on the nominal sample, ``python3 scripts/crossings.py --bench startup
+--bench main --corner ss_hot_low`` at commit b29d4d5; the other crossings
+were not rerun). A release at the least time, 10 us after a 10 us ramp,
+has no such margin at ss_hot_low: core_ok rises only 0.14 us before it on
+the nominal sample, so on a part where it rises after the release,
+calibration takes one cycle more (README, Ports). The main runs also had
+the trim drivers on a filtered supply after done, which was taken out (design
 failures, trim drivers on a filtered supply), so their figures were not
 made on today's whole circuit. The other benches drive the trim switches
 from vdda, as the design does now. 29 of its
@@ -199,7 +203,7 @@ Still open
 
 #. On the nominal sample ff_wcs_hot_high ends at code 61 and
    ss_bcs_cold_low at code 6. Mismatch samples at both crossings were
-   seen to end the search at an end code with cal_err set, at code 63 at ff_wcs_hot_high,
-   where some of them deliver less than the 9.7 uA limit, and at code 0
-   at ss_bcs_cold_low. The crossed passives lie outside the
+   seen to end the search at an end code with cal_err set, at code 63 at
+   ff_wcs_hot_high, where some of them deliver less than the 9.7 uA
+   limit, and at code 0 at ss_bcs_cold_low. The crossed passives lie outside the
    specification's corners (crossing_trim_margin in signoff/pending).

@@ -408,11 +408,11 @@ finding 38 to the output unit, which are not built yet.
      - `make help` then `make tt` in a fresh clone. The clean-clone CI run
        (README, Getting started).
    * - 39
-     - At ss MOS, wcs passives, 85 C and 2.7 V core_ok can rise after a
-       release 10 us after a 10 us ramp, and calibration takes a ninth cycle.
+     - At ss MOS, wcs passives, 85 C, 2.7 V core_ok can rise after a
+       release 10 us after a 10 us ramp; calibration takes 9 cycles.
      - misleading
      - The 8-cycle promise is bound to the sign-off corners.
-     - None.
+     - Crossings startup run, ss_hot_low.
    * - 34
      - Power-down would leave core_ok high.
      - wrong current delivered

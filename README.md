@@ -251,11 +251,13 @@ core_ok once more (see below), and may stop after it. Release
 rst_n at least 10 us after vdda has stopped rising at 2.7 V or more, after a
 supply ramp of 10 us or slower. Calibration then ends within 8 cycles of
 clk at the three sign-off corners. At ss MOS with wcs passives, 85 C and
-2.7 V core_ok can still be low when rst_n is released 10 us after a 10 us
-ramp, and calibration then takes one cycle more. A slew of vdda faster
-than about 20 mV/us, the power-up ramp included, holds core_ok low while it lasts and for some microseconds after it: on a
-10 us ramp core_ok rises 6.0 to 7.5 us after the ramp ends at the three
-corners, and 7.3 to 8.3 us after it in 10 mismatch samples at slow_cold
+2.7 V core_ok rises 9.86 us after a 10 us ramp on the nominal sample (the
+corner crossings' startup run at ss_hot_low, commit b29d4d5), so it can
+still be low when rst_n is released 10 us after the ramp, and calibration
+then takes one cycle more. A slew of vdda faster than about 20 mV/us,
+the power-up ramp included, holds core_ok low while it lasts and for some
+microseconds after it: on a 10 us ramp core_ok rises 6.0 to 7.5 us after
+the ramp ends at the three corners, and 7.3 to 8.3 us after it in 10 mismatch samples at slow_cold
 (`signoff sim signoff/mektrimbias.toml startup`, with `--samples 0` for
 the corners, at commit 683c1da). A slew of
 that size during the search abandons it with cal_err set, because the trim
